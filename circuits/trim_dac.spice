@@ -20,18 +20,18 @@ XNP2 GN S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436
 .subckt trim_dac VDD VSS IFP IFN IBDAC T6 T5 T4 T3 T2 T1 T0
 
 * REFERENCE
-* 10 units at 2 uA each, so one unit is 2 uA and full scale 63 units is 126 uA (60 mV on 470 ohm)
-XPREF VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ L=2 keeps the cells within 3% at 0.45 V Vsd
-XCBPD VBPD VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds VBPD against switching kicks
+* sunk 25 uA by the tail mirror into 10 units, so one unit is 2.5 uA and full scale (63 units) 155 uA
+XPREF IBDAC IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ L=2 keeps the cells within 3% at 0.45 V Vsd
+XCIBDAC IBDAC VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the cell gates against switching kicks
 
 * CURRENT CELLS
 * unit 4/2 at 2 uA runs 0.25 V into saturation, below the 0.45 V load drop
-XPC0 NC0 VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 unit
-XPC1 NC1 VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 2 units
-XPC2 NC2 VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 4 units
-XPC3 NC3 VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ 8 units
-XPC4 NC4 VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ 16 units
-XPC5 NC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86  $ 32 units
+XPC0 NC0 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 unit
+XPC1 NC1 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 2 units
+XPC2 NC2 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 4 units
+XPC3 NC3 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ 8 units
+XPC4 NC4 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ 16 units
+XPC5 NC5 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86  $ 32 units
 
 * STEERING SWITCHES
 * each cell goes to IFP, IFN or the dump; switch W grows with the cell so its drop stays under 30 mV
@@ -59,9 +59,9 @@ XSD5 VSS GD5 NC5 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=
 XSIGNBN SB T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIGNBP SB T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSIGNN S SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives six gates
-XSIGNP S SB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.68 ps=3.68
+XSIGNP S SB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSIGNB2N SB2 S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ SB for six gates
-XSIGNB2P SB2 S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.68 ps=3.68
+XSIGNB2P SB2 S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * BIT DRIVERS
 XDRV0 VDD VSS T0 S SB2 GP0 GN0 GD0 trim_bit_driver
@@ -72,7 +72,7 @@ XDRV4 VDD VSS T4 S SB2 GP4 GN4 GD4 trim_bit_driver
 XDRV5 VDD VSS T5 S SB2 GP5 GN5 GD5 trim_bit_driver
 
 * WIRE LOADS (estimated)
-CWVBPD VBPD VSS 20f
+CWIBDAC IBDAC VSS 20f
 CWS S VSS 10f
 CWSB2 SB2 VSS 10f
 CWIFP IFP VSS 20f

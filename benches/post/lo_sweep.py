@@ -1,0 +1,55 @@
+"""Gain against LO amplitude from the stepped LO transient of benches/lo_sweep.sp."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wignull import measure, wrdata
+
+LO_HZ = 2.4e9
+RF_HZ = 2.41e9
+IF_HZ = 10e6
+STEP_S = 120e-9
+WINDOW_S = 100e-9
+STEPS = 14
+LO_AMP_V = 0.2  # lo_amp of benches/include/sources.spice
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    record = wrdata.read(folder / "lo_sweep.txt", ("v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(lop)", "v(lon)"))
+    time = record["time"]
+    if_diff = record["v(ifp)"] - record["v(ifn)"]
+    rf_diff = record["v(rfp)"] - record["v(rfn)"]
+
+    amplitudes, gains = [], []
+    for step in range(STEPS):
+        stop = (step + 1) * STEP_S
+        start = stop - WINDOW_S
+        lo_p, _, _ = measure.sine_fit(time, record["v(lop)"], LO_HZ, start, stop)
+        lo_n, _, _ = measure.sine_fit(time, record["v(lon)"], LO_HZ, start, stop)
+        if_amplitude, _, _ = measure.sine_fit(time, if_diff, IF_HZ, start, stop)
+        rf_amplitude, _, _ = measure.sine_fit(time, rf_diff, RF_HZ, start, stop)
+        amplitudes.append((lo_p + lo_n) / 2)
+        gains.append(measure.gain_db(if_amplitude, rf_amplitude))
+    amplitudes = np.array(amplitudes)
+    gains = np.array(gains)
+
+    knee = measure.knee(amplitudes, gains)
+    chosen_gain = float(np.interp(LO_AMP_V, amplitudes, gains))
+    np.savetxt(folder / "lo_sweep.csv", np.column_stack((amplitudes * 1e3, gains)),
+               fmt="%.4f", delimiter=",", header="lo_pin_mv,gain_db", comments="")
+
+    # Steps inside the sweep on either side of the knee; zero means it sits on an end.
+    print(f"knee_mv = {amplitudes[knee] * 1e3:.1f}")
+    print(f"knee_steps_inside = {min(knee, STEPS - 1 - knee)}")
+    print(f"chosen_mv = {LO_AMP_V * 1e3:.1f}")
+    print(f"gain_at_chosen_db = {chosen_gain:.3f}")
+    print(f"plateau_gain_db = {gains.max():.3f}")
+    print(f"plateau_gap_db = {gains.max() - chosen_gain:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

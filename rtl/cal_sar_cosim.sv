@@ -1,0 +1,17 @@
+// Single-vector wrapper of cal_sar for d_cosim.
+
+module cal_sar_cosim (
+    input  logic [3:0] din,  // {CLK, RST_N, CAL_EN, CMP}
+    output logic [7:0] dout  // {CAL_DONE, TRIM[6:0]}
+);
+
+  cal_sar sar (
+      .CLK     (din[3]),
+      .RST_N   (din[2]),
+      .CAL_EN  (din[1]),
+      .CMP     (din[0]),
+      .TRIM    (dout[6:0]),
+      .CAL_DONE(dout[7])
+  );
+
+endmodule
