@@ -25,7 +25,7 @@ XPREF IBDAC IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 
 XCIBDAC IBDAC VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the cell gates against switching kicks
 
 * CURRENT CELLS
-* unit 4/2 at 2 uA runs 0.25 V into saturation, below the 0.45 V load drop
+* unit 4/2 at 2.5 uA saturates above about 0.3 V, inside the 0.45 V load drop
 XPC0 NC0 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 unit
 XPC1 NC1 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 2 units
 XPC2 NC2 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 4 units

@@ -386,3 +386,69 @@ def test_gain_db_order_and_scale():
 def test_gain_db_bad_amplitude_is_refused(if_amplitude, rf_amplitude):
     with pytest.raises(MeasurementError):
         measure.gain_db(if_amplitude, rf_amplitude)
+
+
+# CYCLE MEANS, CROSSINGS AND SETTLING
+
+def test_cycle_means_remove_the_lo_and_keep_each_step():
+    time = uneven_time(10 / LO, 4000, seed=11)
+    steps = np.where(time < 5 / LO, 0.03, -0.004)
+    values = steps + cosine(time, 0.2, LO, 0.4)
+
+    means = measure.cycle_means(time, values, 1 / LO, 0.0, 10)
+
+    assert means[:5] == pytest.approx([0.03] * 5, abs=2e-4)
+    assert means[6:] == pytest.approx([-0.004] * 4, abs=2e-4)
+
+
+def test_cycle_means_outside_record_is_refused():
+    time = uneven_time(10 / LO, 4000, seed=11)
+
+    with pytest.raises(MeasurementError):
+        measure.cycle_means(time, np.sin(time), 1 / LO, 0.0, 11)
+
+
+@pytest.mark.parametrize("rising, expected", [(True, 1.25), (False, 3.5)])
+def test_crossing_finds_first_edge_of_its_direction(rising, expected):
+    time = np.array([0.0, 1.0, 1.5, 3.0, 4.0, 5.0, 6.0])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 1.0, 0.0])
+
+    assert measure.crossing(time, values, 0.5, rising=rising) == pytest.approx(expected)
+
+
+def test_crossing_missing_edge_is_refused():
+    with pytest.raises(MeasurementError):
+        measure.crossing([0.0, 1.0, 2.0], [1.0, 1.0, 0.0], 0.5, rising=True)
+
+
+def test_settled_returns_end_of_last_period_outside_limit():
+    period = 1 / LO
+    time = uneven_time(40 * period, 20000, seed=12)
+    offset = np.where(time < 17.5 * period, 0.05, 0.003) + cosine(time, 0.2, LO, 1.0)
+
+    at = measure.settled(time, offset, period, 0.0, 40 * period, 0.012)
+
+    assert at == pytest.approx(18 * period, rel=1e-9)
+
+
+def test_settled_counts_negative_offsets_as_outside():
+    period = 1 / LO
+    time = uneven_time(40 * period, 20000, seed=13)
+    offset = np.where(time < 9.5 * period, -0.05, -0.003)
+
+    assert measure.settled(time, offset, period, 0.0, 40 * period, 0.012) == pytest.approx(10 * period, rel=1e-9)
+
+
+def test_settled_from_the_start_returns_start():
+    period = 1 / LO
+    time = uneven_time(40 * period, 20000, seed=14)
+
+    assert measure.settled(time, 0.001 + 0 * time, period, 2 * period, 40 * period, 0.012) == 2 * period
+
+
+def test_never_settled_is_refused():
+    period = 1 / LO
+    time = uneven_time(40 * period, 20000, seed=15)
+
+    with pytest.raises(MeasurementError):
+        measure.settled(time, 0.02 + 0 * time, period, 0.0, 40 * period, 0.012)

@@ -37,6 +37,54 @@ def cycle_average(time, values, period, start, count):
     return float(integrate.trapezoid(samples, instants) / (stop - start))
 
 
+def cycle_means(time, values, period, start, count):
+    """Averages of a record over each of `count` consecutive periods (s) from `start` (s), by the trapezoidal rule."""
+    time, values = _record(time, values)
+    if not period > 0:
+        raise MeasurementError(f"period must be positive, got {period!r}")
+    count = _count(count, 1, "count")
+    edges = start + period * np.arange(count + 1)
+    _span(time, edges[0], edges[-1])
+
+    area = integrate.cumulative_trapezoid(values, time, initial=0)
+    return np.diff(np.interp(edges, time, area)) / period
+
+
+def crossing(time, values, level, rising=True):
+    """First time (s) at which a record crosses `level` in the given direction, by linear interpolation."""
+    time, values = _record(time, values)
+    if not np.isfinite(level):
+        raise MeasurementError(f"level must be finite, got {level!r}")
+    below = values < level
+    if rising:
+        found = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        found = np.flatnonzero(~below[:-1] & below[1:])
+    if not found.size:
+        direction = "rising" if rising else "falling"
+        raise MeasurementError(f"record never crosses {level:g} {direction}")
+    index = found[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def settled(time, values, period, start, stop, limit):
+    """Time (s) after which every whole-period average from `start` to `stop` lies within +/-`limit`.
+
+    Periods are counted from `start`. Returns `start` when every one lies
+    within, and raises when the last one before `stop` does not.
+    """
+    _positive(limit, "limit")
+    count = int(np.floor((stop - start) / period * (1 + 1e-12)))
+    means = cycle_means(time, values, period, start, count)
+    outside = np.flatnonzero(np.abs(means) > limit)
+    if not outside.size:
+        return float(start)
+    if outside[-1] == count - 1:
+        raise MeasurementError(f"average still beyond {limit:g} in the last period before {stop:g} s")
+    return float(start + (outside[-1] + 1) * period)
+
+
 # TONES
 
 def sine_fit(time, values, frequency, start, stop, points=None):

@@ -1,6 +1,7 @@
 Calibration SAR logic alone in d_cosim, closing a behavioural IF offset loop
 
 .include $ROOT/benches/include/cal_sar_logic.spice
+.model cal_sar_sim d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=100p
 
 .param offset_mv=23
 .param lsb_mv=0.95

@@ -7,8 +7,8 @@ AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CAL_EN VSS) %vd(CMP VSS)] [DCLK DRST_N DCAL
 
 * LOGIC
 * d_cosim orders each vector MSB first, so din = {CLK, RST_N, CAL_EN, CMP} and dout = {CAL_DONE, TRIM[6:0]}
+* The deck defines the model cal_sar_sim, because $ROOT is filled in only in the deck itself.
 ASAR [DCLK DRST_N DCAL_EN DCMP] [DCAL_DONE DTRIM6 DTRIM5 DTRIM4 DTRIM3 DTRIM2 DTRIM1 DTRIM0] cal_sar_sim
-.model cal_sar_sim d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=100p
 
 * OUTPUT BRIDGES
 AOUT [DCAL_DONE DTRIM6 DTRIM5 DTRIM4 DTRIM3 DTRIM2 DTRIM1 DTRIM0]

@@ -1,5 +1,6 @@
 """Gain against LO amplitude from the stepped LO transient of benches/lo_sweep.sp."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,15 @@ IF_HZ = 10e6
 STEP_S = 120e-9
 WINDOW_S = 100e-9
 STEPS = 14
-LO_AMP_V = 0.2  # lo_amp of benches/include/sources.spice
+SOURCES = Path(__file__).resolve().parents[1] / "include" / "sources.spice"
+
+
+def chosen_amplitude():
+    """The LO amplitude that every bench uses, lo_amp of the testbench sources (V peak per side)."""
+    found = re.findall(r"^\.param lo_amp = ([0-9.]+)\s*$", SOURCES.read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"{SOURCES}: expected one '.param lo_amp = VALUE' line, found {len(found)}")
+    return float(found[0])
 
 
 def main():
@@ -37,14 +46,15 @@ def main():
     gains = np.array(gains)
 
     knee = measure.knee(amplitudes, gains)
-    chosen_gain = float(np.interp(LO_AMP_V, amplitudes, gains))
+    chosen = chosen_amplitude()
+    chosen_gain = float(np.interp(chosen, amplitudes, gains))
     np.savetxt(folder / "lo_sweep.csv", np.column_stack((amplitudes * 1e3, gains)),
                fmt="%.4f", delimiter=",", header="lo_pin_mv,gain_db", comments="")
 
     # Steps inside the sweep on either side of the knee; zero means it sits on an end.
     print(f"knee_mv = {amplitudes[knee] * 1e3:.1f}")
     print(f"knee_steps_inside = {min(knee, STEPS - 1 - knee)}")
-    print(f"chosen_mv = {LO_AMP_V * 1e3:.1f}")
+    print(f"chosen_mv = {chosen * 1e3:.1f}")
     print(f"gain_at_chosen_db = {chosen_gain:.3f}")
     print(f"plateau_gain_db = {gains.max():.3f}")
     print(f"plateau_gap_db = {gains.max() - chosen_gain:.3f}")

@@ -1,0 +1,55 @@
+Wignull calibration with RF at zero and the LO running
+
+.include $ROOT/circuits/wignull.spice
+.include $ROOT/benches/include/sources.spice
+.include $ROOT/benches/include/harness.spice
+.include $ROOT/benches/include/cal_sar_logic.spice
+.model cal_sar_sim d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=100p
+
+XLO LOP LON lo_drive amp={lo_amp}
+XCLK CLK clock_drive period=50n delay=10n
+RRFP RFP 0 50
+RRFN RFN 0 50
+
+* RESET AND ENABLE
+* CAL_EN rises between clock edges, 35 ns ahead of the falling edge that samples it
+VRST NRST 0 pwl(0 0 40n 0 40.2n {vdd})
+VEN NEN 0 pwl(0 0 100n 0 100.2n {vdd})
+RRST NRST RST_N 100
+REN NEN CAL_EN 100
+XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
+
+* At the default reltol the step collapses to 1e-23 s on a clock edge once the comparator
+* regenerates next to the logic bridges, so this deck runs at reltol=1e-4.
+.options reltol=1e-4
+.tran 5p 600n 0 5p
+
+.control
+run
+let if_diff = v(ifp) - v(ifn)
+let half = 0.5*v(vdd)[0]
+
+* OFFSETS
+* 96 LO cycles before enable, 192 after the code is final
+let offset_before = 1e3
+let offset_after = 1e3
+let t_done = -1
+let lo_pin_pp = -1
+meas tran offset_before avg if_diff from=60n to=100n
+meas tran offset_after avg if_diff from=520n to=600n
+meas tran t_done when v(cal_done)=$&half rise=1
+meas tran lo_pin_pp pp v(lop) from=60n to=100n
+if (t_done < 0) | (t_done > 520n) | (abs(offset_before) > 1) | (abs(offset_after) > 1) | (lo_pin_pp <= 0)
+  echo "Error: calibration did not finish before the offset window, or a measure failed"
+  quit 1
+end
+
+let offset_before_mv = 1e3*offset_before
+let offset_after_mv = 1e3*abs(offset_after)
+let cal_done_ns = 1e9*t_done - 100
+let lo_pin_mv = 500*lo_pin_pp
+print offset_before_mv offset_after_mv cal_done_ns lo_pin_mv
+quit
+.endc
+
+.end

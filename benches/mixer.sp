@@ -1,0 +1,39 @@
+Wignull whole mixer: imposed IF imbalance, calibration, then conversion at 1 MHz IF
+
+.include $ROOT/circuits/wignull.spice
+.include $ROOT/benches/include/sources.spice
+.include $ROOT/benches/include/harness.spice
+.include $ROOT/benches/include/cal_sar_logic.spice
+.model cal_sar_sim d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=100p
+
+XLO LOP LON lo_drive amp={lo_amp}
+XCLK CLK clock_drive period=50n delay=10n
+XRF RFP RFN rf_drive dbm=-30 freq=2.401g delay=600n
+
+* IMPOSED IMBALANCE
+* 21 kohm from IFP to ground draws about 63 uA through the 470 ohm load, about 30 mV
+RIMBALANCE IFP 0 21k
+
+* RESET AND ENABLE
+* CAL_EN rises between clock edges, 35 ns ahead of the falling edge that samples it
+VRST NRST 0 pwl(0 0 40n 0 40.2n {vdd})
+VEN NEN 0 pwl(0 0 100n 0 100.2n {vdd})
+RRST NRST RST_N 100
+REN NEN CAL_EN 100
+XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
+
+* At the default reltol the step collapses to 1e-23 s on a clock edge once the comparator
+* regenerates next to the logic bridges, so this deck runs at reltol=1e-4.
+.options reltol=1e-4
+.tran 5p 1650n 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata mixer.txt v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(cal_en) v(cal_done)
+quit
+.endc
+
+.end

@@ -1,0 +1,45 @@
+# Design notes
+
+Each entry is a failure met while building Wignull, with its cause and the fix that went in.
+Figures come from schematic runs at the corner named.
+
+## Tail mirror bottom devices in triode
+
+The first tail mirror used a 5/0.5 unit at 50 uA. Its Vgs was 0.84 V and its Vdsat near 0.3 V,
+while the low-voltage cascode left the bottom devices only about 0.2 V, so the bottom row sat in
+triode and the tail current followed the tail node. We widened the unit four times to 20/0.5.
+Its Vdsat is now about 0.15 V, and an operating point shows the bottom drain (NTAIL) at 0.21 V,
+0.19 V and 0.22 V at tt, slow_cold and fast_hot, with the tail at 2.0 mA at each.
+
+## Trim DAC reference not connected
+
+The pfet reference diode of trim_dac was drawn on an internal node instead of the IBDAC port, so
+the 25 uA sink of tail_mirror reached nothing and the cell gates floated. The trim_range bench
+showed a shift that did not scale with the code. The diode now sits on IBDAC, with a MIM
+capacitor to VDD that holds the cell gates against switching kicks.
+
+## Trim range too small at the first full scale
+
+With the first mirror the full scale was 125 uA and the trim_range bench gave 46.8 mV at tt,
+which leaves little room for 12% low loads at fast_hot. The DAC reference was raised to 25 uA
+into 10 units, so one unit is 2.5 uA and the full scale 155 uA. The range is now 64.5 mV at tt,
+71.6 mV at slow_cold and 57.8 mV at fast_hot (trim_range bench, smaller direction).
+
+## LO amplitude below the knee after the mirror change
+
+The LO sweep was first run with the old mirror and put the knee at 197.5 mV, so 200 mV per side
+was chosen. After the mirror was widened the tail node moved and the knee rose to 247 mV. At
+200 mV the gain sat 1.02 dB below the plateau, outside the 1 dB that the lo_plateau row allows.
+The chosen amplitude is now 250 mV per side at the pins, 0.6 dB below the plateau and still under
+the 300 mV headroom cap at slow_cold.
+
+## ngspice traps in the benches
+
+- `meas` does not accept `v(a,b)`, and `.meas` results are not visible in a control block. The
+  decks build the difference with `let` and measure it from the control block.
+- `$ROOT` is filled in only in the deck itself, not in files that it includes. The d_cosim model
+  line with the library path is therefore written in each deck, and the shared include refers to
+  the model by name.
+- `ngspice vlnggen` names its output after the first argument ending in `.v`, so with
+  SystemVerilog sources it writes a file called `.so`, and it exits with status zero when
+  Verilator fails. mk/cosim.mk renames the file and treats a missing library as the error.
