@@ -11,7 +11,7 @@ RUNS := runs
 
 include mk/cosim.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps blocks clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps bench-times blocks clean
 
 all: venv cosim
 
@@ -65,6 +65,17 @@ sweeps: all
 	  tools/record $(RUNS)/lo_sweep_$$corner.txt signoff sim signoff/wignull.toml lo_sweep --corner $$corner; \
 	done
 	tools/record $(RUNS)/iip3_slow_cold.txt signoff sim signoff/wignull.toml iip3 --corner slow_cold
+
+# BENCH RUN TIMES
+# one nominal run of each bench at tt, one after another so that each time is its own
+
+BENCHES := mixer calibration iip3 supply feedthrough trim_range lo_sweep
+
+bench-times: all
+	mkdir -p $(RUNS)
+	for bench in $(BENCHES); do \
+	  tools/record $(RUNS)/$${bench}_tt.txt signoff sim signoff/wignull.toml $$bench --corner tt --samples 0; \
+	done
 
 # BLOCK BENCHES
 # each block's own bench at every corner, in plain ngspice

@@ -13,14 +13,15 @@ XCLKBUFN CLKBUF CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=
 XCLKBUFP CLKBUF CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * STRONGARM
-* OUTN falls when INP is above INN
-XINPUTP DRAINP GATEP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 8 um2 for 1.8 mV pair sigma
-XINPUTN DRAINN GATEN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XLATCHNP OUTN OUTP DRAINP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ long enough to keep its offset below the pair
-XLATCHNN OUTP OUTN DRAINN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XLATCHPP OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* OUTN falls when INP is above INN. The tail is kept weak so that the input pair integrates at
+* low overdrive, which cuts the input-referred offset of the nfet latch pair from 0.5 to 0.2 of its own.
+XINPUTP DRAINP GATEP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ 16 um2 for 1.2 mV pair sigma
+XINPUTN DRAINN GATEN TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XLATCHNP OUTN OUTP DRAINP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 2.7 mV pair sigma, a fifth of it at the input
+XLATCHNN OUTP OUTN DRAINN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XLATCHPP OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ turns on after the decision is made, so small
 XLATCHPN OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XTAIL TAIL CLKBUF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ fast integration, sub-ns decision
+XTAIL TAIL CLKBUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak on purpose
 XPREOUTP OUTP CLKBUF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 25 ns of reset needs only a small switch
 XPREOUTN OUTN CLKBUF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPREDRAINP DRAINP CLKBUF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan followed. Each finding
+below gives the failing case as it applies to the design, its severity, what was done, and the
+bench or run that covers it. Findings 1 to 8 come from the first review and T1 to T3 from the
+second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - An LO sweep of separate 1 MHz IF transients needs about 13 us of 2.4 GHz simulation,
+       about 45 minutes in one deck, and ten mixer samples of 1.7 us take most of the rest.
+     - high
+     - The sweep steps the LO inside one transient and reads gain at 10 MHz IF in 100 ns
+       windows (1.68 us). Mismatch samples run the 0.6 us calibration deck, and LO rejection a
+       130 ns feedthrough deck.
+     - bench run times in runs/bench_times_tt.txt; lo_sweep at tt in CI
+   * - 2
+     - With no mismatch at slow_cold and fast_hot the offset is zero, so the offset and time
+       rows pass even with a comparator that never regenerates or a DAC that never settles.
+     - high
+     - The mixer bench draws about 30 mV of IF imbalance with a 21 kohm bench resistor on IFP,
+       and calibration time runs to the later of CAL_DONE and the last LO cycle whose mean
+       offset lies outside 12 mV.
+     - rows function_typical, function_corners, calibration_time
+   * - 3
+     - With zero-bias thresholds the headroom table overstates the switch Vds at slow_cold, so
+       a 0.4 V LO peak in the two-tone test leaves the on switch about 0.13 V.
+     - medium
+     - The LO is set at the knee of the sweep, 250 mV per side at the pins, under the 300 mV
+       cap. The iip3 bench was run at slow_cold with the first whole circuit.
+     - runs/iip3_slow_cold.txt; row iip3 at every corner
+   * - 4
+     - Gain rises at slow_cold and falls at fast_hot, because gm follows temperature and RL
+       follows the resistor corner, so slow_cold can reach the 14 dB limit.
+     - medium
+     - RL is set from the first transient so that tt sits near 9.5 dB, which leaves the
+       corner spread inside 6 to 14 dB.
+     - row conversion_gain at every corner
+   * - 5
+     - A sweep that starts at 200 mV is already flat for switches biased near threshold, so the
+       knee could only fall on the first point.
+     - medium
+     - The sweep runs from 50 to 700 mV per side.
+     - rows lo_knee_inside and lo_plateau
+   * - 6
+     - The trim range at the lowest RL falls below 40 mV with a 110 uA full scale, and a
+       reference leg at another Vds adds error.
+     - medium
+     - The full scale is 155 uA (2.5 uA units), and the reference diode is a long-channel pfet
+       (L = 2 um) so that the cells copy it within a few percent across their Vds.
+     - row trim_range at every corner
+   * - 7
+     - Without a reset the SAR registers start unknown, and silicon could power up with a
+       random code.
+     - low
+     - RST_N clears the code and CAL_DONE. A rising CAL_EN starts one calibration, and the
+       code is held afterwards.
+     - the mixer and calibration benches start from RST_N; the Icarus reset test is not
+       built yet and is listed in signoff/pending
+   * - 8
+     - The gm pair's DC mismatch is chopped by the quad into a square wave at the LO, about
+       -27 dBc at the IF against a -30 dBm input, so the -50 dBc stretch row fails on symmetry
+       alone.
+     - low
+     - None yet. The stretch row is printed in every CI run. A larger gm pair and a
+       differential IF capacitor are the levers, to be weighed against IM3 at 40 MHz.
+     - feedthrough bench, stretch row lo_rejection in 10 seeded samples
+   * - T1
+     - At the gain the plan aims for, RL near 360 ohm with a 125 uA full scale gives about
+       45 mV at tt and under 40 mV with low loads, and no row held the range. The mixer rows
+       impose only 30 mV in one direction, so a range of about 20 mV passed them.
+     - medium
+     - The full scale was raised to 155 uA, and a project row holds range_mv, the smaller of
+       the two directions, at 40 mV or more at every corner.
+     - row trim_range at every corner
+   * - T2
+     - The model's gain is to be compared with a transistor run, but a schematic run can
+       agree with the model while wiring capacitance lowers the drawn core's gain, so the
+       comparison passes when the true error is large.
+     - medium
+     - Not built yet. When the core is drawn, the model bench compares with the extracted core
+       at the same corner, takes the core's parameters from it, and fails when that netlist is
+       missing.
+     - listed in signoff/pending under the model_gain row
+   * - T3
+     - The LO port has no termination, so "50 ohm per side" can be read as a matched source
+       whose open-circuit voltage is twice the pin voltage. A user who sets the generator to
+       the chosen amplitude into a matched load would put about twice the planned swing on
+       the gates.
+     - medium
+     - The LO port is unterminated and driven from 50 ohm per side, and every LO amplitude is
+       the peak voltage per side at the LO pins. The bench source is scaled so that the pins
+       reach the chosen amplitude, and each bench prints lo_pin_mv.
+     - lo_pin_mv printed by every whole-circuit bench
