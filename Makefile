@@ -11,7 +11,7 @@ RUNS := runs
 
 include mk/cosim.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps bench-times blocks clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples bench-times blocks clean
 
 all: venv cosim
 
@@ -53,7 +53,7 @@ LO_SWEEP_TT := build/signoff/wignull.sim.lo_sweep/spec/lo_sweep/tt
 lo-plot: all
 	mkdir -p $(RUNS)
 	tools/record $(RUNS)/lo_sweep_tt.txt signoff sim signoff/wignull.toml lo_sweep --corner tt
-	python3 tools/plot_lo_sweep.py $(LO_SWEEP_TT)/lo_sweep.csv $(RUNS)/lo_sweep_tt.txt doc/lo_sweep.png \
+	python3 tools/plot_lo_sweep.py $(LO_SWEEP_TT)/lo_sweep.csv $(LO_SWEEP_TT)/post.log doc/lo_sweep.png \
 	  "schematic, tt, run runs/lo_sweep_tt.txt"
 
 # RECORDED SWEEPS
@@ -66,10 +66,30 @@ sweeps: all
 	done
 	tools/record $(RUNS)/iip3_slow_cold.txt signoff sim signoff/wignull.toml iip3 --corner slow_cold
 
-# BENCH RUN TIMES
-# one nominal run of each bench at tt, one after another so that each time is its own
+# MIXER AT THE CORNERS, CALIBRATION SAMPLES
+# the whole mixer at the two extreme corners, and the ten seeded calibration samples
+# at tt with each sample's offsets before and after trim
 
-BENCHES := mixer calibration iip3 supply feedthrough trim_range lo_sweep
+CAL_SAMPLES := build/signoff/wignull.sim.calibration/spec/calibration
+
+mixer-corners: all
+	mkdir -p $(RUNS)
+	for corner in slow_cold fast_hot; do \
+	  tools/record $(RUNS)/mixer_$$corner.txt signoff sim signoff/wignull.toml mixer --corner $$corner; \
+	done
+
+calibration-samples: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/calibration_samples_tt.txt signoff sim signoff/wignull.toml calibration --corner tt
+	for log in $(CAL_SAMPLES)/tt_sample_*/run.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(grep -h '_mv = ' $$log | tr -s ' \n' ' ')"; \
+	done | sort -V >> $(RUNS)/calibration_samples_tt.txt
+
+# BENCH RUN TIMES
+# one nominal run of each bench at tt, one after another so that each time is its own;
+# lo-plot records the time of lo_sweep
+
+BENCHES := mixer calibration iip3 supply feedthrough trim_range
 
 bench-times: all
 	mkdir -p $(RUNS)

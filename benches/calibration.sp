@@ -19,10 +19,10 @@ RRST NRST RST_N 100
 REN NEN CAL_EN 100
 XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
 
-* At the default reltol the step collapses to 1e-23 s on a clock edge once the comparator
-* regenerates next to the logic bridges, so this deck runs at reltol=1e-4.
+* At the default reltol and a 5 ps step the step collapsed to 1e-23 s on a clock edge once the comparator
+* regenerated next to the logic bridges, so this deck runs at reltol=1e-4.
 .options reltol=1e-4
-.tran 5p 600n 0 5p
+.tran 10p 600n 0 10p
 
 .control
 run

@@ -22,7 +22,7 @@ second.
      - The sweep steps the LO inside one transient and reads gain at 10 MHz IF in 100 ns
        windows (1.68 us). Mismatch samples run the 0.6 us calibration deck, and LO rejection a
        130 ns feedthrough deck.
-     - bench run times in runs/bench_times_tt.txt; lo_sweep at tt in CI
+     - run times of each bench at tt in runs/BENCH_tt.txt; lo_sweep at tt in CI
    * - 2
      - With no mismatch at slow_cold and fast_hot the offset is zero, so the offset and time
        rows pass even with a comparator that never regenerates or a DAC that never settles.

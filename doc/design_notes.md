@@ -33,6 +33,26 @@ was chosen. After the mirror was widened the tail node moved and the knee rose t
 The chosen amplitude is now 250 mV per side at the pins, 0.6 dB below the plateau and still under
 the 300 mV headroom cap at slow_cold.
 
+## Comparator offset against the residual budget
+
+The first sense amplifier had an 8/1 input pair, a 2/0.3 nfet latch pair and a 4/0.15 tail. A
+strong tail lets the latch pair decide at high overdrive, so its own mismatch reaches the input
+almost undivided, and the ten seeded calibration samples spent about half of the 12 mV residual
+limit on the comparator (that run was not kept). The input pair is now 16/1, the nfet latch pair
+8/0.5 and the tail a weak 1/0.5, so the pair integrates at low overdrive before the latch fires.
+The block bench still decides every step of its sequence, down to 1 mV, at all three corners,
+with the slowest decision 3.3 ns after the clock at slow_cold (runs/block_sense_amp_slow_cold.txt). The worst residual of the ten
+samples at tt is now 3.14 mV (runs/calibration_samples_tt.txt, schematic).
+
+## Time step collapse at a clock edge
+
+With a 5 ps maximum step and the default reltol, the whole-circuit decks stopped with "timestep
+too small" at the clock edge near 260 ns, where the comparator regenerates next to the logic
+bridges. method=gear and a minimum break point did not cure it. reltol=1e-4 did, and the mixer
+and calibration decks run with it. Their maximum step is 10 ps. At tt the mixer deck gave the
+same gain (9.508 dB) and calibration time at 10 ps as at 5 ps, and offsets within 5 uV (runs in a
+working folder, not kept).
+
 ## ngspice traps in the benches
 
 - `meas` does not accept `v(a,b)`, and `.meas` results are not visible in a control block. The
