@@ -53,7 +53,36 @@ CAL_EN does.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with the estimated wire loads of each block, in ngspice with
+the SKY130 models; the Gilbert core is not drawn yet, so no figure is from an extracted layout.
+Each names the run in runs/ that printed it.
+
+| row | figure | limit | tt | slow_cold | fast_hot | runs |
+|---|---|---|---|---|---|---|
+| conversion_gain | mixer.gain_db | 6 to 14 dB | 9.51 | 11.51 | 7.07 | mixer_tt.txt, mixer_slow_cold.txt, mixer_fast_hot.txt |
+| function_typical, function_corners | mixer.offset_after_mv, from -27.2 mV imposed at tt | at most 12 mV | 0.12 | 0.85 | 0.49 | mixer_*.txt |
+| calibration_time | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | mixer_*.txt |
+| residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.14 | not run | not run | calibration_samples_tt.txt |
+| iip3 | iip3.iip3_dbm | at least -8 dBm | -1.13 | -2.73 | not run | iip3_tt.txt, iip3_slow_cold.txt |
+| supply_current | supply.idd_ma | at most 5 mA at tt | 2.29 | | | supply_tt.txt |
+| lo_rejection (stretch) | feedthrough.lo_rejection_db, nominal without mismatch | at least 50 dB | 82.8 | | | feedthrough_tt.txt |
+| trim_range (own row) | trim_range.range_mv | at least 40 mV | 67.1 | | | trim_range_tt.txt |
+| lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.48 | 0.32 | 0.64 | lo_sweep_*.txt |
+| noise_figure | model.nf_ssb_db | at most 18 dB | not built | | | signoff/pending |
+| model_gain | model.gain_error_db | at most 0.5 dB | not built | | | signoff/pending |
+
+The knee of the LO sweep is at 197.5 mV per side at tt and slow_cold and 247.1 mV at fast_hot;
+doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
+the offset before trim ranges from -2.3 to 6.6 mV with no imposed imbalance, and after trim from
+0.10 to 3.14 mV. The sense amplifier's block bench decides every step of its sequence at all
+three corners (runs/block_sense_amp_*.txt). The residual offset row runs at tt only, as the
+specification asks; iip3 at fast_hot and the trim range at the outer corners run in CI through
+`signoff run`, whose output is printed by .ci/run and not kept in runs/.
+
+Run times at tt on one ngspice thread, each the last line of its run file: mixer 301 s (run
+alone on the machine; the limit for this deck is 6 minutes), calibration 140 s, iip3 63 s,
+supply 29 s, feedthrough 38 s, trim_range 68 s, lo_sweep 466 s (outside CI), the ten calibration
+samples 297 s on eight cores, and the block benches 6 s (sense_amp) and 1 s (cal_sar_cosim).
 
 ## Using it
 
@@ -79,6 +108,8 @@ Longer runs are make targets whose output goes to runs/, failures included:
 |---|---|
 | `make lo-plot` | the LO sweep at tt, and doc/lo_sweep.png from it |
 | `make sweeps` | the LO sweep at slow_cold and fast_hot, and iip3 at slow_cold |
+| `make mixer-corners` | the whole mixer at slow_cold and fast_hot |
+| `make calibration-samples` | the ten seeded calibration samples at tt, with each sample's offsets before and after trim |
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
 | `make blocks` | each block bench in benches/blocks at every corner |
 

@@ -28,10 +28,15 @@ into 10 units, so one unit is 2.5 uA and the full scale 155 uA. The range is now
 ## LO amplitude below the knee after the mirror change
 
 The LO sweep was first run with the old mirror and put the knee at 197.5 mV, so 200 mV per side
-was chosen. After the mirror was widened the tail node moved and the knee rose to 247 mV. At
-200 mV the gain sat 1.02 dB below the plateau, outside the 1 dB that the lo_plateau row allows.
-The chosen amplitude is now 250 mV per side at the pins, 0.6 dB below the plateau and still under
-the 300 mV headroom cap at slow_cold.
+was chosen. After the mirror was widened the tail node moved, and one sweep at tt in a working
+folder (not kept) put the knee at 247 mV; at 200 mV the gain sat 1.02 dB below the plateau,
+outside the 1 dB that the lo_plateau row allows. The chosen amplitude was moved to 250 mV per side
+at the pins. The sweeps kept in runs/ (schematic, with the present sense amplifier and 10 ps
+step) put the knee at 197.5 mV at tt and slow_cold and at 247.1 mV at fast_hot
+(runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt). 250 mV stays
+the choice, since it is the knee of the worst corner: the gain there is 0.48, 0.32 and 0.64 dB
+below the plateau at tt, slow_cold and fast_hot, and it is under the 300 mV headroom cap at
+slow_cold.
 
 ## Comparator offset against the residual budget
 
