@@ -11,7 +11,7 @@ RUNS := runs
 
 include mk/cosim.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples bench-times blocks clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples bench-times blocks clean
 
 all: venv cosim
 
@@ -77,6 +77,10 @@ mixer-corners: all
 	for corner in slow_cold fast_hot; do \
 	  tools/record $(RUNS)/mixer_$$corner.txt signoff sim signoff/wignull.toml mixer --corner $$corner; \
 	done
+
+feedthrough-samples: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/feedthrough_samples_tt.txt signoff sim signoff/wignull.toml feedthrough --corner tt
 
 calibration-samples: all
 	mkdir -p $(RUNS)

@@ -73,7 +73,9 @@ second.
      - low
      - None yet. The stretch row is printed in every CI run. A larger gm pair and a
        differential IF capacitor are the levers, to be weighed against IM3 at 40 MHz.
-     - feedthrough bench, stretch row lo_rejection in 10 seeded samples
+     - feedthrough bench, stretch row lo_rejection in 10 seeded samples: 22.8 dB worst on
+       the schematic, 9 of 10 samples under 50 dB (runs/feedthrough_samples_tt.txt); listed
+       in signoff/pending
    * - T1
      - At the gain the plan aims for, RL near 360 ohm with a 125 uA full scale gives about
        45 mV at tt and under 40 mV with low loads, and no row held the range. The mixer rows

@@ -65,7 +65,7 @@ Each names the run in runs/ that printed it.
 | residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.14 | not run | not run | calibration_samples_tt.txt |
 | iip3 | iip3.iip3_dbm | at least -8 dBm | -1.13 | -2.73 | not run | iip3_tt.txt, iip3_slow_cold.txt |
 | supply_current | supply.idd_ma | at most 5 mA at tt | 2.29 | | | supply_tt.txt |
-| lo_rejection (stretch) | feedthrough.lo_rejection_db, nominal without mismatch | at least 50 dB | 82.8 | | | feedthrough_tt.txt |
+| lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (82.8 nominal) | at least 50 dB | 22.8, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
 | trim_range (own row) | trim_range.range_mv | at least 40 mV | 67.1 | | | trim_range_tt.txt |
 | lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.48 | 0.32 | 0.64 | lo_sweep_*.txt |
 | noise_figure | model.nf_ssb_db | at most 18 dB | not built | | | signoff/pending |
@@ -109,6 +109,7 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make lo-plot` | the LO sweep at tt, and doc/lo_sweep.png from it |
 | `make sweeps` | the LO sweep at slow_cold and fast_hot, and iip3 at slow_cold |
 | `make mixer-corners` | the whole mixer at slow_cold and fast_hot |
+| `make feedthrough-samples` | the ten seeded LO feedthrough samples at tt |
 | `make calibration-samples` | the ten seeded calibration samples at tt, with each sample's offsets before and after trim |
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
 | `make blocks` | each block bench in benches/blocks at every corner |
