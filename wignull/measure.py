@@ -24,13 +24,8 @@ def window(time, values, start, stop, points):
 
 def cycle_average(time, values, period, start, count):
     """Average of a record over exactly `count` periods (s) from `start` (s), by the trapezoidal rule."""
-    time, values = _record(time, values)
-    if not period > 0:
-        raise MeasurementError(f"period must be positive, got {period!r}")
-    count = _count(count, 1, "count")
+    time, values, count = _periods(time, values, period, start, count)
     stop = start + count * period
-    _span(time, start, stop)
-
     inside = (time > start) & (time < stop)
     instants = np.concatenate(([start], time[inside], [stop]))
     samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
@@ -39,13 +34,8 @@ def cycle_average(time, values, period, start, count):
 
 def cycle_means(time, values, period, start, count):
     """Averages of a record over each of `count` consecutive periods (s) from `start` (s), by the trapezoidal rule."""
-    time, values = _record(time, values)
-    if not period > 0:
-        raise MeasurementError(f"period must be positive, got {period!r}")
-    count = _count(count, 1, "count")
+    time, values, count = _periods(time, values, period, start, count)
     edges = start + period * np.arange(count + 1)
-    _span(time, edges[0], edges[-1])
-
     area = integrate.cumulative_trapezoid(values, time, initial=0)
     return np.diff(np.interp(edges, time, area)) / period
 
@@ -250,6 +240,16 @@ def _span(time, start, stop):
         raise MeasurementError(
             f"window [{start:.6g}, {stop:.6g}) s lies outside the record [{time[0]:.6g}, {time[-1]:.6g}] s"
         )
+
+
+def _periods(time, values, period, start, count):
+    """The checked record and period count, for `count` whole periods (s) from `start` (s)."""
+    time, values = _record(time, values)
+    if not period > 0:
+        raise MeasurementError(f"period must be positive, got {period!r}")
+    count = _count(count, 1, "count")
+    _span(time, start, start + count * period)
+    return time, values, count
 
 
 def _count(value, minimum, name):
