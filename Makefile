@@ -66,9 +66,9 @@ sweeps: all
 	done
 	tools/record $(RUNS)/iip3_slow_cold.txt signoff sim signoff/wignull.toml iip3 --corner slow_cold
 
-# MIXER AT THE CORNERS, CALIBRATION SAMPLES
-# the whole mixer at the two extreme corners, and the ten seeded calibration samples
-# at tt with each sample's offsets before and after trim
+# MIXER AT THE CORNERS, SEEDED SAMPLES
+# the whole mixer at the two extreme corners, the ten seeded LO feedthrough samples,
+# and the ten seeded calibration samples at tt with each sample's offsets before and after trim
 
 CAL_SAMPLES := build/signoff/wignull.sim.calibration/spec/calibration
 
