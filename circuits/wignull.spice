@@ -4,7 +4,7 @@
 
 XBIAS VDD VSS IREF TAIL VBP IBDAC tail_mirror
 XINPUT VDD VSS VBP RFP RFN LOP LON RFGP RFGN LOGP LOGN input_bias
-XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL IFP IFN gilbert_core
+XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN gilbert_core
 XTRIM VDD VSS IFP IFN IBDAC TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
 XSENSE VDD VSS IFP IFN CLK CMP sense_amp
 
