@@ -1,6 +1,6 @@
-* Tail current source and bias legs: IREF 50 uA into a low-voltage cascode nfet mirror
+* Tail current source, bleed sources and bias legs: IREF 50 uA into a low-voltage cascode nfet mirror
 
-.subckt tail_mirror VDD VSS IREF TAIL VBP IBDAC
+.subckt tail_mirror VDD VSS IREF TAIL VBP IBDAC GMDP GMDN
 
 * REFERENCE BRANCH
 * IREF pin is the gate node of the bottom row, held one Vgs up by the reference cascode
@@ -12,15 +12,32 @@ XMTAILC TAIL VCN NTAIL VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=5
 XMTAILB NTAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98  $ 40 units, 2 mA
 
 * CASCODE GATE
-* 50 uA into a narrow diode sets VCN one cascode Vgs plus a bottom Vdsat and 50 mV above ground
-XMCB VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ VCN near 1.0 V: bottom Vds 0.2 V, cascode Vds 0.13 V at tt
-XPCB VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ 50 uA copy of the pfet diode
+* 50 uA into a narrow diode sets VCN one cascode Vgs plus about 0.18 V above ground
+XMCB VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bottom Vds 0.18 V leaves the cascode Vdsat plus 60 mV at fast_hot
+XPCB VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86  $ 50 uA copy of the pfet diode
 
 * PFET BIAS DIODE
 * one nfet unit with its own cascode sinks 50 uA through the pfet diode that makes VBP
 XMPBC VBP VCN NPBB VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMPBB NPBB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPDIODE VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ L=1 for output resistance in the bias copies
+XPDIODE VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86  $ Vov near 0.1 V, so the copies keep Vdsat low; 20/1 took 1.34 V at slow_cold
+
+* START-UP
+* With VCN at ground the reference cascode is off, IREF rises to its source's compliance and no leg
+* conducts. A weak pull-up then lifts NSTART, and XSTARTINJ pulls VBP down until VCN comes up and
+* XSTARTSENSE shuts it off again. In normal operation NSTART sits within millivolts of ground.
+XSTARTPULL NSTART VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.8 to 2.2 uA over the corners
+XSTARTSENSE NSTART VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sinks far more than the pull-up once VCN passes Vth
+XSTARTINJ VBP NSTART VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tens of uA from VBP while NSTART is high
+
+* BLEED SOURCES
+* 0.5 mA into each gm drain, so the quad carries half the gm current and its flicker noise falls.
+* The lvt diode keeps VBLEED above 0.4 V at slow_cold for its cascoded nfet sink.
+XMBLC VBLEED VCN NBLB VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMBLB NBLB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XPBLD VBLEED VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16  $ 50 uA
+XPBLP GMDP VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64  $ 10 diodes, 0.5 mA
+XPBLN GMDN VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 
 * DAC REFERENCE SINK
 * 25 uA: half a unit, cascoded like the tail
@@ -32,5 +49,8 @@ CWTAIL TAIL VSS 15f
 CWIREF IREF VSS 10f
 CWVBP VBP VSS 10f
 CWVCN VCN VSS 10f
+CWVBLEED VBLEED VSS 10f
+CWGMDP GMDP VSS 10f
+CWGMDN GMDN VSS 10f
 
 .ends tail_mirror

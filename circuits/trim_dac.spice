@@ -21,17 +21,17 @@ XNP2 GN S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436
 
 * REFERENCE
 * sunk 25 uA by the tail mirror into 10 units, so one unit is 2.5 uA and full scale (63 units) 155 uA
-XPREF IBDAC IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ L=2 keeps the cells within 3% at 0.45 V Vsd
+XPREF IBDAC IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18  $ L=2 keeps the cells within a few percent of it across their low Vsd
 XCIBDAC IBDAC VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the cell gates against switching kicks
 
 * CURRENT CELLS
-* unit 4/2 at 2.5 uA saturates above about 0.3 V, inside the 0.45 V load drop
-XPC0 NC0 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 unit
-XPC1 NC1 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 2 units
-XPC2 NC2 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 4 units
-XPC3 NC3 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ 8 units
-XPC4 NC4 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ 16 units
-XPC5 NC5 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86  $ 32 units
+* unit 16/2 at 2.5 uA has Vdsat near 0.1 V, inside the 0.18 V load drop of fast_hot
+XPC0 NC0 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 1 unit
+XPC1 NC1 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ 2 units
+XPC2 NC2 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ 4 units
+XPC3 NC3 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86  $ 8 units
+XPC4 NC4 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14  $ 16 units
+XPC5 NC5 IBDAC VDD VDD sky130_fd_pr__pfet_01v8 w=512 l=2 nf=128 ad=74.24 as=75.4 pd=549.12 ps=557.7  $ 32 units
 
 * STEERING SWITCHES
 * each cell goes to IFP, IFN or the dump; switch W grows with the cell so its drop stays under 30 mV

@@ -2,7 +2,7 @@
 
 .subckt wignull VDD VSS RFP RFN LOP LON IREF CLK IFP IFN CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-XBIAS VDD VSS IREF TAIL VBP IBDAC tail_mirror
+XBIAS VDD VSS IREF TAIL VBP IBDAC GMDP GMDN tail_mirror
 XINPUT VDD VSS VBP RFP RFN LOP LON RFGP RFGN LOGP LOGN input_bias
 XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN gilbert_core
 XTRIM VDD VSS IFP IFN IBDAC TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
