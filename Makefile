@@ -93,7 +93,7 @@ calibration-samples: all
 # one nominal run of each bench at tt, one after another so that each time is its own;
 # lo-plot records the time of lo_sweep
 
-BENCHES := mixer calibration iip3 supply feedthrough trim_range
+BENCHES := mixer calibration iip3 supply feedthrough trim_range startup
 
 bench-times: all
 	mkdir -p $(RUNS)
