@@ -11,7 +11,7 @@ RUNS := runs
 
 include mk/cosim.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples bench-times blocks clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples iip3-samples bench-times blocks clean
 
 all: venv cosim
 
@@ -67,7 +67,7 @@ sweeps: all
 	tools/record $(RUNS)/iip3_slow_cold.txt signoff sim signoff/wignull.toml iip3 --corner slow_cold
 
 # MIXER AT THE CORNERS, SEEDED SAMPLES
-# the whole mixer at the two extreme corners, the ten seeded LO feedthrough samples,
+# the whole mixer at the two extreme corners, the ten seeded LO feedthrough and iip3 samples,
 # and the ten seeded calibration samples at tt with each sample's offsets before and after trim
 
 CAL_SAMPLES := build/signoff/wignull.sim.calibration/spec/calibration
@@ -88,6 +88,16 @@ calibration-samples: all
 	for log in $(CAL_SAMPLES)/tt_sample_*/run.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '_mv = ' $$log | tr -s ' \n' ' ')"; \
 	done | sort -V >> $(RUNS)/calibration_samples_tt.txt
+
+IIP3_SAMPLES := build/signoff/wignull.sim.iip3/spec/iip3
+
+iip3-samples: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/iip3_samples_tt.txt signoff sim signoff/wignull.toml iip3 --corner tt
+	for log in $(IIP3_SAMPLES)/tt_sample_*/run.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(grep -hE '^(iip3_dbm|gain_db) = ' $$log | tr -s ' \n' ' ')"; \
+	done | sort -V >> $(RUNS)/iip3_samples_tt.txt
+	python3 tools/spread.py $(RUNS)/iip3_samples_tt.txt iip3_dbm gain_db >> $(RUNS)/iip3_samples_tt.txt
 
 # BENCH RUN TIMES
 # one nominal run of each bench at tt, one after another so that each time is its own;

@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata iip3.txt v(ifp) v(ifn) v(lop)
+wrdata iip3.txt v(ifp) v(ifn) v(lop) v(rfp) v(rfn)
 quit
 .endc
 

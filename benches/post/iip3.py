@@ -13,7 +13,7 @@ POINTS = 40000  # 200 GHz resampling, far above the LO harmonics at the IF
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    record = wrdata.read(folder / "iip3.txt", ("v(ifp)", "v(ifn)", "v(lop)"))
+    record = wrdata.read(folder / "iip3.txt", ("v(ifp)", "v(ifn)", "v(lop)", "v(rfp)", "v(rfn)"))
     time = record["time"]
     frequencies, spectrum = measure.coherent_spectrum(time, record["v(ifp)"] - record["v(ifn)"], *WINDOW_S, POINTS)
 
@@ -25,9 +25,14 @@ def main():
     low, high, worst = measure.iip3_dbm(INPUT_DBM, fundamental_low, fundamental_high, im3_low, im3_high)
     lo_pin, _, _ = measure.sine_fit(time, record["v(lop)"], LO_HZ, *WINDOW_S)
 
+    # small-signal gain of the lower tone, IF differential over RF differential at the pins
+    _, rf_spectrum = measure.coherent_spectrum(time, record["v(rfp)"] - record["v(rfn)"], *WINDOW_S, POINTS)
+    rf_low = measure.tone(frequencies, rf_spectrum, 2.42e9)
+
     print(f"iip3_im3_10mhz_dbm = {low:.2f}")
     print(f"iip3_im3_40mhz_dbm = {high:.2f}")
     print(f"iip3_dbm = {worst:.2f}")
+    print(f"gain_db = {measure.gain_db(fundamental_low, rf_low):.3f}")
     print(f"lo_pin_mv = {lo_pin * 1e3:.1f}")
     return 0
 
