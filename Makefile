@@ -62,9 +62,11 @@ lo-plot: all
 sweeps: all
 	mkdir -p $(RUNS)
 	for corner in slow_cold fast_hot; do \
-	  tools/record $(RUNS)/lo_sweep_$$corner.txt signoff sim signoff/wignull.toml lo_sweep --corner $$corner; \
+	  tools/record $(RUNS)/lo_sweep_$$corner.txt signoff sim signoff/wignull.toml lo_sweep --corner $$corner \
+	    --out build/signoff/lo_sweep_$$corner; \
 	done
-	tools/record $(RUNS)/iip3_slow_cold.txt signoff sim signoff/wignull.toml iip3 --corner slow_cold
+	tools/record $(RUNS)/iip3_slow_cold.txt signoff sim signoff/wignull.toml iip3 --corner slow_cold --samples 0 \
+	  --out build/signoff/iip3_slow_cold
 
 # MIXER AT THE CORNERS, SEEDED SAMPLES
 # the whole mixer at the two extreme corners, the ten seeded LO feedthrough and iip3 samples,
