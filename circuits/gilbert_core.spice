@@ -15,8 +15,8 @@ XMSW3 IFN LOGP GMDN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.
 XMSW4 IFP LOGN GMDN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * LOADS
-XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=9.6  $ about 610 ohm: 10.5 dB at tt with the knee LO
-XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=9.6
+XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=9.9  $ about 630 ohm: 10.5 dB at tt with the knee LO
+XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=9.9
 
 * WIRE LOADS (estimated)
 CWGMDP GMDP VSS 10f

@@ -3,7 +3,7 @@
 * LO AMPLITUDE
 * Peak volts per side at the LO pins, at the knee of the LO sweep. The pins are
 * unterminated, so lo_drive sets its open-circuit voltage to land this at the pins.
-.param lo_amp = 0.25
+.param lo_amp = 0.2
 
 * LO, 50 OHM PER SIDE
 * The 2 pF couplers and the switch gates pull the pins about 1.2% below the
