@@ -68,3 +68,29 @@ working folder, not kept).
 - `ngspice vlnggen` names its output after the first argument ending in `.v`, so with
   SystemVerilog sources it writes a file called `.so`, and it exits with status zero when
   Verilator fails. mk/cosim.mk renames the file and treats a missing library as the error.
+
+## Bias loop with a zero-current state
+
+In the first tail mirror the cascode gate VCN came only from XPCB, whose gate VBP came from the
+pfet diode, whose current ran through XMPBC, gated by VCN. A supply ramp from zero with no
+operating point left the whole loop at zero current: VCN at 64 mV, the tail off after 20 us, and
+the IREF pin pushed to its source's compliance. Every bench started from `.op`, which finds the
+working state, so none showed it. A start-up leg now breaks the zero state. A weak long pfet lifts
+NSTART while VCN is low, XSTARTINJ pulls VBP down until the loop conducts, and XSTARTSENSE then
+holds NSTART within millivolts of ground. The startup bench ramps VDD from zero in 1 us with no
+operating point, the LO off and a reference whose compliance ends at the supply. It gives a tail
+ratio of 1.00 at tt, slow_cold and fast_hot (runs/startup_*.txt, schematic).
+
+## Operating-point value lost after the transient
+
+The startup deck first kept the operating-point tail current in a `let` vector and divided by it
+after `tran`. The vector belongs to the op plot, and once `tran` made its own plot current the
+deck no longer found it. The deck now reads it as `op1.tail_op` and stops with an error when it is
+not positive.
+
+## Records cut short
+
+The machine was shut down three times while benches ran, and the records in runs/ that were
+being written stopped part way. tools/record writes the exit status last, so a record without
+that line is incomplete. Each such record was restored from the last commit or run again; none
+is kept.
