@@ -31,12 +31,14 @@ The LO sweep was first run with the old mirror and put the knee at 197.5 mV, so 
 was chosen. After the mirror was widened the tail node moved, and one sweep at tt in a working
 folder (not kept) put the knee at 247 mV; at 200 mV the gain sat 1.02 dB below the plateau,
 outside the 1 dB that the lo_plateau row allows. The chosen amplitude was moved to 250 mV per side
-at the pins. The sweeps kept in runs/ (schematic, with the present sense amplifier and 10 ps
-step) put the knee at 197.5 mV at tt and slow_cold and at 247.1 mV at fast_hot
-(runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt). 250 mV stays
-the choice, since it is the knee of the worst corner: the gain there is 0.48, 0.32 and 0.64 dB
-below the plateau at tt, slow_cold and fast_hot, and it is under the 300 mV headroom cap at
-slow_cold.
+at the pins, the knee of the worst corner at that time.
+
+With the bias start-up, the bleed sources and the 9.9 um loads the sweeps at the three corners put
+the knee at 197.7 mV at tt and fast_hot and at 148.1 mV at slow_cold (runs/lo_sweep_tt.txt,
+runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt, schematic). The LO is now 200 mV per
+side, the knee of the worst corner. The gain there is 0.54, 0.51 and 0.63 dB below the plateau at
+tt, slow_cold and fast_hot. The loads were lengthened from 9.6 to 9.9 um to win back the 0.3 dB
+that the lower LO costs.
 
 ## Comparator offset against the residual budget
 
