@@ -11,7 +11,7 @@ RUNS := runs
 
 include mk/cosim.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples bench-times blocks clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples bench-times blocks noise op-table crossings clean
 
 all: venv cosim
 
@@ -110,6 +110,36 @@ blocks: all
 	  for bench in benches/blocks/*.sp; do \
 	    tools/record $(RUNS)/block_$$(basename $$bench .sp)_$$corner.txt tools/blockbench $$bench $$corner; \
 	  done; \
+	done
+
+# NOISE FIGURE ESTIMATE
+# frozen-LO .noise of the whole circuit at tt, combined over the LO cycle
+
+noise: all
+	mkdir -p $(RUNS)
+	PYTHONPATH=$(CURDIR) tools/record $(RUNS)/noise_tt.txt python3 benches/noise_estimate.py --corner tt --out build/noise/tt
+
+# OPERATING POINTS
+# every core and bias transistor with its headroom over Vdsat, at the three corners
+
+op-table: all
+	mkdir -p $(RUNS)
+	for corner in $(CORNERS); do \
+	  PYTHONPATH=$(CURDIR) tools/record $(RUNS)/op_$$corner.txt python3 benches/op_table.py --corner $$corner --out build/op/$$corner; \
+	done
+
+# CROSSINGS
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI;
+# the mixer run holds the gain and function rows of the core and the input bias
+
+CROSSINGS := ss_cold_high_supply ss_cold_nominal_passives ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives tt_cold tt_hot
+CROSSING_BENCHES := startup supply trim_range iip3 mixer
+CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+
+crossings: all
+	mkdir -p $(RUNS)
+	for corner in $(CROSSINGS); do \
+	  tools/record $(RUNS)/crossing_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner $(CROSSING_BENCHES); \
 	done
 
 clean:

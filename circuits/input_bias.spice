@@ -21,16 +21,16 @@ XRFEEDLOP LOCM LOGP VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XRFEEDLON LOCM LOGN VSS sky130_fd_pr__res_high_po w=0.69 l=40
 
 * RF COMMON MODE REPLICA
-* 1/40 of a gm device at 1/40 of its current, on a resistor that copies the tail voltage
+* 1/60 of a gm device at 1/60 of its current, on a resistor that copies the tail voltage
 XPRF RFCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ 25 uA, half the pfet diode
-XMRFREP RFCM RFCM NRFTAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ gm device / 40
+XMRFREP RFCM RFCM NRFTAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ gm device / 60
 XRRFTAIL NRFTAIL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=34  $ 16 kohm x 25 uA: tail at 0.38 V
 XCRFCM RFCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF decoupling
 
 * LO COMMON MODE REPLICA
-* 1/20 of a switch at 1/20 of its balance current, source held where the gm drains must sit
+* 1/10 of a switch at 1/10 of its balance current, source held where the gm drains must sit
 XPLO LOCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ 25 uA
-XMLOREP LOCM LOCM NGMDRAIN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ switch / 10 at the bled switch current
+XMLOREP LOCM LOCM NGMDRAIN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ switch / 10 at the bled switch current
 XRGMDRAIN NGMDRAIN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50  $ 24 kohm x 25 uA: gm drains at 0.6 V
 XCLOCM LOCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -7,9 +7,12 @@
 XMREFC IREF VCN NREF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ cascode unit, L=0.15 keeps its Vgs low
 XMREFB NREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ unit: 50 uA at 20/0.5 keeps Vdsat near 0.15 V
 
-* TAIL OUTPUT, 40 UNITS
+* TAIL OUTPUT, 60 UNITS
+* split in two instances per row, since one instance of 1200 um finds no model bin
 XMTAILC TAIL VCN NTAIL VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78  $ 40 cascode units
-XMTAILB NTAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98  $ 40 units, 2 mA
+XMTAILC2 TAIL VCN NTAIL VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18  $ 20 cascode units
+XMTAILB NTAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98  $ 40 units
+XMTAILB2 NTAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78  $ 20 units, 3 mA in all
 
 * CASCODE GATE
 * 50 uA into a narrow diode sets VCN one cascode Vgs plus about 0.18 V above ground
@@ -31,13 +34,14 @@ XSTARTSENSE NSTART VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0
 XSTARTINJ VBP NSTART VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tens of uA from VBP while NSTART is high
 
 * BLEED SOURCES
-* 0.5 mA into each gm drain, so the quad carries half the gm current and its flicker noise falls.
+* 1 mA into each gm drain, so the quad carries a third of the gm current and its flicker noise falls.
+* L=2 keeps the bleed's gm, and so its white noise at the gm drains, low.
 * The lvt diode keeps VBLEED above 0.4 V at slow_cold for its cascoded nfet sink.
 XMBLC VBLEED VCN NBLB VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMBLB NBLB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPBLD VBLEED VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16  $ 50 uA
-XPBLP GMDP VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64  $ 10 diodes, 0.5 mA
-XPBLN GMDN VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XPBLD VBLEED VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16  $ 50 uA
+XPBLP GMDP VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7  $ 20 diodes, 1 mA
+XPBLN GMDN VBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 
 * DAC REFERENCE SINK
 * 25 uA: half a unit, cascoded like the tail

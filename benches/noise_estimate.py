@@ -1,0 +1,265 @@
+"""SSB noise figure estimate of the whole mixer from frozen-LO .noise runs."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wignull import corners, noise
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("wignull", "gilbert_core", "tail_mirror", "input_bias", "trim_dac", "sense_amp")
+LO_HZ = 2.4e9
+IF_HZ = 1e6
+PHASES = 32
+HARMONICS = 15  # 32 phases resolve c_0 ... c_15
+GATE_PHASES = 4  # gate densities averaged over this many phases of the first quarter cycle
+FEED_HENRY = 10  # opens the freezing sources above a few kHz
+
+# DEVICE CLASSES
+# first match wins; paths are ngspice's, lower case
+CLASS_RULES = (
+    (r"^rrf[pn]$", "rf"),
+    (r"^xdut\.xinput\.x(rterm|crf|rfeedrf|prf|mrfrep|rrftail|crfcm)", "rf"),
+    (r"^rlo[pn]$", "switch"),
+    (r"^xdut\.xinput\.", "switch"),
+    (r"^xdut\.xcore\.xmsw", "switch"),
+    (r"^xdut\.xcore\.xmgm", "before"),
+    (r"^xdut\.xbias\.", "before"),
+    (r"^xiref\.", "before"),
+    (r".", "after"),
+)
+SOURCE = ("rrfp", "rrfn")
+
+# DEVICE GROUPS
+# for the summary by role
+GROUP_RULES = (
+    (r"^rrf[pn]$", "RF source (100 ohm)"),
+    (r"^xdut\.xinput\.xrterm", "RF termination"),
+    (r"^xdut\.xinput\.", "input bias and feeds"),
+    (r"^rlo[pn]$", "LO source"),
+    (r"^xdut\.xcore\.xmsw", "switching quad"),
+    (r"^xdut\.xcore\.xmgm", "gm pair"),
+    (r"^xdut\.xcore\.xrl", "loads"),
+    (r"^xdut\.xbias\.xpbl", "bleed sources"),
+    (r"^xdut\.xbias\.xmtail", "tail"),
+    (r"^(xdut\.xbias\.|xiref\.)", "bias legs and reference"),
+    (r"^xdut\.xtrim\.", "trim DAC"),
+    (r"^xdut\.xsense\.", "sense amplifier"),
+    (r".", "testbench"),
+)
+
+
+def first_match(rules, device):
+    return next(value for pattern, value in rules if re.search(pattern, device))
+
+
+def device_of(element):
+    """Instance that owns a noise element: a kit device's inner model is folded into its X line."""
+    parts = element.split(".")
+    if len(parts) > 1 and parts[-2].startswith("x") and not parts[-1].startswith("x"):
+        return ".".join(parts[:-1])
+    return element
+
+
+# DECKS
+
+def header(corner, circuits):
+    if "SIGNOFF_HEADER" in os.environ:
+        lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        return "\n".join(lines) + "\n", float(os.environ["SIGNOFF_TEMP"])
+    found = corners.find(corner)
+    cells = "".join(f".include {circuits.resolve()}/{cell}.spice\n" for cell in CELLS)
+    return found.header() + cells, found.temp
+
+
+def bench(title, models, control):
+    return f"""{title}
+{models}
+.include {ROOT}/benches/include/sources.spice
+.include {ROOT}/benches/include/harness.spice
+.include {ROOT}/benches/include/code_zero.spice
+
+* RF PORT, 100 OHM SOURCE
+VRF NRFP NRFN dc 0 ac 1
+RRFP NRFP RFP 50
+RRFN NRFN RFN 50
+
+* LO PORT, 50 OHM PER SIDE, FROZEN AT THE GATES
+* The freezing sources sit across the feeds and reach the gates through {FEED_HENRY} H, so they set
+* the DC gate voltages and leave the 1 MHz and RF impedances alone. Equal and opposite offsets
+* keep the feeds' currents out of the LO common-mode replica.
+VLOP NLOP 0 dc 0 ac 0
+VLON NLON 0 dc 0 ac 0
+RLOP NLOP LOP 50
+RLON NLON LON 50
+VFRZP NFRZP xdut.xinput.locm dc 0
+LFRZP NFRZP xdut.logp {FEED_HENRY}
+VFRZN NFRZN xdut.xinput.locm dc 0
+LFRZN NFRZN xdut.logn {FEED_HENRY}
+RCLK CLK 0 50
+
+.control
+{control}
+quit
+.endc
+
+.end
+"""
+
+
+def lo_control():
+    return f"""alter vrf acmag = 0
+alter vlop acmag = 1
+alter vlon acmag = 1
+alter vlon acphase = 180
+op
+echo "@@ lo 0"
+print v(xdut.xinput.locm) v(xdut.gmdp) v(ifp)
+ac lin 1 {LO_HZ:g} {LO_HZ:g}
+let gate_over_pin = v(xdut.logp,xdut.logn)/v(lop,lon)
+print gate_over_pin"""
+
+
+def phase_control(swings, gate_phases):
+    lines = []
+    for index, swing in enumerate(swings):
+        lines += [
+            f"alter vfrzp dc = {swing:.9g}",
+            f"alter vfrzn dc = {-swing:.9g}",
+            "op",
+            f"echo \"@@ op {index}\"",
+            "print v(xdut.logp) v(xdut.logn) v(xdut.gmdp) v(xdut.gmdn) v(ifp) v(ifn)",
+            f"ac lin 1 {IF_HZ:g} {IF_HZ:g}",
+            f"echo \"@@ gain {index}\"",
+            "let gate_to_if = v(ifp,ifn)/v(xdut.rfgp,xdut.rfgn)",
+            "print gate_to_if",
+            f"ac lin 1 {LO_HZ + IF_HZ:g} {LO_HZ + IF_HZ:g}",
+            "let port_to_gate = v(xdut.rfgp,xdut.rfgn)/v(rfp,rfn)",
+            "print port_to_gate",
+            f"noise v(ifp,ifn) vrf lin 1 {IF_HZ:g} {IF_HZ:g} 1",
+        ]
+        lines += [f"echo \"@@ if {index}\"", "print all"]
+        if index in gate_phases:
+            for harmonic in range(HARMONICS + 1):
+                frequency = harmonic * LO_HZ + IF_HZ
+                lines.append(f"noise v(xdut.rfgp,xdut.rfgn) vrf lin 1 {frequency:.10g} {frequency:.10g} 1")
+                lines += [f"echo \"@@ gate{harmonic} {index}\"", "print all"]
+    return "\n".join(lines)
+
+
+def run(deck, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Too many iterations", log, re.M):
+        raise noise.NoiseError(f"ngspice failed on {folder / name}.sp (see {name}.log)")
+    return log
+
+
+# COMBINATION
+
+def densities(section, prefix="onoise"):
+    return noise.group(noise.spectra(section, prefix), device_of)
+
+
+def estimate(lo_log, phase_log, temperature, phases, gate_phases):
+    lo = noise.sections(lo_log)
+    found = noise.sections(phase_log)
+
+    def get(kind, index, frequency=None):
+        if (kind, index) not in found:
+            raise noise.NoiseError(f"section {kind} {index} missing from the phase run")
+        section = found[(kind, index)]
+        if frequency is not None and not math.isclose(section.get("frequency", -1.0), frequency, rel_tol=1e-9):
+            raise noise.NoiseError(f"section {kind} {index} is not a noise printout at {frequency:g} Hz")
+        return section
+
+    gain = np.array([get("gain", index)["gate_to_if"] for index in range(phases)], dtype=complex)
+    port_to_gate = np.mean([get("gain", index)["port_to_gate"] for index in range(phases)])
+    white, flicker = {}, {}
+    for index in range(phases):
+        for device, (white_part, flicker_part) in densities(get("if", index, IF_HZ)).items():
+            white.setdefault(device, np.zeros(phases))[index] = white_part
+            flicker.setdefault(device, np.zeros(phases))[index] = flicker_part
+    gate = {}
+    for harmonic in range(HARMONICS + 1):
+        for index in gate_phases:
+            for device, (white_part, flicker_part) in densities(get(f"gate{harmonic}", index, harmonic * LO_HZ + IF_HZ)).items():
+                gate.setdefault(device, np.zeros(HARMONICS + 1))[harmonic] += (white_part + flicker_part) / len(gate_phases)
+    classes = {device: first_match(CLASS_RULES, device) for device in set(white) | set(gate)}
+    result = noise.combine(white, flicker, gain, gate, classes, SOURCE, temperature + 273.15, port_to_gate)
+    return result, lo[("lo", 0)], classes
+
+
+def report(result, lo_values, classes, lo_amp, corner):
+    print(f"noise estimate at {corner}: {PHASES} frozen LO phases, {HARMONICS} LO harmonics, IF {IF_HZ / 1e6:g} MHz")
+    print(f"LO {1e3 * lo_amp:.0f} mV per side at the pins, {1e3 * lo_amp * abs(lo_values['gate_over_pin']):.0f} mV at the gates")
+    harmonics = ", ".join(f"{abs(value):.3f}" for value in result.harmonics[:8])
+    print(f"gate-to-IF gain harmonics |c_0| ... |c_7|: {harmonics}")
+    print()
+    print("| group | white % | flicker % |")
+    print("|---|---|---|")
+    groups = {}
+    for device, white_share, flicker_share in noise.shares(result):
+        name = first_match(GROUP_RULES, device)
+        previous = groups.get(name, (0.0, 0.0))
+        groups[name] = (previous[0] + white_share, previous[1] + flicker_share)
+    for name, (white_share, flicker_share) in sorted(groups.items(), key=lambda item: -sum(item[1])):
+        print(f"| {name} | {white_share:.1f} | {flicker_share:.1f} |")
+    print()
+    print("| device | class | white % | flicker % |")
+    print("|---|---|---|---|")
+    for device, white_share, flicker_share in noise.shares(result)[:12]:
+        print(f"| {device} | {classes[device]} | {white_share:.1f} | {flicker_share:.1f} |")
+    print()
+    print(f"gain_db = {result.gain_db:.2f}")
+    print(f"output_nv_rthz = {1e9 * math.sqrt(result.output_density):.2f}")
+    print(f"nf_ssb_white_db = {result.nf_ssb_white_db:.2f}")
+    print(f"nf_ssb_flicker_power_db = {result.nf_ssb_flicker_power_db:.2f}")
+    print(f"nf_ssb_db = {result.nf_ssb_db:.2f}")
+
+
+def lo_amplitude():
+    text = (ROOT / "benches" / "include" / "sources.spice").read_text()
+    match = re.search(r"^\.param lo_amp\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise noise.NoiseError("no .param lo_amp in benches/include/sources.spice")
+    return float(match.group(1))
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "noise")))
+    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="folder of the cells' schematics")
+    parser.add_argument("--lo-amp", type=float, help="LO peak per side at the pins (default: lo_amp of the benches)")
+    options = parser.parse_args(arguments)
+
+    models, temperature = header(options.corner, options.circuits)
+    lo_amp = options.lo_amp if options.lo_amp is not None else lo_amplitude()
+    lo_log = run(bench("Wignull LO gate amplitude", models, lo_control()), options.out, "lo")
+    gate_amp = lo_amp * abs(noise.sections(lo_log)[("lo", 0)]["gate_over_pin"])
+
+    swings = [gate_amp * math.sin(2 * math.pi * index / PHASES) for index in range(PHASES)]
+    gate_phases = [index * PHASES // (4 * GATE_PHASES) for index in range(GATE_PHASES)]
+    control = phase_control(swings, gate_phases)
+    phase_log = run(bench("Wignull frozen-LO noise", models, control), options.out, "phases")
+    result, lo_values, classes = estimate(lo_log, phase_log, temperature, PHASES, gate_phases)
+    report(result, lo_values, classes, lo_amp, options.corner)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (noise.NoiseError, corners.CornerError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
