@@ -89,6 +89,7 @@ def test_binary_file(tmp_path):
         ("repeated_scale.txt", "repeated vector names time"),
         ("not_time.txt", "first column is 'v-sweep'"),
         ("truncated_row.txt", "line 7: 2 fields"),
+        ("cut_last_field.txt", "line 7: no row end"),
         ("text_field.txt", "line 5: '9.50386991e-O1' is not a number"),
         ("nan_value.txt", "line 5: value is not finite"),
         ("repeated_time.txt", "line 6: time 2.83907603e-09 s does not increase"),

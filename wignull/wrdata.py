@@ -36,6 +36,10 @@ def read(path, names=()):
     if not lines:
         raise WrdataError(f"{path}: empty file")
 
+    # A file cut short can end inside a number that still parses, so every row must be complete.
+    if not text.endswith("\n"):
+        raise WrdataError(f"{path}, line {lines[-1][0]}: no row end after the last row, the file is cut short")
+
     # HEADER
     header = lines[0][1]
     if _is_number(header[0]):

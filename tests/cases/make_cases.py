@@ -46,6 +46,7 @@ def cases():
         "repeated_scale.txt": header(["time", "v(if_p)", "time", "v(if_n)"]) + "".join(unscaled[:5]),
         "not_time.txt": header(["v-sweep", "v(if_p)", "v(if_n)"]) + "".join(rows[:5]),
         "truncated_row.txt": header(NAMES) + "".join(rows[:5]) + rows[5][:20] + "\n",
+        "cut_last_field.txt": header(NAMES) + "".join(rows[:5]) + rows[5][:-6],
         "text_field.txt": header(NAMES) + "".join(rows[:3]) + garbled + "".join(rows[4:6]),
         "nan_value.txt": header(NAMES) + "".join(rows[:3]) + not_finite + "".join(rows[4:6]),
         "repeated_time.txt": header(NAMES) + "".join(rows[:4]) + rows[3] + "".join(rows[4:6]),
