@@ -8,6 +8,7 @@ XLO LOP LON lo_drive amp={lo_amp}
 RRFP RFP 0 50
 RRFN RFN 0 50
 RCLK CLK 0 50
+RCMPEN CMP_EN 0 100
 
 * CODE SEQUENCE
 * zero, then +63 (TRIM6 low, into IFP), then -63 (TRIM6 high, into IFN), 100 ns each

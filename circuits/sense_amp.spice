@@ -1,4 +1,4 @@
-.subckt sense_amp VDD VSS INP INN CLK CMP
+.subckt sense_amp VDD VSS INP INN CLK CMP_EN CMP
 
 * INPUT FILTERS
 XRFILTERP INP GATEP VSS sky130_fd_pr__res_high_po w=1 l=3.5  $ about 1.5 kohm, 1.5 ns with the 1 pF below
@@ -7,8 +7,12 @@ XCFILTERP GATEP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF swamps the kick
 XCFILTERN GATEN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * CLOCK BUFFER
-XCLKINVN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ light load on the 50 ohm pin
-XCLKINVP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* The first stage is a NAND of CLK and CMP_EN, so with CMP_EN low CLKBUF stays low and the
+* StrongARM stays in precharge whatever CLK does. CMP_EN changes only while CLK is low.
+XCLKNANDN1 CLKB CLK NCLKB VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ stacked pair at twice the inverter width, CLK on top for the fast edge
+XCLKNANDN2 NCLKB CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static enable at the bottom of the stack
+XCLKNANDP1 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ the inverter's pfet, light load on the 50 ohm pin
+XCLKNANDP2 CLKB CMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ holds CLKB high while disabled
 XCLKBUFN CLKBUF CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the tail and four precharge gates
 XCLKBUFP CLKBUF CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
@@ -62,6 +66,7 @@ CWOUTP OUTP VSS 3f
 CWOUTN OUTN VSS 3f
 CWTAIL TAIL VSS 3f
 CWCLKBUF CLKBUF VSS 10f
+CWCMPEN CMP_EN VSS 5f
 CWCMP CMP VSS 5f
 
 .ends sense_amp

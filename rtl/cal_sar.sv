@@ -6,7 +6,8 @@ module cal_sar (
     input  logic       CAL_EN,
     input  logic       CMP,
     output logic [6:0] TRIM,
-    output logic       CAL_DONE
+    output logic       CAL_DONE,
+    output logic       CMP_EN     // comparator clock enable, changes only while CLK is low
 );
 
   typedef enum logic [1:0] {
@@ -32,10 +33,14 @@ module cal_sar (
       probe    <= 6'b100000;
       TRIM     <= 7'd0;
       CAL_DONE <= 1'b0;
+      CMP_EN   <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
-          if (CAL_EN) state <= SIGN;
+          if (CAL_EN) begin
+            state  <= SIGN;
+            CMP_EN <= 1'b1;
+          end
         end
 
         SIGN: begin
@@ -51,6 +56,7 @@ module cal_sar (
 
           if (probe[0]) begin
             CAL_DONE <= 1'b1;
+            CMP_EN   <= 1'b0;
             state    <= HOLD;
           end
         end

@@ -2,7 +2,7 @@
 
 module cal_sar_cosim (
     input  logic [3:0] din,  // {CLK, RST_N, CAL_EN, CMP}
-    output logic [7:0] dout  // {CAL_DONE, TRIM[6:0]}
+    output logic [8:0] dout  // {CMP_EN, CAL_DONE, TRIM[6:0]}
 );
 
   cal_sar sar (
@@ -11,7 +11,8 @@ module cal_sar_cosim (
       .CAL_EN  (din[1]),
       .CMP     (din[0]),
       .TRIM    (dout[6:0]),
-      .CAL_DONE(dout[7])
+      .CAL_DONE(dout[7]),
+      .CMP_EN  (dout[8])
   );
 
 endmodule

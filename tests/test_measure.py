@@ -408,6 +408,31 @@ def test_cycle_means_outside_record_is_refused():
         measure.cycle_means(time, np.sin(time), 1 / LO, 0.0, 11)
 
 
+def test_largest_deviation_finds_a_kick_on_a_quiet_level():
+    period = 1 / LO
+    time = uneven_time(40 * period, 20000, seed=16)
+    kick = np.where((time > 12 * period) & (time < 13 * period), -0.0015, 0.0)
+    values = 0.004 + kick + cosine(time, 0.2, LO, 0.7)
+
+    deviation = measure.largest_deviation(time, values, period, 0.0, 40)
+
+    assert deviation == pytest.approx(-0.0015, abs=2e-5)
+
+
+def test_largest_deviation_of_a_quiet_level_is_zero():
+    period = 1 / LO
+    time = uneven_time(40 * period, 20000, seed=17)
+
+    assert measure.largest_deviation(time, 0.004 + cosine(time, 0.2, LO, 0.7), period, 0.0, 40) == pytest.approx(0, abs=1e-5)
+
+
+def test_largest_deviation_needs_three_periods():
+    time = uneven_time(10 / LO, 4000, seed=18)
+
+    with pytest.raises(MeasurementError):
+        measure.largest_deviation(time, np.sin(time), 1 / LO, 0.0, 2)
+
+
 @pytest.mark.parametrize("rising, expected", [(True, 1.25), (False, 3.5)])
 def test_crossing_finds_first_edge_of_its_direction(rising, expected):
     time = np.array([0.0, 1.0, 1.5, 3.0, 4.0, 5.0, 6.0])

@@ -58,6 +58,19 @@ def crossing(time, values, level, rising=True):
     return float(time[index] + share * (time[index + 1] - time[index]))
 
 
+def largest_deviation(time, values, period, start, count):
+    """Largest deviation of the period averages over `count` periods (s) from `start` (s) from their median.
+
+    Returns the deviation with its sign, in the units of `values`. The median
+    stands for the quiet level, so short disturbances must fill fewer than half
+    of the periods.
+    """
+    _count(count, 3, "count")
+    means = cycle_means(time, values, period, start, count)
+    deviations = means - np.median(means)
+    return float(deviations[np.argmax(np.abs(deviations))])
+
+
 def settled(time, values, period, start, stop, limit):
     """Time (s) after which every whole-period average from `start` to `stop` lies within +/-`limit`.
 

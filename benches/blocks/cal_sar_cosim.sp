@@ -15,7 +15,7 @@ CCLK CLK 0 0.5p
 VRST RST_N 0 PWL(0 0 40n 0 40.2n {vdd})
 VEN CAL_EN 0 PWL(0 0 111n 0 111.2n {vdd})
 
-XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
+XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
 
 * OFFSET LOOP
 * A positive code raises IFP, which is what the DAC does with TRIM6 low.
@@ -26,18 +26,21 @@ BIF IFRAW 0 V = {offset_mv*1m} + {lsb_mv*1m}*v(CODE)
 RIF IFRAW IFDIFF 1k
 CIF IFDIFF 0 4p
 * The search stops with a residual of the original sign, so it can end one LSB
-* short of the nearest code.
-BIDEAL IDEAL 0 V = {-floor(offset_mv/lsb_mv + 0.5)}
+* short of the nearest code. Beyond the range the code must stop at full scale.
+BIDEAL IDEAL 0 V = {max(min(-floor(offset_mv/lsb_mv + 0.5), 63), -63)}
 
 * COMPARATOR
-* fires on the rising edge and holds its decision for the cycle, as the SR latch does
+* Fires on the rising edge while CMP_EN is high and holds its decision, as the SR latch does.
+* A decision missed at either end of the enable leaves a wrong code.
 ASIGN [%v(IFDIFF)] [DSIGN] sign_detect
 .model sign_detect adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
-ACLK [%v(CLK)] [DCLK] clock_detect
+ACLK [%v(CLK) %v(CMP_EN)] [DCLK DCMP_EN] clock_detect
 .model clock_detect adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-ALATCH DSIGN DCLK NULL NULL DCMP NULL decision_latch
+AGATE [DCLK DCMP_EN] DFIRE clock_gate
+.model clock_gate d_and rise_delay=10p fall_delay=10p
+ALATCH DSIGN DFIRE NULL NULL DCMP NULL decision_latch
 .model decision_latch d_dff clk_delay=500p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p
-ACMP [DCMP] [CMP] decision_out
+ACMP [DCMP DFIRE] [CMP FIRE] decision_out
 .model decision_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 .tran 100p 700n
@@ -46,68 +49,72 @@ ACMP [DCMP] [CMP] decision_out
 set num_threads=1
 set failures=0
 
-* Measures write to /dev/null so that only the figures at the end are printed.
+* RUNS
+* two offsets inside the range, then one beyond it on either side (about 95 LSB)
+set labels = ( pos neg over_pos over_neg )
+set offsets = ( 23 -17 90 -90 )
+set done_worst = 0
+set error_worst = 0
+set fires_worst = 0
+foreach k 1 2 3 4
+  set label = $labels[$k]
+  alterparam offset_mv = $offsets[$k]
+  reset
+  run
+  let half = vdd[0]/2
+  let offset_start = -1e3
+  let t_enable = -1
+  let t_done = -1
+  let t_enable_on = -1
+  let t_enable_off = -1
+  let code_end = 1e3
+  let ideal_end = 1e3
+  let enable_end = 1e3
+  meas tran offset_start find v(IFDIFF) at=100n > /dev/null
+  meas tran t_enable when v(CAL_EN)=$&half rise=1 > /dev/null
+  meas tran t_done when v(CAL_DONE)=$&half rise=1 > /dev/null
+  meas tran t_enable_on when v(CMP_EN)=$&half rise=1 > /dev/null
+  meas tran t_enable_off when v(CMP_EN)=$&half fall=1 > /dev/null
+  meas tran code_end find v(CODE) at=690n > /dev/null
+  meas tran ideal_end find v(IDEAL) at=690n > /dev/null
+  meas tran enable_end find v(CMP_EN) at=690n > /dev/null
+  if t_done < 0 | t_enable < 0 | t_enable_on < 0 | t_enable_off < 0 | code_end > 100 | ideal_end > 100 | enable_end > 100 | offset_start < -100
+    set failures=1
+  end
 
-* POSITIVE OFFSET
-run
-let half = vdd[0]/2
-let offset_start = -1e3
-let t_enable = -1
-let t_done = -1
-let code_end = 1e3
-let ideal_end = 1e3
-meas tran offset_start find v(IFDIFF) at=100n > /dev/null
-meas tran t_enable when v(CAL_EN)=$&half rise=1 > /dev/null
-meas tran t_done when v(CAL_DONE)=$&half rise=1 > /dev/null
-meas tran code_end find v(CODE) at=690n > /dev/null
-meas tran ideal_end find v(IDEAL) at=690n > /dev/null
-if t_done < 0 | t_enable < 0 | code_end > 100 | ideal_end > 100 | offset_start < -100
-  set failures=1
-end
-let done_ns = (t_done - t_enable)*1e9
-let error = code_end - ideal_end
-set code_pos = "$&code_end"
-set done_pos = "$&done_ns"
-set error_pos = "$&error"
+  * The comparator must fire once for the sign and once for each of the six magnitude bits,
+  * all after CAL_EN, and never after the enable falls with CAL_DONE.
+  * ngspice takes a second ">" in one line for an output redirect, so these use gt and lt.
+  let fired = v(FIRE) gt half
+  let last = length(fired) - 1
+  let rises = (fired[1,last] - fired[0,last-1]) gt 0.5
+  let fire_count = mean(rises)*length(rises)
+  let late = (abs(t_enable_off - t_done) gt 1n) + (t_enable_on lt t_enable) + (enable_end gt half)
+  let fires_wrong = abs(fire_count - 7) + late
 
-* NEGATIVE OFFSET
-alterparam offset_mv=-17
-reset
-run
-let half = vdd[0]/2
-let offset_start = -1e3
-let t_enable = -1
-let t_done = -1
-let code_end = 1e3
-let ideal_end = 1e3
-meas tran offset_start find v(IFDIFF) at=100n > /dev/null
-meas tran t_enable when v(CAL_EN)=$&half rise=1 > /dev/null
-meas tran t_done when v(CAL_DONE)=$&half rise=1 > /dev/null
-meas tran code_end find v(CODE) at=690n > /dev/null
-meas tran ideal_end find v(IDEAL) at=690n > /dev/null
-if t_done < 0 | t_enable < 0 | code_end > 100 | ideal_end > 100 | offset_start < -100
-  set failures=1
+  let done_ns = (t_done - t_enable)*1e9
+  let error = code_end - ideal_end
+  echo "code_final_$label = $&code_end"
+  if done_ns > $done_worst
+    set done_worst = "$&done_ns"
+  end
+  if abs(error) > abs($error_worst)
+    set error_worst = "$&error"
+  end
+  if fires_wrong > $fires_worst
+    set fires_worst = "$&fires_wrong"
+  end
 end
-let done_ns = (t_done - t_enable)*1e9
-let error = code_end - ideal_end
 
 * FIGURES
-* the worst of the two runs is reported for time and error
-let code_final_pos = $code_pos
-let code_final_neg = code_end
-let cal_done_ns = done_ns
-if $done_pos > done_ns
-  let cal_done_ns = $done_pos
-end
-let code_error_lsb = error
-if abs($error_pos) > abs(error)
-  let code_error_lsb = $error_pos
-end
+* the worst of the runs for time, error and comparator firing
 if $failures > 0
-  echo "cal_sar_cosim: a measurement failed, no figures printed"
+  echo "cal_sar_cosim: a measurement failed, no further figures printed"
   quit 1
 end
-print code_final_pos code_final_neg cal_done_ns code_error_lsb
+echo "cal_done_ns = $done_worst"
+echo "code_error_lsb = $error_worst"
+echo "fires_wrong = $fires_worst"
 quit
 .endc
 

@@ -1,4 +1,4 @@
-* Trim code held at zero through 100 ohm
+* Trim code at zero and comparator clock stopped, each pin through 100 ohm
 
 RTRIM6 TRIM6 0 100
 RTRIM5 TRIM5 0 100
@@ -7,3 +7,4 @@ RTRIM3 TRIM3 0 100
 RTRIM2 TRIM2 0 100
 RTRIM1 TRIM1 0 100
 RTRIM0 TRIM0 0 100
+RCMPEN CMP_EN 0 100

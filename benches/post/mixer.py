@@ -13,6 +13,7 @@ IF_HZ = 1e6
 RF_ON_S = 600e-9
 BEFORE_S = (60e-9, 100e-9)
 AFTER_S = (520e-9, 600e-9)
+QUIET_S = (500e-9, 600e-9)
 GAIN_S = (650e-9, 1650e-9)
 SETTLED_V = 12e-3
 
@@ -37,6 +38,12 @@ def main():
     done = measure.crossing(time, record["v(cal_done)"], supply / 2, rising=True)
     settled = measure.settled(time, if_diff, lo_period, enable, RF_ON_S, SETTLED_V)
 
+    # CLOCK KICK AFTER CALIBRATION
+    # Two rising and two falling CLK edges fall between CAL_DONE and the RF start.
+    if done > QUIET_S[0]:
+        raise measure.MeasurementError(f"CAL_DONE at {done * 1e9:.1f} ns, after the kick window opens")
+    kick = measure.largest_deviation(time, if_diff, lo_period, QUIET_S[0], round((QUIET_S[1] - QUIET_S[0]) * LO_HZ))
+
     # GAIN
     if_amplitude, _, _ = measure.sine_fit(time, if_diff, IF_HZ, *GAIN_S)
     rf_amplitude, _, _ = measure.sine_fit(time, rf_diff, RF_HZ, *GAIN_S)
@@ -46,6 +53,7 @@ def main():
     print(f"offset_after_mv = {abs(after) * 1e3:.3f}")
     print(f"cal_done_ns = {(done - enable) * 1e9:.1f}")
     print(f"cal_time_ns = {(max(done, settled) - enable) * 1e9:.1f}")
+    print(f"if_kick_mv = {abs(kick) * 1e3:.4f}")
     print(f"gain_db = {measure.gain_db(if_amplitude, rf_amplitude):.3f}")
     print(f"lo_pin_mv = {lo_pin * 1e3:.1f}")
     return 0

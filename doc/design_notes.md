@@ -68,3 +68,8 @@ working folder, not kept).
 - `ngspice vlnggen` names its output after the first argument ending in `.v`, so with
   SystemVerilog sources it writes a file called `.so`, and it exits with status zero when
   Verilator fails. mk/cosim.mk renames the file and treats a missing library as the error.
+- A post script is started as `python3 benches/post/NAME.py`, so Python looks for the `wignull`
+  package beside the script and then in the environment. An environment installed in editable
+  mode from another checkout of the project supplies that checkout's `wignull`, and a new
+  measure was missing from the first mixer run of a second checkout. Such runs set PYTHONPATH
+  to the checkout's own root.
