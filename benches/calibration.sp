@@ -11,13 +11,20 @@ XCLK CLK clock_drive period=50n delay=10n
 RRFP RFP 0 50
 RRFN RFN 0 50
 
+* IMPOSED IMBALANCE
+* imposed_mv is the IF offset (IFP - IFN) to impose, drawn as a current through the 530 ohm load
+* of IFN when positive and of IFP when negative. The load varies with the corner, so the offset does too.
+.param imposed_mv = 0
+IPULLP IFP 0 {max(-imposed_mv, 0)*1m/530}
+IPULLN IFN 0 {max(imposed_mv, 0)*1m/530}
+
 * RESET AND ENABLE
 * CAL_EN rises between clock edges, 35 ns ahead of the falling edge that samples it
 VRST NRST 0 pwl(0 0 40n 0 40.2n {vdd})
 VEN NEN 0 pwl(0 0 100n 0 100.2n {vdd})
 RRST NRST RST_N 100
 REN NEN CAL_EN 100
-XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
+XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
 
 * At the default reltol and a 5 ps step the step collapsed to 1e-23 s on a clock edge once the comparator
 * regenerated next to the logic bridges, so this deck runs at reltol=1e-4.
@@ -44,11 +51,18 @@ if (t_done < 0) | (t_done > 520n) | (abs(offset_before) > 1) | (abs(offset_after
   quit 1
 end
 
+* FINAL CODE
+* signed as the DAC acts, positive (TRIM6 low) raising IFP
+let last = length(time) - 1
+let magnitude = 32*(v(trim5)[last] gt half) + 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half)
+let magnitude = magnitude + 4*(v(trim2)[last] gt half) + 2*(v(trim1)[last] gt half) + (v(trim0)[last] gt half)
+let trim_code = (1 - 2*(v(trim6)[last] gt half))*magnitude
+
 let offset_before_mv = 1e3*offset_before
 let offset_after_mv = 1e3*abs(offset_after)
 let cal_done_ns = 1e9*t_done - 100
 let lo_pin_mv = 500*lo_pin_pp
-print offset_before_mv offset_after_mv cal_done_ns lo_pin_mv
+print offset_before_mv offset_after_mv cal_done_ns lo_pin_mv trim_code
 quit
 .endc
 
