@@ -49,6 +49,27 @@ The block bench still decides every step of its sequence, down to 1 mV, at all t
 with the slowest decision 3.3 ns after the clock at slow_cold (runs/block_sense_amp_slow_cold.txt). The worst residual of the ten
 samples at tt is now 3.14 mV (runs/calibration_samples_tt.txt, schematic).
 
+## Comparator clock after calibration
+
+The sense amplifier fired on every rising CLK edge, also after CAL_DONE, and each decision
+kicked the IF pins. The SAR logic now has an output CMP_EN, set when it leaves IDLE and cleared
+on the falling edge that sets CAL_DONE, so it changes only while CLK is low. In the sense
+amplifier the first clock stage is a NAND of CLK and CMP_EN, which holds the StrongARM in
+precharge while CMP_EN is low.
+
+| case | largest LO-cycle average of the differential IF, 500 to 600 ns | run |
+|---|---|---|
+| tt | 34 uV | runs/mixer_tt.txt |
+| slow_cold | 19 uV | runs/mixer_slow_cold.txt |
+| fast_hot | 17 uV | runs/mixer_fast_hot.txt |
+
+These figures come from the schematic. They are set by the settling of the last code step at
+485 ns, which decays with a time constant of about 20 ns, and not by the clock. The clock edges
+after CAL_DONE move the LO-cycle averages by about 1 uV at tt. With CMP_EN held high the same
+deck gave 1.77 mV at tt (a working copy, not kept). The sense amplifier bench holds CMP_EN low
+over its last three rising edges and sees no decision and 0.06 uV or less of differential kick
+at all three corners (runs/block_sense_amp_tt.txt and the other two corners).
+
 ## Time step collapse at a clock edge
 
 With a 5 ps maximum step and the default reltol, the whole-circuit decks stopped with "timestep
