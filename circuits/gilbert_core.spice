@@ -18,11 +18,4 @@ XMSW4 IFP LOGN GMDN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.
 XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=8.2  $ about 530 ohm: 10.5 dB at tt with the knee LO
 XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=8.2
 
-* WIRE LOADS (estimated)
-CWGMDP GMDP VSS 10f
-CWGMDN GMDN VSS 10f
-CWIFP IFP VSS 15f
-CWIFN IFN VSS 15f
-CWTAIL TAIL VSS 10f
-
 .ends gilbert_core

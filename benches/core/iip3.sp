@@ -1,0 +1,28 @@
+Wignull two-tone IIP3 around the drawn Gilbert core: 2.420 and 2.430 GHz at -25 dBm each, LO 2.4 GHz
+
+* The core comes from its configuration; the other blocks are their schematics.
+.include $ROOT/circuits/wignull.spice
+.include $ROOT/circuits/tail_mirror.spice
+.include $ROOT/circuits/input_bias.spice
+.include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/sense_amp.spice
+.include $ROOT/benches/include/sources.spice
+.include $ROOT/benches/include/harness.spice
+.include $ROOT/benches/include/code_zero.spice
+
+XLO LOP LON lo_drive amp={lo_amp}
+XRF RFP RFN rf_two_tone dbm=-25 freq1=2.42g freq2=2.43g
+RCLK CLK 0 50
+
+.tran 5p 230n 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata iip3.txt v(ifp) v(ifn) v(lop) v(rfp) v(rfn)
+quit
+.endc
+
+.end
