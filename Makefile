@@ -10,10 +10,11 @@ CORNERS := tt slow_cold fast_hot
 RUNS := runs
 
 include mk/cosim.mk
+include mk/layout.mk
 
 .PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples bench-times blocks clean
 
-all: venv cosim
+all: venv cosim layout
 
 # PYTHON ENVIRONMENT
 

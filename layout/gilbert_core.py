@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import os
+
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -384,6 +386,37 @@ def main():
     layout.write(str(out))
     bbox = top.dbbox()
     print(f"gilbert_core: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
+    if len(sys.argv) > 2:
+        plot(out, Path(sys.argv[2]))
+
+
+# PLOT
+# implants and cuts are hidden so that the rows and routes read at this scale
+
+SHOWN = {DIFF, TAP, POLY, POLY_RES, LI, MET1, MET2, MET3, *LABEL.values()}
+CAPTION = "gilbert_core, drawn layout from layout/gilbert_core.py; DRC, LVS and extraction in runs/gilbert_core_signoff.txt"
+
+
+def plot(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    index = view.load_layout(str(gds), os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"), True)
+    drawn = view.cellview(index).layout()
+    cell = drawn.top_cell()
+    box = cell.bbox()
+    caption = db.Text(CAPTION, db.Trans(box.left, box.bottom - 1500))
+    caption.size = 600
+    cell.shapes(drawn.layer(*LABEL[MET1])).insert(caption)
+    for properties in view.each_layer():
+        properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "true")
+    view.set_config("text-color", "#000000")
+    view.set_config("default-text-size", "0.8")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 1400, 1600)
 
 
 if __name__ == "__main__":
