@@ -255,20 +255,36 @@ def main():
         raise SystemExit("the rows are drawn for l = 0.15 um")
 
     # GM PAIR
+    # Two common-centroid segments side by side, one ending in GMDP drains and one in GMDN
+    # drains, so that both drains get the same diffusion. A single row gave GMDP one more drain
+    # strip than GMDN, and that alone held the LO rejection near 52 dB (82 dB on the schematic).
     gm_fingers = int(gm["nf"])
     gm_height = gm["w"] / gm_fingers
-    gm_gates = centroid_pattern("P", "N", gm_fingers)
-    gm_nets = strip_nets(gm_gates, {"P": "GMDP", "N": "GMDN"}, "TAIL")
-    gm_length = len(gm_gates) * GATE_PITCH + STRIP
+    half = gm_fingers // 2
+    if half % 2 == 0:
+        segments = [centroid_pattern("P", "N", half), centroid_pattern("N", "P", half)]
+    elif half > 1:
+        segments = [centroid_pattern("P", "N", half + 1), centroid_pattern("N", "P", half - 1)]
+    else:
+        segments = [centroid_pattern("P", "N", gm_fingers)]
+    gm_length = sum(len(gates) * GATE_PITCH + STRIP for gates in segments) + DIFF_SPACE * (len(segments) - 1)
     gm_x0 = -gm_length / 2
     gm_y0 = 0.0
-    strips = draw_row(gm_x0, gm_y0, gm_height, gm_gates, gm_nets, upper={"P"})
-    gate_x = gate_positions(gm_x0, gm_gates)
+    strips, gate_x, gm_gates = [], [], []
+    x = gm_x0
+    for gates in segments:
+        nets = strip_nets(gates, {"P": "GMDP", "N": "GMDN"}, "TAIL")
+        strips += draw_row(x, gm_y0, gm_height, gates, nets, upper={"P"})
+        gate_x += gate_positions(x, gates)
+        gm_gates += gates
+        x += len(gates) * GATE_PITCH + STRIP + DIFF_SPACE
     rfgp = gate_bar([x for x, owner in zip(gate_x, gm_gates) if owner == "P"], gm_y0, gm_height, +1)
     rfgn = gate_bar([x for x, owner in zip(gate_x, gm_gates) if owner == "N"], gm_y0, gm_height, -1)
+
+    # GMDP next to the RFGN bar and GMDN next to the RFGP bar, alike under a swap of the sides
     track = gm_height / 7
     gm_tracks = {net: (gm_y0 + (1 + 2 * slot) * track, gm_y0 + (2 + 2 * slot) * track)
-                 for slot, net in enumerate(("TAIL", "GMDN", "GMDP"))}
+                 for slot, net in enumerate(("GMDP", "TAIL", "GMDN"))}
     for net, (low, high) in gm_tracks.items():
         strap(strips, net, low, high)
 
@@ -295,14 +311,18 @@ def main():
                     quad_y0, quad_height, +1)
     logn = gate_bar([x for x, owner in zip(gate_x, quad_gates) if owner in ("SW2", "SW4")],
                     quad_y0, quad_height, -1)
-    track = quad_height / 7
-    quad_tracks = {net: (quad_y0 + (1 + 2 * slot) * track, quad_y0 + (2 + 2 * slot) * track)
-                   for slot, net in enumerate(("GMD", "IFN", "IFP"))}
+    # Straps in the order IFP, IFN, GM drain, IFN, IFP from the bottom, so that the row stays the
+    # same under a half turn, which swaps LOGP with LOGN and keeps each IF rail. The first order
+    # (GM drain, IFN, IFP) left 0.2 fF more LO coupling on one IF rail than on the other.
+    pitch = quad_height / 5
+    quad_tracks = {name: (quad_y0 + (slot + 0.2) * pitch, quad_y0 + (slot + 0.8) * pitch)
+                   for slot, name in enumerate(("IFP_LOW", "IFN_LOW", "GMD", "IFN", "IFP"))}
     low, high = quad_tracks["GMD"]
-    strap(strips, "GMDP", low, high, (quad_x0, 0))
-    strap(strips, "GMDN", low, high, (0, -quad_x0))
-    for net in ("IFN", "IFP"):
-        strap(strips, net, *quad_tracks[net])
+    strap(strips, "GMDP", low, high)
+    strap(strips, "GMDN", low, high)
+    if_ends = {}
+    for name in ("IFP_LOW", "IFN_LOW", "IFN", "IFP"):
+        if_ends[name] = strap(strips, name[:3], *quad_tracks[name])
 
     # DUMMIES AT THE ROW ENDS
     for x0, length, y0, height, side in ((gm_x0, gm_length, gm_y0, gm_height, +1),
@@ -350,7 +370,7 @@ def main():
     # met3 verticals mirrored about the centre line
     wire = 0.8
     for net, x in (("GMDP", -2.0), ("GMDN", 2.0)):
-        low = gm_tracks[net][0]
+        low = min(gm_tracks["GMDP"][0], gm_tracks["GMDN"][0])
         high = quad_tracks["GMD"][1]
         rect(MET3, x - wire / 2, low, x + wire / 2, high)
         via2(x - wire / 2, *gm_tracks[net][:1], x + wire / 2, gm_tracks[net][1])
@@ -358,16 +378,22 @@ def main():
         label(MET3, net, x, (gm_y0 + gm_height + quad_y0) / 2)
 
     # IF ROUTES
-    for net, x, head in (("IFP", centres[1], heads[1][0]), ("IFN", centres[2], heads[2][0])):
-        low = quad_tracks[net][0]
-        high = head[3]
-        rect(MET3, x - wire / 2, low, x + wire / 2, high)
-        via2(x - wire / 2, quad_tracks[net][0], x + wire / 2, quad_tracks[net][1])
+    # out past the row ends and over the top, so that no IF wire crosses an LO bar
+    outside = core_half + 0.7
+    jog = (quad_y0 + quad_height + 1.2, quad_y0 + quad_height + 2.0)
+    for net, side, x, head in (("IFP", -1, centres[1], heads[1][0]), ("IFN", +1, centres[2], heads[2][0])):
+        low, high = quad_tracks[net]
+        end = if_ends[net][0] if side < 0 else if_ends[net][1]
+        rect(MET2, side * (outside + wire / 2), low, end, high)
+        rect(MET3, side * (outside - wire / 2), low, side * (outside + wire / 2), jog[1])
+        via2(side * (outside - wire / 2), low, side * (outside + wire / 2), high)
+        rect(MET3, side * (outside + wire / 2), jog[0], x - side * wire / 2, jog[1])
+        rect(MET3, x - wire / 2, jog[0], x + wire / 2, head[3])
         pad = (x - wire / 2, head[1] + 0.3, x + wire / 2, head[3] - 0.3)
         rect(MET2, *pad)
         via1(*pad)
         via2(*pad)
-        label(MET3, net, x, (quad_y0 + quad_height + load_y0) / 2)
+        label(MET3, net, x, (jog[0] + jog[1]) / 2)
 
     # TAIL
     low, high = gm_tracks["TAIL"]

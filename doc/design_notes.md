@@ -68,3 +68,13 @@ working folder, not kept).
 - `ngspice vlnggen` names its output after the first argument ending in `.v`, so with
   SystemVerilog sources it writes a file called `.so`, and it exits with status zero when
   Verilator fails. mk/cosim.mk renames the file and treats a missing library as the error.
+
+## First DRC of the drawn Gilbert core
+
+The first GDS of the core failed the kit's KLayout deck in two ways, while Magic found nothing.
+Each row and its end dummies had its own nsdm box, and the 0.3 um diffusion gap between them left
+the implants 0.05 um apart, under the 0.38 um nsdm spacing (nsdm.1). One nsdm box now covers each
+row together with its dummies. The contact arrays were placed from float coordinates, and each
+edge rounded to the 5 nm grid on its own, so some mcon cuts came out 0.175 um wide and some
+spacings 0.185 um (ct.1_b, ct.2). The arrays are now placed on the grid and stepped in whole
+nanometres.
