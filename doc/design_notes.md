@@ -78,3 +78,20 @@ row together with its dummies. The contact arrays were placed from float coordin
 edge rounded to the 5 nm grid on its own, so some mcon cuts came out 0.175 um wide and some
 spacings 0.185 um (ct.1_b, ct.2). The arrays are now placed on the grid and stepped in whole
 nanometres.
+
+## LO rejection lost in the first drawn core
+
+With the first drawn core the nominal LO rejection (feedthrough bench, no mismatch) fell from
+82.4 dB on the schematic to 48.1 dB at tt. Runs on edited copies of the extracted netlist split
+the loss. With the wiring capacitance taken out it was still 52.3 dB, and with the gm pair's
+junction areas made equal as well it came back to 82.4 dB. The single gm row ended in GMDP drains
+at both ends, so GMDP had six drain strips against five for GMDN, and the two switching pairs saw
+different capacitance at their common sources. The quad's own extra IFP strip made no difference.
+The rest came from the wiring: the quad straps were ordered GM drain, IFN, IFP from the bottom, and
+the extraction showed a net 0.21 fF of LO coupling on one IF rail.
+
+The gm pair is now two common-centroid segments side by side, one ending in GMDP drains and one in
+GMDN drains, so both drains get the same diffusion. The quad straps run IFP, IFN, GM drain, IFN,
+IFP, which is the same under a half turn of the row, and the IF lines leave past the row ends
+instead of crossing the LOGP bar. The net LO coupling fell to 0.02 fF and the nominal LO rejection
+at tt is 74.1 dB.
