@@ -1,13 +1,7 @@
-"""Gilbert core layout, drawn with klayout.db from the device sizes in circuits/gilbert_core.spice.
-
-Run with $PYTHON_EXE layout/gilbert_core.py OUT.gds [PNG]. It writes the GDS and, when a second
-path is given, the plot doc/gilbert_core_layout.png (generated here, not drawn by hand).
-"""
+import os
 import re
 import sys
 from pathlib import Path
-
-import os
 
 import klayout.db as db
 
@@ -119,8 +113,7 @@ def strip_nets(gates, drains, source):
     return nets
 
 
-def draw_row(x0, y0, width, gates, nets, upper):
-    height = width
+def draw_row(x0, y0, height, gates, nets, upper):
     strips = []
     x = x0
     rect(DIFF, x0, y0, x0 + len(gates) * GATE_PITCH + STRIP, y0 + height)
@@ -169,11 +162,9 @@ def gate_positions(x0, gates):
     return [x0 + STRIP + index * GATE_PITCH for index in range(len(gates))]
 
 
-def strap(strips, net, low, high, x_range=None):
+def strap(strips, net, low, high):
     """met2 strap over the row, with via1 on every strip of the net."""
     chosen = [(left, right) for left, right, name in strips if name == net]
-    if x_range:
-        chosen = [(left, right) for left, right in chosen if x_range[0] <= left and right <= x_range[1]]
     for left, right in chosen:
         centre = (left + right) / 2
         via1(centre - 0.13, low, centre + 0.13, high)
@@ -187,15 +178,12 @@ def dummy(x0, y0, height, side, tie_to):
     """Two shorted dummy fingers on their own island, gate and strips on VSS, tied to a VSS strip."""
     gates = ["dummy", "dummy"]
     draw_row(x0, y0, height, gates, ["VSS"] * 3, upper={"dummy"} if side > 0 else set())
-    gate_x = gate_positions(x0, gates)
-    bar = gate_bar(gate_x, y0, height, side)
+    gate_bar(gate_positions(x0, gates), y0, height, side)
     right = x0 + 2 * GATE_PITCH + STRIP
     if side > 0:
         rect(MET1, x0, y0, right, tie_to)
     else:
         rect(MET1, x0, tie_to, right, y0 + height)
-    rect(MET1, min(bar[0], x0), bar[1], max(bar[2], right), bar[3])
-    return right
 
 
 DUMMY_WIDTH = 2 * GATE_PITCH + STRIP
@@ -225,7 +213,7 @@ def draw_resistor(x_centre, y0, width, length):
     heads = []
     for slot_low, li_low, li_high in (
         (y0 + 0.08, y0, y0 + HEAD + 0.08),
-        (top_y - 2.08, top_y - HEAD - 0.08, top_y),
+        (top_y - HEAD, top_y - HEAD - 0.08, top_y),
     ):
         count = int((width - 2 * 0.285 - 0.19) / 0.71 + 1e-6) + 1
         start = x_centre - ((count - 1) * 0.71 + 0.19) / 2
@@ -245,6 +233,10 @@ def main():
     gm = devices["XMGMP"]
     quad = devices["XMSW1"]
     load = devices["XRLP"]
+    for name, device in devices.items():
+        kind = "res_high_po" if name.startswith("XR") else "nfet_01v8"
+        if not device["model"].endswith(kind):
+            raise SystemExit(f"{name} is a {device['model']}; the layout draws a {kind}")
     for name in ("XMGMN",):
         if (devices[name]["w"], devices[name]["nf"]) != (gm["w"], gm["nf"]):
             raise SystemExit("gm pair devices differ in size")
@@ -366,7 +358,7 @@ def main():
             edge = head[0] if direction < 0 else head[2]
             rect(MET1, direction * inner_x, head[1], edge, head[3])
 
-    # RF, LO AND GM DRAIN ROUTES
+    # GM DRAIN ROUTES
     # met3 verticals mirrored about the centre line
     wire = 0.8
     for net, x in (("GMDP", -2.0), ("GMDN", 2.0)):
@@ -417,7 +409,8 @@ def main():
 
 
 # PLOT
-# implants and cuts are hidden so that the rows and routes read at this scale
+# doc/gilbert_core_layout.png is generated here (make layout-plot). Implants and cuts are hidden
+# so that the rows and routes read at this scale.
 
 SHOWN = {DIFF, TAP, POLY, POLY_RES, LI, MET1, MET2, MET3, *LABEL.values()}
 CAPTION = "gilbert_core, drawn layout from layout/gilbert_core.py; DRC, LVS and extraction in runs/gilbert_core_signoff.txt"
