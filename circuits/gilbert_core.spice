@@ -20,11 +20,4 @@ XMSW4 IFP LOGN GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=24 ad=17.4 as=18.
 XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=6.5  $ about 420 ohm: gain at tt near 10.5 dB with the larger gm
 XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=6.5
 
-* WIRE LOADS (estimated)
-CWGMDP GMDP VSS 10f
-CWGMDN GMDN VSS 10f
-CWIFP IFP VSS 15f
-CWIFN IFN VSS 15f
-CWTAIL TAIL VSS 10f
-
 .ends gilbert_core
