@@ -137,10 +137,12 @@ def phase_control(swings, gate_phases):
             f"ac lin 1 {IF_HZ:g} {IF_HZ:g}",
             f"echo \"@@ gain {index}\"",
             "let gate_to_if = v(ifp,ifn)/v(xdut.rfgp,xdut.rfgn)",
-            "print gate_to_if",
+            "let gate_to_drain = v(xdut.gmdp,xdut.gmdn)/v(xdut.rfgp,xdut.rfgn)",
+            "print gate_to_if gate_to_drain",
             f"ac lin 1 {LO_HZ + IF_HZ:g} {LO_HZ + IF_HZ:g}",
             "let port_to_gate = v(xdut.rfgp,xdut.rfgn)/v(rfp,rfn)",
-            "print port_to_gate",
+            "let gate_to_drain_rf = v(xdut.gmdp,xdut.gmdn)/v(xdut.rfgp,xdut.rfgn)",
+            "print port_to_gate gate_to_drain_rf",
             f"noise v(ifp,ifn) vrf lin 1 {IF_HZ:g} {IF_HZ:g} 1",
         ]
         lines += [f"echo \"@@ if {index}\"", "print all"]
@@ -184,6 +186,14 @@ def estimate(lo_log, phase_log, temperature, phases, gate_phases):
 
     gain = np.array([get("gain", index)["gate_to_if"] for index in range(phases)], dtype=complex)
     port_to_gate = np.mean([get("gain", index)["port_to_gate"] for index in range(phases)])
+
+    # RF LOSS AT THE GM DRAINS
+    # The switches pass gm_sw times the gm drain voltage to the IF, so the drain voltage at the RF
+    # over that at the IF, per volt at the gates, scales the 1 MHz gain down to what an RF signal
+    # sees, with the gm drain capacitance taking the rest.
+    drain_ratio = np.array([get("gain", index)["gate_to_drain_rf"] / get("gain", index)["gate_to_drain"]
+                            for index in range(phases)], dtype=complex)
+    rf_gain = gain * drain_ratio
     white, flicker = {}, {}
     for index in range(phases):
         for device, (white_part, flicker_part) in densities(get("if", index, IF_HZ)).items():
@@ -195,15 +205,17 @@ def estimate(lo_log, phase_log, temperature, phases, gate_phases):
             for device, (white_part, flicker_part) in densities(get(f"gate{harmonic}", index, harmonic * LO_HZ + IF_HZ)).items():
                 gate.setdefault(device, np.zeros(HARMONICS + 1))[harmonic] += (white_part + flicker_part) / len(gate_phases)
     classes = {device: first_match(CLASS_RULES, device) for device in set(white) | set(gate)}
-    result = noise.combine(white, flicker, gain, gate, classes, SOURCE, temperature + 273.15, port_to_gate)
-    return result, lo[("lo", 0)], classes
+    result = noise.combine(white, flicker, gain, gate, classes, SOURCE, temperature + 273.15, port_to_gate, rf_gain)
+    return result, lo[("lo", 0)], classes, drain_ratio
 
 
-def report(result, lo_values, classes, lo_amp, corner):
+def report(result, lo_values, classes, lo_amp, corner, drain_ratio):
     print(f"noise estimate at {corner}: {PHASES} frozen LO phases, {HARMONICS} LO harmonics, IF {IF_HZ / 1e6:g} MHz")
     print(f"LO {1e3 * lo_amp:.0f} mV per side at the pins, {1e3 * lo_amp * abs(lo_values['gate_over_pin']):.0f} mV at the gates")
     harmonics = ", ".join(f"{abs(value):.3f}" for value in result.harmonics[:8])
-    print(f"gate-to-IF gain harmonics |c_0| ... |c_7|: {harmonics}")
+    print(f"gate-to-IF gain harmonics at the RF |c_0| ... |c_7|: {harmonics}")
+    loss = -20 * math.log10(np.mean(np.abs(drain_ratio)))
+    print(f"RF loss at the gm drains: {loss:.2f} dB on average over the phases")
     print()
     print("| group | white % | flicker % |")
     print("|---|---|---|")
@@ -252,8 +264,8 @@ def main(arguments):
     gate_phases = [index * PHASES // (4 * GATE_PHASES) for index in range(GATE_PHASES)]
     control = phase_control(swings, gate_phases)
     phase_log = run(bench("Wignull frozen-LO noise", models, control), options.out, "phases")
-    result, lo_values, classes = estimate(lo_log, phase_log, temperature, PHASES, gate_phases)
-    report(result, lo_values, classes, lo_amp, options.corner)
+    result, lo_values, classes, drain_ratio = estimate(lo_log, phase_log, temperature, PHASES, gate_phases)
+    report(result, lo_values, classes, lo_amp, options.corner, drain_ratio)
     return 0
 
 

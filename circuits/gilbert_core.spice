@@ -3,10 +3,11 @@
 .subckt gilbert_core VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN
 
 * GM PAIR
-* 1.5 mA each at W/L=150/0.15: the larger gm lowers the pair's own share of the noise figure,
-* and the current density, so Vov and IIP3, stay those of the 1 mA pair at 100/0.15
-XMGMP GMDP RFGP TAIL VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
-XMGMN GMDN RFGN TAIL VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
+* 1.5 mA each at W/L=180/0.18: the larger gm lowers the pair's own share of the noise figure,
+* W/L keeps Vov near that of the first 1 mA pair at 100/0.15, and L=0.18 raises the drain
+* resistance that the on switches' 1/f noise works into
+XMGMP GMDP RFGP TAIL VSS sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=10 ad=26.1 as=31.32 pd=182.9 ps=219.48
+XMGMN GMDN RFGN TAIL VSS sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=10 ad=26.1 as=31.32 pd=182.9 ps=219.48
 
 * SWITCHING QUAD
 * biased near threshold at 0.5 mA, so a small LO swing commutates fully; L=0.3 and W=120
@@ -17,8 +18,8 @@ XMSW3 IFN LOGP GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=24 ad=17.4 as=18.
 XMSW4 IFP LOGN GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * LOADS
-XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=6.5  $ about 420 ohm: gain at tt near 10.5 dB with the larger gm
-XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=6.5
+XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=5.8  $ about 380 ohm: gain at tt near 10.9 dB with the larger gm
+XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 
 * WIRE LOADS (estimated)
 CWGMDP GMDP VSS 10f

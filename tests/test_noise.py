@@ -170,3 +170,18 @@ def test_combine_refuses_incomplete_inputs(change):
         white["rload"] = np.full(PHASES, -1e-18)
     with pytest.raises(NoiseError):
         noise.combine(white, {}, gain, gate, classes, source, temperature, 1.0)
+
+
+def test_rf_loss_scales_the_source_and_white_noise_before_the_quad_alike():
+    # half the gain at the RF: the source and the gm pair's white noise both fall fourfold, the loads do not
+    gain = square()
+    gate = {"rsource": flat(1e-18)}
+    classes = {"rsource": "rf", "mgm": "before", "rload": "after"}
+    white = {"mgm": np.full(PHASES, 1e-18), "rload": np.full(PHASES, 1e-18)}
+    full = noise.combine(white, {}, gain, gate, classes, ["rsource"], KELVIN, 1.0)
+    lossy = noise.combine(white, {}, gain, gate, classes, ["rsource"], KELVIN, 1.0, rf_gain=0.5 * gain)
+
+    assert lossy.white["mgm"] == pytest.approx(0.25 * full.white["mgm"], rel=1e-6)
+    assert lossy.white["rsource"] == pytest.approx(0.25 * full.white["rsource"], rel=1e-6)
+    assert lossy.white["rload"] == pytest.approx(full.white["rload"])
+    assert lossy.gain_db == pytest.approx(full.gain_db - 20 * math.log10(2), abs=1e-6)

@@ -120,7 +120,7 @@ def signs(gain):
     return sign
 
 
-def combine(white, flicker, gain, gate, classes, source, temperature, port_to_gate):
+def combine(white, flicker, gain, gate, classes, source, temperature, port_to_gate, rf_gain=None):
     """SSB noise figure at the IF from frozen-LO .noise runs.
 
     white, flicker: {device: densities at the IF (V^2/Hz), one a phase}
@@ -130,6 +130,8 @@ def combine(white, flicker, gain, gate, classes, source, temperature, port_to_ga
     source: devices that make up the signal source, all of class rf
     temperature: simulation temperature (K)
     port_to_gate: complex differential RF gate over RF port voltage at f_LO
+    rf_gain: gate-to-IF gain for a signal at the RF, one a phase (default: gain); its harmonics
+    weigh the rf class and the source, while the signs of the slow sources follow gain
     """
     gain = np.asarray(gain, dtype=complex)
     phases = gain.size
@@ -150,9 +152,17 @@ def combine(white, flicker, gain, gate, classes, source, temperature, port_to_ga
     count = counts.pop() - 1
     if count < 1:
         raise NoiseError("gate densities must reach the first LO harmonic")
-    coefficients = harmonics(gain, count)
+    rf_gain = gain if rf_gain is None else np.asarray(rf_gain, dtype=complex)
+    if rf_gain.shape != gain.shape:
+        raise NoiseError(f"{rf_gain.size} RF gains for {phases} phases")
+    coefficients = harmonics(rf_gain, count)
     weights = np.abs(coefficients) ** 2 * np.r_[1.0, np.full(count, 2.0)]  # both sidebands above DC
     sign = signs(gain)
+
+    # White noise before the quad enters at the gm drains, as the signal does, so its bands around
+    # the LO harmonics meet the same RF loss there; the band at the IF does not.
+    slow_weights = np.abs(harmonics(gain, count)) ** 2 * np.r_[1.0, np.full(count, 2.0)]
+    before_scale = (slow_weights[0] + weights[1:].sum()) / slow_weights.sum() if slow_weights.sum() > 0 else 1.0
 
     white_out, flicker_out, flicker_power = {}, {}, {}
     for device in devices:
@@ -162,7 +172,8 @@ def combine(white, flicker, gain, gate, classes, source, temperature, port_to_ga
                 raise NoiseError(f"{device}: class rf with no gate densities")
             white_out[device] = float(np.dot(weights, _densities(gate[device], count + 1, device)))
         else:
-            white_out[device] = float(np.mean(_densities(white.get(device, np.zeros(phases)), phases, device)))
+            scale = before_scale if kind == "before" else 1.0
+            white_out[device] = scale * float(np.mean(_densities(white.get(device, np.zeros(phases)), phases, device)))
         slow = _densities(flicker.get(device, np.zeros(phases)), phases, device)
         amplitude = np.sqrt(slow) * (sign if kind in SIGNED else 1.0)
         flicker_out[device] = float(np.mean(amplitude) ** 2)

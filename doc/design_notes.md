@@ -68,3 +68,45 @@ working folder, not kept).
 - `ngspice vlnggen` names its output after the first argument ending in `.v`, so with
   SystemVerilog sources it writes a file called `.so`, and it exits with status zero when
   Verilator fails. mk/cosim.mk renames the file and treats a missing library as the error.
+
+## Noise figure estimate
+
+ngspice has no periodic noise analysis, so the SSB noise figure at 1 MHz IF is an estimate from
+.noise with the LO frozen (benches/noise_estimate.py, `make noise`). The gate voltages of the quad
+are held at 32 equally spaced phases of the LO cycle by sources across the LO feeds, each behind
+10 H, so they set the DC gate voltages and leave the 1 MHz and RF impedances of the gates alone.
+The sources are equal and opposite, so the LO common-mode replica carries no extra current. The
+gate amplitude is the pin amplitude (lo_amp) times the gate-over-pin ratio of a 2.4 GHz AC run.
+At each phase we run .op, an AC run for the gate-to-IF gain at 1 MHz and the port-to-gate gain at
+2.401 GHz, and .noise at the IF with every device's contribution, flicker included. The RF source
+is two 50 ohm resistors, so 100 ohm differential as the specification drives the port.
+
+The contributions are combined by where they enter:
+
+- Devices after the quad (loads, trim DAC, sense amplifier) and the white noise of the gm pair,
+  the bleed sources, the bias and the switches are averaged in power over the phases. For white
+  noise this equals the sum over every LO harmonic band.
+- The RF side (source, termination, feeds, RF replica) is taken from .noise at the RF gates at
+  the IF and at k x 2.4 GHz + 1 MHz (k up to 15), averaged over four phases of the first quarter
+  cycle, and weighted by the squared harmonics of the gate-to-IF gain (both sidebands above DC).
+- Flicker noise before the quad (gm pair, tail, bleed, bias, RF side) is averaged in amplitude
+  with the sign of the gate-to-IF gain at each phase, so the commutation chops it away except for
+  any imbalance.
+- The switches' own flicker and the slow noise at the switch gates (LO feeds, LO replica) are
+  averaged in amplitude without a sign. The power average of the switches' flicker is printed
+  as an upper bound (nf_ssb_flicker_power_db).
+
+The SSB figure is the total output density over the output density of the source in the signal
+sideband alone, with the source counted at 290 K.
+
+The estimate leaves out:
+
+- the charge that the LO moves on and off the gm drain capacitance at twice the LO frequency,
+  which carries the switches' flicker to the IF in a real commutation and is absent when the LO
+  is frozen;
+- the finite LO slope, since the gate waveform is taken as a sine of the small-signal gate
+  amplitude;
+- the loss at the gm drains at 2.4 GHz. The gate-to-IF gain is taken at 1 MHz, so the estimate's
+  gain is about 1 dB above the transient mixer run, and the figure is optimistic by less than that;
+- the noise of the LO source at its own harmonics, which cancels to first order in the
+  double-balanced quad.
