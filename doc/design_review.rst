@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, and a second review of the plan followed. Each finding
 below gives the failing case as it applies to the design, its severity, what was done, and the
 bench or run that covers it. Findings 1 to 8 come from the first review and T1 to T3 from the
-second.
+second. R1 to R9 come from the review of the first whole circuit, made from its netlists, its
+waveforms and its CI run on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +104,74 @@ second.
        the peak voltage per side at the LO pins. The bench source is scaled so that the pins
        reach the chosen amplitude, and each bench prints lo_pin_mv.
      - lo_pin_mv printed by every whole-circuit bench
+   * - R1
+     - The bias loop has a zero-current state. The cascode gate VCN comes only from a pfet copy
+       of VBP, and VBP only from a diode whose current runs through a device gated by VCN. A
+       supply ramp from zero with no operating point leaves the tail off, with the IREF pin at
+       its source's compliance. Every bench starts from an operating point, which finds the
+       working state.
+     - high
+     - A start-up leg in tail_mirror pulls VBP down while VCN is low and turns itself off once
+       the loop conducts. The startup bench ramps VDD from zero with no operating point, the LO
+       off and a reference whose compliance ends at the supply. A planted patch that moves the
+       injector onto VCN fails the row.
+     - row bias_startup at every corner; runs/startup_tt.txt, runs/startup_slow_cold.txt,
+       runs/startup_fast_hot.txt (tail ratio 1.00 at each, schematic)
+   * - R2
+     - The noise figure row is at risk from the quad's flicker noise. Frozen-LO estimates put
+       the first core near 20 dB SSB at 1 MHz IF against the 18 dB limit, with the switches
+       giving about two thirds of the output noise.
+     - high
+     - STATUS_R2
+     - COVER_R2
+   * - R3
+     - The tail cascode is in triode at fast_hot, so the tail's output resistance falls about
+       four times from slow_cold.
+     - medium
+     - STATUS_R3
+     - COVER_R3
+   * - R4
+     - The low gain limit has little margin for the layout. Gain is 7.07 dB at fast_hot on the
+       schematic, and the fast_hot knee sat on the chosen 250 mV.
+     - medium
+     - The loads were lengthened to 9.9 um, so tt gives 10.5 dB (9.5 before), slow_cold
+       12.5 dB and fast_hot 7.9 dB in the two-tone bench. The sweeps at the three corners put
+       the worst corner's knee at 197.7 mV, and the LO is now 200 mV per side at the pins.
+     - runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt; row
+       conversion_gain on the extracted core at every corner; the crossings
+   * - R5
+     - The pfet bias legs lose headroom at 1.62 V. VBP sits at 0.29 V at slow_cold, and the DAC
+       reference leg is in triode.
+     - medium
+     - STATUS_R5
+     - COVER_R5
+   * - R6
+     - The comparator keeps firing after CAL_DONE, so every rising CLK edge kicks the IF with
+       about 12 mV of common mode and 0.6 mV differential, a 20 MHz comb into the IF amplifier.
+     - medium
+     - cal_sar has an output CMP_EN, set when the search leaves idle and cleared with CAL_DONE,
+       and the sense amplifier's first clock stage is a NAND of CLK and CMP_EN, so the
+       comparator stays in precharge once the code is final. The mixer bench prints the largest
+       LO-cycle average of the differential IF from 500 to 600 ns, after CAL_DONE with CLK
+       running.
+     - row if_kick at every corner (runs/mixer_tt.txt and the other two corners); the cal_sar
+       cosim bench counts the decisions, and the sense amplifier bench checks that it never
+       fires with CMP_EN low
+   * - R7
+     - The sense amplifier's block bench holds its input common mode at 1.35 V, while the IF sits
+       at 1.07 V at slow_cold and 1.57 V at fast_hot.
+     - low
+     - The bench runs the whole mixer with the LO and clock off to read each corner's IF level,
+       and drives the comparator around it.
+     - runs/block_sense_amp_tt.txt, runs/block_sense_amp_slow_cold.txt, runs/block_sense_amp_fast_hot.txt
+   * - R8
+     - A record cut inside its last field is read without error, so a truncated number is taken
+       as a value.
+     - low
+     - The reader refuses a record whose text does not end with a row end.
+     - tests/test_wrdata.py with a record cut inside its last field
+   * - R9
+     - The pending list does not hold the second, lower-current gain mode.
+     - low
+     - It is listed as a part not built yet.
+     - signoff/pending, row gain_mode_low
