@@ -16,8 +16,10 @@ NSDM, PSDM, NPC, RPM = (93, 44), (94, 20), (95, 20), (86, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # FET RULES
-GATE_PITCH = 0.44  # 0.29 source/drain strip and one gate
+# A strip holds one licon column 0.06 um from the gates on either side (licon.11 asks 0.055), and
+# 0.29 um also clears the 0.21 um poly spacing, so the gate pitch is the strip plus the gate length.
 STRIP = 0.29
+MIN_LENGTH = 0.15
 ENDCAP = 0.13
 BAR_GAP = 0.34  # diffusion edge to gate bar: endcap plus poly spacing
 BAR = 0.37
@@ -113,14 +115,18 @@ def strip_nets(gates, drains, source):
     return nets
 
 
-def draw_row(x0, y0, height, gates, nets, upper):
+def row_length(fingers, length):
+    return fingers * (STRIP + length) + STRIP
+
+
+def draw_row(x0, y0, height, length, gates, nets, upper):
     strips = []
     x = x0
-    rect(DIFF, x0, y0, x0 + len(gates) * GATE_PITCH + STRIP, y0 + height)
+    rect(DIFF, x0, y0, x0 + row_length(len(gates), length), y0 + height)
     for index, net in enumerate(nets):
         strips.append((x, x + STRIP, net))
         centre = x + STRIP / 2
-        array(LICON, 0.17, 0.34, x, y0, x + STRIP, y0 + height, 0.06)
+        array(LICON, 0.17, 0.34, x, y0, x + STRIP, y0 + height, 0.08)
         rect(LI, centre - 0.085, y0, centre + 0.085, y0 + height)
         array(MCON, 0.17, 0.36, x, y0, x + STRIP, y0 + height, 0.06)
         rect(MET1, centre - 0.13, y0, centre + 0.13, y0 + height)
@@ -132,14 +138,14 @@ def draw_row(x0, y0, height, gates, nets, upper):
                 high = y0 + height + BAR_GAP
             else:
                 low = y0 - BAR_GAP
-            rect(POLY, x, low, x + 0.15, high)
-            x += 0.15
+            rect(POLY, x, low, x + length, high)
+            x += length
     return strips
 
 
-def gate_bar(gate_x, y0, height, side):
+def gate_bar(gate_x, y0, height, length, side):
     """Poly bar over the ends of the given gates, strapped in li and met1."""
-    left, right = min(gate_x), max(gate_x) + 0.15
+    left, right = min(gate_x), max(gate_x) + length
     if side > 0:
         low = y0 + height + BAR_GAP
     else:
@@ -158,8 +164,8 @@ def gate_bar(gate_x, y0, height, side):
     return metal
 
 
-def gate_positions(x0, gates):
-    return [x0 + STRIP + index * GATE_PITCH for index in range(len(gates))]
+def gate_positions(x0, gates, length):
+    return [x0 + STRIP + index * (STRIP + length) for index in range(len(gates))]
 
 
 def strap(strips, net, low, high):
@@ -174,19 +180,17 @@ def strap(strips, net, low, high):
     return left, right
 
 
-def dummy(x0, y0, height, side, tie_to):
+def dummy(x0, y0, height, length, side, tie_to):
     """Two shorted dummy fingers on their own island, gate and strips on VSS, tied to a VSS strip."""
     gates = ["dummy", "dummy"]
-    draw_row(x0, y0, height, gates, ["VSS"] * 3, upper={"dummy"} if side > 0 else set())
-    gate_bar(gate_positions(x0, gates), y0, height, side)
-    right = x0 + 2 * GATE_PITCH + STRIP
+    draw_row(x0, y0, height, length, gates, ["VSS"] * 3, upper={"dummy"} if side > 0 else set())
+    gate_bar(gate_positions(x0, gates, length), y0, height, length, side)
+    right = x0 + row_length(2, length)
     if side > 0:
         rect(MET1, x0, y0, right, tie_to)
     else:
         rect(MET1, x0, tie_to, right, y0 + height)
 
-
-DUMMY_WIDTH = 2 * GATE_PITCH + STRIP
 
 
 def tap_strip(x1, y1, x2, y2):
@@ -237,14 +241,16 @@ def main():
         kind = "res_high_po" if name.startswith("XR") else "nfet_01v8"
         if not device["model"].endswith(kind):
             raise SystemExit(f"{name} is a {device['model']}; the layout draws a {kind}")
-    for name in ("XMGMN",):
-        if (devices[name]["w"], devices[name]["nf"]) != (gm["w"], gm["nf"]):
-            raise SystemExit("gm pair devices differ in size")
-    for name in ("XMSW2", "XMSW3", "XMSW4"):
-        if (devices[name]["w"], devices[name]["nf"]) != (quad["w"], quad["nf"]):
-            raise SystemExit("quad devices differ in size")
-    if abs(gm["l"] - 0.15) > 1e-9 or abs(quad["l"] - 0.15) > 1e-9:
-        raise SystemExit("the rows are drawn for l = 0.15 um")
+    for group, first, others in (("gm pair", gm, ("XMGMN",)), ("quad", quad, ("XMSW2", "XMSW3", "XMSW4"))):
+        for name in others:
+            if any(devices[name][key] != first[key] for key in ("w", "l", "nf")):
+                raise SystemExit(f"{group} devices differ in size")
+        finger = first["w"] / first["nf"]
+        if first["l"] < MIN_LENGTH - 1e-9 or finger < 0.42 - 1e-9:
+            raise SystemExit(f"{group} at w={first['w']} l={first['l']} nf={first['nf']:g} is below the nfet_01v8 minimum")
+        for value, what in ((first["l"], "gate length"), (finger, "finger width")):
+            if abs(nm(value) - value * 1000) > 1e-6:
+                raise SystemExit(f"{group} {what} {value:g} um is off the 5 nm grid")
 
     # GM PAIR
     # Two common-centroid segments side by side, one ending in GMDP drains and one in GMDN
@@ -252,6 +258,7 @@ def main():
     # strip than GMDN, and that alone held the LO rejection near 52 dB (82 dB on the schematic).
     gm_fingers = int(gm["nf"])
     gm_height = gm["w"] / gm_fingers
+    gm_length = gm["l"]
     half = gm_fingers // 2
     if half % 2 == 0:
         segments = [centroid_pattern("P", "N", half), centroid_pattern("N", "P", half)]
@@ -259,26 +266,25 @@ def main():
         segments = [centroid_pattern("P", "N", half + 1), centroid_pattern("N", "P", half - 1)]
     else:
         segments = [centroid_pattern("P", "N", gm_fingers)]
-    gm_length = sum(len(gates) * GATE_PITCH + STRIP for gates in segments) + DIFF_SPACE * (len(segments) - 1)
-    gm_x0 = -gm_length / 2
+    gm_span = sum(row_length(len(gates), gm_length) for gates in segments) + DIFF_SPACE * (len(segments) - 1)
+    gm_x0 = -gm_span / 2
     gm_y0 = 0.0
     strips, gate_x, gm_gates = [], [], []
     x = gm_x0
     for gates in segments:
         nets = strip_nets(gates, {"P": "GMDP", "N": "GMDN"}, "TAIL")
-        strips += draw_row(x, gm_y0, gm_height, gates, nets, upper={"P"})
-        gate_x += gate_positions(x, gates)
+        strips += draw_row(x, gm_y0, gm_height, gm_length, gates, nets, upper={"P"})
+        gate_x += gate_positions(x, gates, gm_length)
         gm_gates += gates
-        x += len(gates) * GATE_PITCH + STRIP + DIFF_SPACE
-    rfgp = gate_bar([x for x, owner in zip(gate_x, gm_gates) if owner == "P"], gm_y0, gm_height, +1)
-    rfgn = gate_bar([x for x, owner in zip(gate_x, gm_gates) if owner == "N"], gm_y0, gm_height, -1)
+        x += row_length(len(gates), gm_length) + DIFF_SPACE
+    rfgp = gate_bar([x for x, owner in zip(gate_x, gm_gates) if owner == "P"], gm_y0, gm_height, gm_length, +1)
+    rfgn = gate_bar([x for x, owner in zip(gate_x, gm_gates) if owner == "N"], gm_y0, gm_height, gm_length, -1)
 
     # GMDP next to the RFGN bar and GMDN next to the RFGP bar, alike under a swap of the sides
     track = gm_height / 7
     gm_tracks = {net: (gm_y0 + (1 + 2 * slot) * track, gm_y0 + (2 + 2 * slot) * track)
                  for slot, net in enumerate(("GMDP", "TAIL", "GMDN"))}
-    for net, (low, high) in gm_tracks.items():
-        strap(strips, net, low, high)
+    gm_straps = {net: strap(strips, net, low, high) for net, (low, high) in gm_tracks.items()}
 
     # TAP STRIP BETWEEN THE ROWS
     tap_low = gm_y0 + gm_height + 1.9
@@ -289,20 +295,21 @@ def main():
     # so the IFP drain at the middle is shared and the LOGP fingers of both pairs meet one bar.
     quad_fingers = int(quad["nf"])
     quad_height = quad["w"] / quad_fingers
+    quad_length = quad["l"]
     left_pair = centroid_pattern("SW1", "SW2", quad_fingers)
     right_pair = centroid_pattern("SW4", "SW3", quad_fingers)
     quad_gates = left_pair + right_pair
     drains = {"SW1": "IFP", "SW2": "IFN", "SW3": "IFN", "SW4": "IFP"}
     quad_nets = strip_nets(left_pair, drains, "GMDP") + strip_nets(right_pair, drains, "GMDN")[1:]
-    quad_length = len(quad_gates) * GATE_PITCH + STRIP
-    quad_x0 = -quad_length / 2
+    quad_span = row_length(len(quad_gates), quad_length)
+    quad_x0 = -quad_span / 2
     quad_y0 = tap_high + 1.6
-    strips = draw_row(quad_x0, quad_y0, quad_height, quad_gates, quad_nets, upper={"SW1", "SW3"})
-    gate_x = gate_positions(quad_x0, quad_gates)
+    strips = draw_row(quad_x0, quad_y0, quad_height, quad_length, quad_gates, quad_nets, upper={"SW1", "SW3"})
+    gate_x = gate_positions(quad_x0, quad_gates, quad_length)
     logp = gate_bar([x for x, owner in zip(gate_x, quad_gates) if owner in ("SW1", "SW3")],
-                    quad_y0, quad_height, +1)
+                    quad_y0, quad_height, quad_length, +1)
     logn = gate_bar([x for x, owner in zip(gate_x, quad_gates) if owner in ("SW2", "SW4")],
-                    quad_y0, quad_height, -1)
+                    quad_y0, quad_height, quad_length, -1)
     # Straps in the order IFP, IFN, GM drain, IFN, IFP from the bottom, so that the row stays the
     # same under a half turn, which swaps LOGP with LOGN and keeps each IF rail. The first order
     # (GM drain, IFN, IFP) left 0.2 fF more LO coupling on one IF rail than on the other.
@@ -310,21 +317,22 @@ def main():
     quad_tracks = {name: (quad_y0 + (slot + 0.2) * pitch, quad_y0 + (slot + 0.8) * pitch)
                    for slot, name in enumerate(("IFP_LOW", "IFN_LOW", "GMD", "IFN", "IFP"))}
     low, high = quad_tracks["GMD"]
-    strap(strips, "GMDP", low, high)
-    strap(strips, "GMDN", low, high)
+    quad_straps = {net: strap(strips, net, low, high) for net in ("GMDP", "GMDN")}
     if_ends = {}
     for name in ("IFP_LOW", "IFN_LOW", "IFN", "IFP"):
         if_ends[name] = strap(strips, name[:3], *quad_tracks[name])
 
     # DUMMIES AT THE ROW ENDS
-    for x0, length, y0, height, side in ((gm_x0, gm_length, gm_y0, gm_height, +1),
-                                         (quad_x0, quad_length, quad_y0, quad_height, -1)):
+    for x0, span, y0, height, length, side in ((gm_x0, gm_span, gm_y0, gm_height, gm_length, +1),
+                                               (quad_x0, quad_span, quad_y0, quad_height, quad_length, -1)):
         tie = tap_high if side > 0 else tap_low
-        dummy(x0 - DIFF_SPACE - DUMMY_WIDTH, y0, height, side, tie)
-        dummy(x0 + length + DIFF_SPACE, y0, height, side, tie)
-        margin = DIFF_SPACE + DUMMY_WIDTH + 0.125
-        rect(NSDM, x0 - margin, y0 - 0.125, x0 + length + margin, y0 + height + 0.125)
-    core_half = quad_length / 2 + DIFF_SPACE + DUMMY_WIDTH
+        width = row_length(2, length)
+        dummy(x0 - DIFF_SPACE - width, y0, height, length, side, tie)
+        dummy(x0 + span + DIFF_SPACE, y0, height, length, side, tie)
+        margin = DIFF_SPACE + width + 0.125
+        rect(NSDM, x0 - margin, y0 - 0.125, x0 + span + margin, y0 + height + 0.125)
+    core_half = max(gm_span / 2 + DIFF_SPACE + row_length(2, gm_length),
+                    quad_span / 2 + DIFF_SPACE + row_length(2, quad_length))
     tap_strip(-core_half, tap_low, core_half, tap_high)
 
     # LOADS
@@ -362,6 +370,9 @@ def main():
     # met3 verticals mirrored about the centre line
     wire = 0.8
     for net, x in (("GMDP", -2.0), ("GMDN", 2.0)):
+        for straps in (gm_straps, quad_straps):
+            if not straps[net][0] + wire / 2 <= x <= straps[net][1] - wire / 2:
+                raise SystemExit(f"the {net} route at x = {x} um misses a {net} strap")
         low = min(gm_tracks["GMDP"][0], gm_tracks["GMDN"][0])
         high = quad_tracks["GMD"][1]
         rect(MET3, x - wire / 2, low, x + wire / 2, high)
