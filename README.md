@@ -15,7 +15,7 @@ side at the LO pins, and every bench uses it.
 ```
  RFP/RFN ──> input_bias (100 ohm termination, MIM couplers, RF CM replica) ──> gm pair gates
  LOP/LON ──> input_bias (MIM couplers, LO CM replica) ─────────────────────> quad gates
- IREF ─────> tail_mirror ──> 2 mA tail, replica legs, 25 uA DAC reference
+ IREF ─────> tail_mirror ──> 3 mA tail, 1 mA bleed per gm drain, replica legs, 25 uA DAC reference
              gilbert_core (gm pair, quad, RL) ──> IFP/IFN
  IFP/IFN ──> sense_amp (RC filter, StrongARM, SR latch) ──> CMP ──> cal_sar ──> TRIM[6:0]
  TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells) ──> IFP/IFN
@@ -25,7 +25,7 @@ side at the LO pins, and every bench uses it.
 | block | file | contents |
 |---|---|---|
 | Gilbert core | circuits/gilbert_core.spice | gm pair 100/0.15, quad 80/0.15, two 470 ohm res_high_po loads |
-| tail mirror | circuits/tail_mirror.spice | 50 uA reference, cascoded nfet mirror to a 2.0 mA tail, bias legs |
+| tail mirror | circuits/tail_mirror.spice | 50 uA reference, cascoded nfet mirror to a 3.0 mA tail, bleed sources, bias legs |
 | input bias | circuits/input_bias.spice | 100 ohm res_generic_po termination, cap_mim_m3_1 couplers, res_high_po gate feeds, RF and LO common-mode replicas |
 | trim DAC | circuits/trim_dac.spice | sign plus 6 binary pfet cells of 2.5 uA units (155 uA full scale), bit drivers |
 | sense amplifier | circuits/sense_amp.spice | 1.5 kohm and 1 pF filter per side, StrongARM, NAND SR latch, clock buffer |

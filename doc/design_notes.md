@@ -77,9 +77,15 @@ are held at 32 equally spaced phases of the LO cycle by sources across the LO fe
 10 H, so they set the DC gate voltages and leave the 1 MHz and RF impedances of the gates alone.
 The sources are equal and opposite, so the LO common-mode replica carries no extra current. The
 gate amplitude is the pin amplitude (lo_amp) times the gate-over-pin ratio of a 2.4 GHz AC run.
-At each phase we run .op, an AC run for the gate-to-IF gain at 1 MHz and the port-to-gate gain at
-2.401 GHz, and .noise at the IF with every device's contribution, flicker included. The RF source
-is two 50 ohm resistors, so 100 ohm differential as the specification drives the port.
+At each phase we run .op, an AC run at 1 MHz for the gate-to-IF gain, an AC run at 2.401 GHz for
+the port-to-gate gain, and .noise at the IF with every device's contribution, flicker included. The
+RF source is two 50 ohm resistors, so the port is driven from 100 ohm as the specification asks.
+
+The quad passes gm_sw times the gm drain voltage to the IF, and at 2.4 GHz the capacitance at the
+gm drains (switch gates, gm pair and bleed drains) takes part of the RF current. Each phase's
+gate-to-IF gain is therefore scaled by the gm drain voltage per gate volt at 2.401 GHz over that at
+1 MHz. This RF loss is about 1.8 dB at tt, and with it the estimate's conversion gain lies within
+0.3 dB of the transient mixer run.
 
 The contributions are combined by where they enter:
 
@@ -88,7 +94,10 @@ The contributions are combined by where they enter:
   noise this equals the sum over every LO harmonic band.
 - The RF side (source, termination, feeds, RF replica) is taken from .noise at the RF gates at
   the IF and at k x 2.4 GHz + 1 MHz (k up to 15), averaged over four phases of the first quarter
-  cycle, and weighted by the squared harmonics of the gate-to-IF gain (both sidebands above DC).
+  cycle, and weighted by the squared harmonics of the RF gate-to-IF gain (both sidebands above DC).
+- White noise that enters at the gm drains (gm pair, bleed, tail) meets the same RF loss in its
+  bands around the LO harmonics, so its power average is scaled by the RF harmonic weights over
+  the 1 MHz ones, the band at the IF left whole.
 - Flicker noise before the quad (gm pair, tail, bleed, bias, RF side) is averaged in amplitude
   with the sign of the gate-to-IF gain at each phase, so the commutation chops it away except for
   any imbalance.
@@ -106,7 +115,41 @@ The estimate leaves out:
   is frozen;
 - the finite LO slope, since the gate waveform is taken as a sine of the small-signal gate
   amplitude;
-- the loss at the gm drains at 2.4 GHz. The gate-to-IF gain is taken at 1 MHz, so the estimate's
-  gain is about 1 dB above the transient mixer run, and the figure is optimistic by less than that;
+- the larger RF loss in the bands at the third and higher LO harmonics, which are given the loss
+  at the LO itself, so the white noise before the quad is slightly overcounted;
+- the switches' white noise in the bands around the LO harmonics, which is counted at its 1 MHz
+  transfer;
 - the noise of the LO source at its own harmonics, which cancels to first order in the
   double-balanced quad.
+
+## Noise figure over its budget with half the gm current bled
+
+With 2 mA in the tail, 0.5 mA bled into each gm drain, a 100/0.15 gm pair, an 80/0.15 quad and
+530 ohm loads, the frozen-LO estimate gave 18.1 dB SSB at tt, 15.6 dB from white noise alone
+(working-folder run, not kept, before the RF loss at the gm drains was modelled, so about 1 dB
+low). The switches' 1/f noise made 44% of the output noise and the gm pair's white noise 35%.
+About half of the switches' share came from the half cycle in which a switch is fully on, where
+its gate noise moves the gm drain against the drain resistance of the gm pair, and not from the
+commutation itself. A longer bleed device made no difference, so the gm pair's drain resistance,
+not the bleed's, sets that part.
+
+The tail was raised to 3 mA with 1 mA bled into each gm drain, so the quad still carries 0.5 mA a
+side and the LO point holds. The gm pair became 180/0.18, which keeps its W/L and so its Vov and
+raises its drain resistance. The switches became 120/0.3, three times the gate area. The bleed
+sources are 140/2, which keeps their gm and white noise low. The loads fell to about 380 ohm to
+hold the gain. A larger quad helps the 1/f noise but loads the gm drains at 2.4 GHz, and 160/0.3
+switches gave back in RF loss most of what they gained, so 120/0.3 was kept.
+
+The core before the change gave 9.66 dB gain, and 72.9 mV trim range, at tt (working-folder runs,
+not kept). The present figures, from the schematic:
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| SSB NF, estimate | 15.8 dB | | | runs/noise_tt.txt |
+| conversion gain | 10.87 dB | 12.72 dB | 8.29 dB | runs/mixer_CORNER.txt |
+| IIP3 | -4.71 dBm | -5.61 dBm | | runs/iip3_CORNER.txt |
+| supply current | 3.31 mA | | | runs/supply_tt.txt |
+| trim range | 54.1 mV | | 44.3 mV | runs/trim_range_CORNER.txt |
+
+The IIP3 keeps 2.4 dB over its row at slow_cold. The larger gain puts more swing on the IF, and
+that costs linearity.
