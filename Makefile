@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples iip3-samples bench-times blocks noise op-table crossings clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples iip3-samples calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -78,7 +78,8 @@ CAL_SAMPLES := build/signoff/wignull.sim.calibration/spec/calibration
 mixer-corners: all
 	mkdir -p $(RUNS)
 	for corner in slow_cold fast_hot; do \
-	  tools/record $(RUNS)/mixer_$$corner.txt signoff sim signoff/wignull.toml mixer --corner $$corner; \
+	  tools/record $(RUNS)/mixer_$$corner.txt signoff sim signoff/wignull.toml mixer --corner $$corner \
+	    --out build/signoff/mixer_$$corner; \
 	done
 
 feedthrough-samples: all
@@ -102,6 +103,22 @@ iip3-samples: all
 	done | sort -V >> $(RUNS)/iip3_samples_tt.txt
 	python3 tools/spread.py $(RUNS)/iip3_samples_tt.txt iip3_dbm gain_db >> $(RUNS)/iip3_samples_tt.txt
 
+# CALIBRATION FROM EITHER PIN, AND BEYOND THE TRIM RANGE
+# the calibration bench at every corner with its IFN row, and at tt with about 100 mV imposed
+# each way, past full scale; the last exits non-zero, since the residual row misses there
+
+calibration-corners: all
+	mkdir -p $(RUNS)
+	for corner in $(CORNERS); do \
+	  tools/record $(RUNS)/calibration_ifn_$$corner.txt signoff sim signoff/wignull.toml calibration --corner $$corner \
+	    --samples 0 -j 1 --out build/signoff/cal_ifn_$$corner; \
+	done
+
+calibration-out-of-range: all
+	mkdir -p $(RUNS)
+	-tools/record $(RUNS)/calibration_out_of_range_tt.txt signoff sim signoff/wignull.toml calibration --corner tt \
+	  --samples 0 -j 2 --at imposed_mv=-100,100 --out build/signoff/cal_oor_tt
+
 # BENCH RUN TIMES
 # one nominal run of each bench at tt, one after another so that each time is its own;
 # lo-plot records the time of lo_sweep
@@ -111,7 +128,8 @@ BENCHES := mixer calibration iip3 supply feedthrough trim_range startup
 bench-times: all
 	mkdir -p $(RUNS)
 	for bench in $(BENCHES); do \
-	  tools/record $(RUNS)/$${bench}_tt.txt signoff sim signoff/wignull.toml $$bench --corner tt --samples 0; \
+	  tools/record $(RUNS)/$${bench}_tt.txt signoff sim signoff/wignull.toml $$bench --corner tt --samples 0 \
+	    --out build/signoff/times_$$bench; \
 	done
 
 # BLOCK BENCHES
