@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples iip3-samples calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -102,6 +102,20 @@ iip3-samples: all
 	  echo "$$(basename $$(dirname $$log)): $$(grep -hE '^(iip3_dbm|gain_db) = ' $$log | tr -s ' \n' ' ')"; \
 	done | sort -V >> $(RUNS)/iip3_samples_tt.txt
 	python3 tools/spread.py $(RUNS)/iip3_samples_tt.txt iip3_dbm gain_db >> $(RUNS)/iip3_samples_tt.txt
+
+# LO REJECTION ATTEMPTS
+# the ten seeded feedthrough samples at tt on the schematic, then on a copy with each design
+# patch in attempts/lo_rejection, with a two-tone run beside each
+
+LO_REJECTION_ATTEMPTS := $(wildcard attempts/lo_rejection/*.patch)
+
+lo-rejection-attempts: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/lo_rejection_schematic.txt signoff sim signoff/wignull.toml feedthrough --corner tt \
+	  --schematic -j 2 --out build/signoff/lo_rejection_schematic
+	for patch in $(LO_REJECTION_ATTEMPTS); do \
+	  tools/attempt $$patch $(RUNS)/lo_rejection_$$(basename $$patch .patch).txt; \
+	done
 
 # CALIBRATION FROM EITHER PIN, AND BEYOND THE TRIM RANGE
 # the calibration bench at every corner with its IFN row, and at tt with about 100 mV imposed
