@@ -122,14 +122,21 @@ waveforms and its CI run on a clean clone.
        the first core near 20 dB SSB at 1 MHz IF against the 18 dB limit, with the switches
        giving about two thirds of the output noise.
      - high
-     - STATUS_R2
-     - COVER_R2
+     - The tail was raised to 3 mA with 1 mA bled into each gm drain, so the quad keeps 0.5 mA a
+       side. The gm pair became 180/0.18 and the switches 120/0.3, three times the gate area,
+       and the loads fell to about 380 ohm to hold the gain. A frozen-LO estimate over 32
+       phases, with the flicker and white sources combined as doc/design_notes.md describes,
+       gives 15.8 dB SSB at tt.
+     - runs/noise_tt.txt (estimate, schematic); the model takes it over as the noise_figure row,
+       listed in signoff/pending
    * - R3
      - The tail cascode is in triode at fast_hot, so the tail's output resistance falls about
        four times from slow_cold.
      - medium
-     - STATUS_R3
-     - COVER_R3
+     - The tail cascode keeps 60 mV over Vdsat at fast_hot, 125 mV at tt and 193 mV at
+       slow_cold with the present bias.
+     - runs/op_tt.txt, runs/op_slow_cold.txt, runs/op_fast_hot.txt (Vds minus Vdsat and gm/gds
+       of every core and bias device, schematic); the crossings in runs/crossing_*.txt
    * - R4
      - The low gain limit has little margin for the layout. Gain is 7.07 dB at fast_hot on the
        schematic, and the fast_hot knee sat on the chosen 250 mV.
@@ -143,8 +150,9 @@ waveforms and its CI run on a clean clone.
      - The pfet bias legs lose headroom at 1.62 V. VBP sits at 0.29 V at slow_cold, and the DAC
        reference leg is in triode.
      - medium
-     - STATUS_R5
-     - COVER_R5
+     - The pfet diode and its copies were widened to 160/1, so VBP sits at 0.46 V at slow_cold
+       and the LO replica's pfet keeps 79 mV over Vdsat there (23.1 uA).
+     - the operating-point tables of R3
    * - R6
      - The comparator keeps firing after CAL_DONE, so every rising CLK edge kicks the IF with
        about 12 mV of common mode and 0.6 mV differential, a 20 MHz comb into the IF amplifier.
