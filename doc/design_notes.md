@@ -192,3 +192,18 @@ The estimate leaves out:
   gain is about 1 dB above the transient mixer run, and the figure is optimistic by less than that;
 - the noise of the LO source at its own harmonics, which cancels to first order in the
   double-balanced quad.
+
+## Gilbert core redrawn at the noise sizes
+
+The layout script now takes the gate length, width and finger count of each row from the
+schematic, and the gate pitch is the 0.29 um source/drain strip plus the gate length. The first
+GDS at the new sizes (gm pair 180/0.18 with 10 fingers, quad 120/0.3 with 24 fingers) failed li.5
+in both KLayout and Magic. The licon column in each strip was placed at least 0.06 um from the
+ends of the li strip, and with the 18 um gm fingers it came out 0.075 um from them, under the
+0.08 um that li.5 asks where li is no wider than the cut. The column is now kept 0.08 um from
+the strip ends.
+
+The quad row now holds 96 gates at a 0.59 um pitch and sets the width of the core, so the core
+grew from 1402 um2 to 2909 um2. The nominal LO rejection (feedthrough bench, no mismatch) on the
+extracted core is 73.9 dB at tt against 78.8 dB on the schematic, a smaller loss than with the
+first sizes, so no repair was needed.
