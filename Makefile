@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -66,8 +66,17 @@ sweeps: all
 	  tools/record $(RUNS)/lo_sweep_$$corner.txt signoff sim signoff/wignull.toml lo_sweep --corner $$corner \
 	    --out build/signoff/lo_sweep_$$corner; \
 	done
-	tools/record $(RUNS)/iip3_slow_cold.txt signoff sim signoff/wignull.toml iip3 --corner slow_cold --samples 0 \
-	  --out build/signoff/iip3_slow_cold
+	$(MAKE) outer-corners
+
+# the shorter benches at the two outer corners
+outer-corners: all
+	mkdir -p $(RUNS)
+	for corner in slow_cold fast_hot; do \
+	  for bench in iip3 trim_range startup; do \
+	    tools/record $(RUNS)/$${bench}_$$corner.txt signoff sim signoff/wignull.toml $$bench --corner $$corner --samples 0 \
+	      --out build/signoff/$${bench}_$$corner; \
+	  done; \
+	done
 
 # MIXER AT THE CORNERS, SEEDED SAMPLES
 # the whole mixer at the two extreme corners, the ten seeded LO feedthrough and iip3 samples,
