@@ -20,15 +20,16 @@ side at the LO pins, and every bench uses it.
  IFP/IFN ──> sense_amp (RC filter, StrongARM, SR latch) ──> CMP ──> cal_sar ──> TRIM[6:0]
  TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells) ──> IFP/IFN
  CLK ──────> sense_amp clock buffer and cal_sar
+ cal_sar ──> CMP_EN ──> sense_amp clock gate
 ```
 
 | block | file | contents |
 |---|---|---|
-| Gilbert core | circuits/gilbert_core.spice | gm pair 100/0.15, quad 80/0.15, two 470 ohm res_high_po loads |
+| Gilbert core | circuits/gilbert_core.spice, layout/gilbert_core.py | gm pair 180/0.18 at 1.5 mA each, quad 120/0.3, two 380 ohm res_high_po loads; drawn common-centroid with dummies and a guard ring |
 | tail mirror | circuits/tail_mirror.spice | 50 uA reference, cascoded nfet mirror to a 3.0 mA tail, bleed sources, bias legs |
 | input bias | circuits/input_bias.spice | 100 ohm res_generic_po termination, cap_mim_m3_1 couplers, res_high_po gate feeds, RF and LO common-mode replicas |
 | trim DAC | circuits/trim_dac.spice | sign plus 6 binary pfet cells of 2.5 uA units (155 uA full scale), bit drivers |
-| sense amplifier | circuits/sense_amp.spice | 1.5 kohm and 1 pF filter per side, StrongARM, NAND SR latch, clock buffer |
+| sense amplifier | circuits/sense_amp.spice | 1.5 kohm and 1 pF filter per side, StrongARM, NAND SR latch, clock buffer gated by CMP_EN |
 | top level | circuits/wignull.spice | the five blocks wired to the pins |
 | calibration logic | rtl/cal_sar.sv | SAR search, sign first, then six magnitude bits |
 
@@ -45,11 +46,12 @@ side at the LO pins, and every bench uses it.
 | CAL_EN | input, logic | a rising level, sampled on the falling CLK edge, starts one calibration |
 | CAL_DONE | output, logic | high when the code is final |
 | IFP, IFN | output | DC-coupled IF, 1 pF load per side |
-| CMP, TRIM[6:0] | internal | comparator decision to cal_sar, and the trim code (TRIM[6] sign) to trim_dac |
+| CMP, CMP_EN, TRIM[6:0] | internal | comparator decision to cal_sar, the comparator clock enable from cal_sar, and the trim code (TRIM[6] sign) to trim_dac |
 
 The comparator fires on the rising CLK edge, and cal_sar moves the code on the falling edge. One
 start cycle and seven decisions take eight clocks. The code is held after CAL_DONE whatever
-CAL_EN does.
+CAL_EN does. CMP_EN is set when the search starts and cleared with CAL_DONE, so the comparator
+stays in precharge once the code is final, whatever CLK does.
 
 ## Results
 
@@ -96,7 +98,8 @@ make test
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`),
-together with ngspice 45, Verilator and Python 3. Only a last line of SIGNOFF PASS is signed
+together with ngspice 45, Verilator, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE)
+and Python 3. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending,
 which holds every figure not yet met and every part not yet built, each with its reason.
 .ci/run is the CI script. It installs the system packages that it uses, runs with an empty HOME
@@ -107,23 +110,35 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | target | what it runs |
 |---|---|
 | `make lo-plot` | the LO sweep at tt, and doc/lo_sweep.png from it |
-| `make sweeps` | the LO sweep at slow_cold and fast_hot, and iip3 at slow_cold |
+| `make sweeps` | the LO sweep at slow_cold and fast_hot, then `make outer-corners` |
+| `make outer-corners` | iip3, trim_range and startup at slow_cold and fast_hot |
 | `make mixer-corners` | the whole mixer at slow_cold and fast_hot |
 | `make feedthrough-samples` | the ten seeded LO feedthrough samples at tt |
+| `make iip3-samples` | the ten seeded two-tone samples at tt, with the spread of IIP3 and gain |
 | `make calibration-samples` | the ten seeded calibration samples at tt, with each sample's offsets before and after trim |
+| `make calibration-corners` | calibration at every corner, with the imbalance on IFP and on IFN |
+| `make calibration-out-of-range` | calibration at tt with about 95 mV imposed each way, past full scale |
+| `make lo-rejection-attempts` | the feedthrough samples on the schematic, and on each design patch in attempts/lo_rejection |
+| `make noise` | the frozen-LO noise figure estimate at tt |
+| `make op-table` | Vds minus Vdsat and gm/gds of every core and bias device at every corner |
+| `make crossings` | the short benches, the block benches and the operating points at each crossing of the ranges |
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
 | `make blocks` | each block bench in benches/blocks at every corner |
+| `make layout-plot` | doc/gilbert_core_layout.png from the layout script |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | hand-written SPICE subcircuits, one block a file |
+| layout/ | the Gilbert core's klayout.db script; `make layout` writes build/gilbert_core.gds |
+| attempts/ | design patches tried against a row and kept out of the product, with their runs in runs/ |
 | rtl/ | cal_sar and its d_cosim wrapper with one input and one output vector |
-| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/ |
+| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/, the core configuration's deck in core/, the noise estimate and operating-point scripts |
 | wignull/ | measurement package (sine fit, coherent spectrum, IIP3, cycle averages, knee of the sweep) |
 | tests/ | pytest tests, written test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | wignull.toml, the locked limits, and the pending list |
+| signoff/ | wignull.toml, gilbert_core.toml, the locked limits, the crossing corners, and the pending list |
 | doc/ | design review, design notes, plots |
 | runs/ | recorded runs that CI does not make |
-| tools/ | block bench runner, run recorder, plot script |
+| tools/ | block bench runner, run recorder, crossing and attempt runners, plot and comparison scripts |
+| mk/ | make rules of the cal_sar cosim library and of the layout |
