@@ -250,3 +250,33 @@ The quad row now holds 96 gates at a 0.59 um pitch and sets the width of the cor
 grew from 1402 um2 to 2909 um2. The nominal LO rejection (feedthrough bench, no mismatch) on the
 extracted core is 73.9 dB at tt against 78.8 dB on the schematic, a smaller loss than with the
 first sizes, so no repair was needed.
+
+## LO rejection after mismatch
+
+The stretch row lo_rejection asks for 50 dB between the IF tone and the LO at the IF, over ten
+seeded mismatch samples at tt. Without mismatch the core gives 78.8 dB on the schematic and
+73.9 dB extracted, so the miss comes from mismatch. The gm pair's threshold offset leaves a DC
+current difference that the quad chops into a square wave at the LO, and the IF pole (near
+350 MHz) passes its fundamental at about 17 dB down. Device area lowers the offset only as the
+square root of W·L, so 27 dB from area alone would take a gm pair about 500 times larger.
+
+We tried three design patches (attempts/lo_rejection, `make lo-rejection-attempts`). Each ran the
+ten seeded feedthrough samples and a nominal two-tone run at tt on the schematic of a copy of the
+tree, beside the same samples on the unchanged schematic. None is in the product.
+
+| attempt | worst lo_rejection of 10 | two-tone gain | IIP3 | run |
+|---|---|---|---|---|
+| none (present core) | 23.6 dB | 10.66 dB | -4.74 dBm | runs/lo_rejection_schematic.txt, runs/extracted_vs_schematic.txt |
+| 2 pF MIM across the IF | 36.5 dB | 10.32 dB | -4.89 dBm | runs/lo_rejection_if_capacitor.txt |
+| gm pair 360/0.36 | 27.0 dB | 8.65 dB | -2.49 dBm | runs/lo_rejection_gm_pair_area.txt |
+| gm pair 360/0.36 and 6 pF across the IF | 47.5 dB | 6.97 dB | -3.08 dBm | runs/lo_rejection_gm_pair_area_and_if_capacitor.txt |
+
+The capacitor works as the pole predicts, 12.9 dB for a pole about four times lower. The larger
+gm pair gains only 3.4 dB, near the 6 dB that four times the area gives, but its gate capacitance
+takes 2 dB of gain at 2.4 GHz against the 100 ohm termination. The third attempt comes within
+2.5 dB of the row, but it puts the IF pole near 30 MHz. The two-tone gain at 20 MHz falls a
+further 1.7 dB below that of the larger gm pair alone, to 6.97 dB, which leaves 1 dB over the
+6 dB limit at tt before the fast_hot corner and the layout take their share. A pole low enough for 50 dB would also slow each calibration step against the 25 ns half
+clock. The row therefore stays missed, with 47.5 dB as its best figure on the schematic. The
+present core gives 23.6 dB on the schematic (runs/lo_rejection_schematic.txt); the extracted
+figure is in runs/feedthrough_samples_tt.txt.
