@@ -113,6 +113,9 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make calibration-samples` | the ten seeded calibration samples at tt, with each sample's offsets before and after trim |
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
 | `make blocks` | each block bench in benches/blocks at every corner |
+| `make noise` | the frozen-LO noise figure estimate at tt, with each device's share |
+| `make op-table` | every core and bias transistor's headroom over Vdsat at the three corners |
+| `make crossings` | the short benches, the block benches and the operating-point table at the seven crossings of the specification's ranges |
 
 ## Layout of the repository
 

@@ -126,8 +126,8 @@ The estimate leaves out:
 
 With 2 mA in the tail, 0.5 mA bled into each gm drain, a 100/0.15 gm pair, an 80/0.15 quad and
 530 ohm loads, the frozen-LO estimate gave 18.1 dB SSB at tt, 15.6 dB from white noise alone
-(working-folder run, not kept, before the RF loss at the gm drains was modelled, so about 1 dB
-low). The switches' 1/f noise made 44% of the output noise and the gm pair's white noise 35%.
+(working-folder run, not kept). That run did not yet carry the RF loss at the gm drains, which
+raised the estimate of a later core by 0.7 dB. The switches' 1/f noise made 44% of the output noise and the gm pair's white noise 35%.
 About half of the switches' share came from the half cycle in which a switch is fully on, where
 its gate noise moves the gm drain against the drain resistance of the gm pair, and not from the
 commutation itself. A longer bleed device made no difference, so the gm pair's drain resistance,
@@ -153,3 +153,43 @@ not kept). The present figures, from the schematic:
 
 The IIP3 keeps 2.4 dB over its row at slow_cold. The larger gain puts more swing on the IF, and
 that costs linearity.
+
+## Bias headroom at the corners and crossings
+
+The operating-point table (benches/op_table.py, `make op-table`) lists every transistor of the
+core, the tail mirror, the input bias and the trim DAC current cells with Vds minus Vdsat and
+gm/gds, once with the LO at rest and once with the LO frozen at its positive peak. It flags a
+device within 50 mV of triode and any device in triode, except the three start-up devices, which
+idle in triode or off.
+
+No device is flagged at tt, slow_cold or fast_hot (runs/op_tt.txt, runs/op_slow_cold.txt,
+runs/op_fast_hot.txt) or at any crossing. VBP is 0.46 V at slow_cold, where it was 0.29 V with the
+20/1 pfet diode, and XPLO keeps 79 mV over Vdsat there. The tail cascode XMTAILC keeps 60 mV at
+fast_hot and 53 mV at ff, 1.62 V, 85 C, where it was in triode, but its gm/gds is only about 5 at
+those corners. The tail follows the res_high_po replica in input_bias and falls to 0.34 V with low
+resistors, while the mirror's two Vdsat grow at the fast corner. A tail replica that tracks an
+nfet would restore the margin.
+
+The bleed current depends on the supply, because the 140/2 copies sit at the gm drains while
+their diode sits at one Vsg. It is 1.01 mA at tt, 0.94 mA at slow_cold and 1.11 mA at fast_hot,
+so the quad carries 0.34 to 0.53 mA a side.
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges
+(`make crossings`, corners in signoff/crossings/crossings.toml), with the whole mixer for the core
+and the input bias, both block benches and the operating-point table. Every row holds at every
+crossing. The figures below are from the schematic, one file a crossing in runs/crossing_NAME.txt.
+
+| crossing | conditions | gain (dB) | IIP3 (dBm) | trim range (mV) | supply (mA) | tail ratio | offset after (mV) | calibration (ns) | wrong decisions | op flags | tail cascode Vds-Vdsat (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | 12.819 | -5.86 | 62.09 | 3.3357 | 1 | 0.572 | 385.2 | 0 | 0 | 205 |
+| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | 11.395 | -4.87 | 52.158 | 3.3166 | 1 | 0.317 | 385.2 | 0 | 0 | 144 |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | 8.268 | -3.44 | 44.213 | 3.2678 | 1 | 0.025 | 385.2 | 0 | 0 | 53 |
+| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | 9.713 | -4.1 | 42.285 | 3.3101 | 1 | 0.434 | 385.2 | 0 | 0 | 92 |
+| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | 11.426 | -5.11 | 65.394 | 3.3161 | 1 | 0.765 | 385.2 | 0 | 0 | 172 |
+| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | 11.697 | -5.34 | 53.255 | 3.3039 | 1 | 0.631 | 385.2 | 0 | 0 | 156 |
+| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | 9.918 | -4.08 | 55.351 | 3.3238 | 1 | 0.189 | 385.2 | 0 | 0 | 91 |
+
+The trim range is thinnest with slow transistors and low resistors (42.3 mV against the 40 mV
+row), since the loads are lowest there and the DAC current does not follow them.
