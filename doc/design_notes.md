@@ -31,12 +31,12 @@ The LO sweep was first run with the old mirror and put the knee at 197.5 mV, so 
 was chosen. After the mirror was widened the tail node moved, and one sweep at tt in a working
 folder (not kept) put the knee at 247 mV; at 200 mV the gain sat 1.02 dB below the plateau,
 outside the 1 dB that the lo_plateau row allows. The chosen amplitude was moved to 250 mV per side
-at the pins. The sweeps kept in runs/ (schematic, with the present sense amplifier and 10 ps
-step) put the knee at 197.5 mV at tt and slow_cold and at 247.1 mV at fast_hot
-(runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt). 250 mV stays
-the choice, since it is the knee of the worst corner: the gain there is 0.48, 0.32 and 0.64 dB
-below the plateau at tt, slow_cold and fast_hot, and it is under the 300 mV headroom cap at
-slow_cold.
+at the pins. The sweeps of that circuit (schematic, with the present sense amplifier and 10 ps
+step, recorded in runs/ before the quieter core replaced them) put the knee at 197.5 mV at tt
+and slow_cold and at 247.1 mV at fast_hot. 250 mV stayed the choice, since it was the knee of
+the worst corner: the gain there was 0.48, 0.32 and 0.64 dB below the plateau at tt, slow_cold
+and fast_hot, and it is under the 300 mV headroom cap at slow_cold. The quieter core's sweeps
+are in the noise figure note below.
 
 ## Comparator offset against the residual budget
 
@@ -127,18 +127,23 @@ The estimate leaves out:
 With 2 mA in the tail, 0.5 mA bled into each gm drain, a 100/0.15 gm pair, an 80/0.15 quad and
 530 ohm loads, the frozen-LO estimate gave 18.1 dB SSB at tt, 15.6 dB from white noise alone
 (working-folder run, not kept). That run did not yet carry the RF loss at the gm drains, which
-raised the estimate of a later core by 0.7 dB. The switches' 1/f noise made 44% of the output noise and the gm pair's white noise 35%.
+raised the estimate of a later core by 0.7 dB. The switches' 1/f noise made 44% of the output
+noise and the gm pair's white noise 35%.
 About half of the switches' share came from the half cycle in which a switch is fully on, where
 its gate noise moves the gm drain against the drain resistance of the gm pair, and not from the
 commutation itself. A longer bleed device made no difference, so the gm pair's drain resistance,
 not the bleed's, sets that part.
 
-The tail was raised to 3 mA with 1 mA bled into each gm drain, so the quad still carries 0.5 mA a
-side and the LO point holds. The gm pair became 180/0.18, which keeps its W/L and so its Vov and
+The tail was raised to 3 mA with 1 mA bled into each gm drain, so the quad carries about 0.45 mA a
+side at tt, as before. The gm pair became 180/0.18, which keeps its W/L and so its Vov and
 raises its drain resistance. The switches became 120/0.3, three times the gate area. The bleed
 sources are 140/2, which keeps their gm and white noise low. The loads fell to about 380 ohm to
-hold the gain. A larger quad helps the 1/f noise but loads the gm drains at 2.4 GHz, and 160/0.3
-switches gave back in RF loss most of what they gained, so 120/0.3 was kept.
+hold the gain. A larger quad helps the 1/f noise but loads the gm drains at 2.4 GHz. 160/0.3 switches
+gained only 0.1 dB while adding 0.3 dB of RF loss, so 120/0.3 was kept. The LO sweeps put the
+knee at 241.5, 192.5 and 241.3 mV at tt, slow_cold and fast_hot, so 250 mV per side stays the
+choice, 0.75, 0.57 and 0.87 dB below the plateau (runs/lo_sweep_tt.txt,
+runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt). The LO source is set 3.6% above the pin
+amplitude, since the larger switch gates pull the pins further down.
 
 The core before the change gave 9.66 dB gain, and 72.9 mV trim range, at tt (working-folder runs,
 not kept). The present figures, from the schematic:
