@@ -59,19 +59,19 @@ Each names the run in runs/ that printed it.
 
 | row | figure | limit | tt | slow_cold | fast_hot | runs |
 |---|---|---|---|---|---|---|
-| conversion_gain | mixer.gain_db | 6 to 14 dB | 9.51 | 11.51 | 7.07 | mixer_tt.txt, mixer_slow_cold.txt, mixer_fast_hot.txt |
-| function_typical, function_corners | mixer.offset_after_mv, from -27.2 mV imposed at tt | at most 12 mV | 0.12 | 0.85 | 0.49 | mixer_*.txt |
+| conversion_gain | mixer.gain_db | 6 to 14 dB | 10.87 | 12.72 | 8.29 | mixer_tt.txt, mixer_slow_cold.txt, mixer_fast_hot.txt |
+| function_typical, function_corners | mixer.offset_after_mv, from -29.6 mV imposed at tt | at most 12 mV | 0.42 | 0.50 | 0.18 | mixer_*.txt |
 | calibration_time | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | mixer_*.txt |
 | residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.14 | not run | not run | calibration_samples_tt.txt |
-| iip3 | iip3.iip3_dbm | at least -8 dBm | -1.13 | -2.73 | not run | iip3_tt.txt, iip3_slow_cold.txt |
-| supply_current | supply.idd_ma | at most 5 mA at tt | 2.29 | | | supply_tt.txt |
+| iip3 | iip3.iip3_dbm | at least -8 dBm | -4.71 | -5.61 | not run | iip3_tt.txt, iip3_slow_cold.txt |
+| supply_current | supply.idd_ma | at most 5 mA at tt | 3.31 | | | supply_tt.txt |
 | lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (82.8 nominal) | at least 50 dB | 22.8, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
-| trim_range (own row) | trim_range.range_mv | at least 40 mV | 67.1 | | | trim_range_tt.txt |
-| lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.48 | 0.32 | 0.64 | lo_sweep_*.txt |
-| noise_figure | model.nf_ssb_db | at most 18 dB | not built | | | signoff/pending |
+| trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.1 | | 44.3 | trim_range_tt.txt, trim_range_fast_hot.txt |
+| lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.75 | 0.57 | 0.87 | lo_sweep_*.txt |
+| noise_figure | model.nf_ssb_db | at most 18 dB | not built; the frozen-LO estimate is 15.8 | | | noise_tt.txt, signoff/pending |
 | model_gain | model.gain_error_db | at most 0.5 dB | not built | | | signoff/pending |
 
-The knee of the LO sweep is at 197.5 mV per side at tt and slow_cold and 247.1 mV at fast_hot;
+The knee of the LO sweep is at 241.5, 192.5 and 241.3 mV per side at tt, slow_cold and fast_hot;
 doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
 the offset before trim ranges from -2.3 to 6.6 mV with no imposed imbalance, and after trim from
 0.10 to 3.14 mV. The sense amplifier's block bench decides every step of its sequence at all
