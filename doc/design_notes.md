@@ -31,14 +31,17 @@ The LO sweep was first run with the old mirror and put the knee at 197.5 mV, so 
 was chosen. After the mirror was widened the tail node moved, and one sweep at tt in a working
 folder (not kept) put the knee at 247 mV; at 200 mV the gain sat 1.02 dB below the plateau,
 outside the 1 dB that the lo_plateau row allows. The chosen amplitude was moved to 250 mV per side
-at the pins, the knee of the worst corner at that time.
+at the pins. The sweeps of that circuit (schematic, with the present sense amplifier and 10 ps
+step, recorded in runs/ before the quieter core replaced them) put the knee at 197.5 mV at tt
+and slow_cold and at 247.1 mV at fast_hot. 250 mV stayed the choice, since it was the knee of
+the worst corner: the gain there was 0.48, 0.32 and 0.64 dB below the plateau at tt, slow_cold
+and fast_hot, and it is under the 300 mV headroom cap at slow_cold. The quieter core's sweeps
+are in the noise figure note below.
 
-With the bias start-up, the bleed sources and the 9.9 um loads the sweeps at the three corners put
-the knee at 197.7 mV at tt and fast_hot and at 148.1 mV at slow_cold (runs/lo_sweep_tt.txt,
-runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt, schematic). The LO is now 200 mV per
-side, the knee of the worst corner. The gain there is 0.54, 0.51 and 0.63 dB below the plateau at
-tt, slow_cold and fast_hot. The loads were lengthened from 9.6 to 9.9 um to win back the 0.3 dB
-that the lower LO costs.
+On the drawn core the sweeps at the three corners put the knee at 240 mV at tt, slow_cold and
+fast_hot (runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt,
+extracted core). 250 mV per side stays the choice, the knee of the worst corner; the gain there
+is 0.79, 0.59 and 0.92 dB below the plateau, inside the 1 dB of the lo_plateau row.
 
 ## Comparator offset against the residual budget
 
@@ -208,19 +211,24 @@ The estimate leaves out:
 
 With 2 mA in the tail, 0.5 mA bled into each gm drain, a 100/0.15 gm pair, an 80/0.15 quad and
 530 ohm loads, the frozen-LO estimate gave 18.1 dB SSB at tt, 15.6 dB from white noise alone
-(working-folder run, not kept, before the RF loss at the gm drains was modelled, so about 1 dB
-low). The switches' 1/f noise made 44% of the output noise and the gm pair's white noise 35%.
+(working-folder run, not kept). That run did not yet carry the RF loss at the gm drains, which
+raised the estimate of a later core by 0.7 dB. The switches' 1/f noise made 44% of the output
+noise and the gm pair's white noise 35%.
 About half of the switches' share came from the half cycle in which a switch is fully on, where
 its gate noise moves the gm drain against the drain resistance of the gm pair, and not from the
 commutation itself. A longer bleed device made no difference, so the gm pair's drain resistance,
 not the bleed's, sets that part.
 
-The tail was raised to 3 mA with 1 mA bled into each gm drain, so the quad still carries 0.5 mA a
-side and the LO point holds. The gm pair became 180/0.18, which keeps its W/L and so its Vov and
+The tail was raised to 3 mA with 1 mA bled into each gm drain, so the quad carries about 0.45 mA a
+side at tt, as before. The gm pair became 180/0.18, which keeps its W/L and so its Vov and
 raises its drain resistance. The switches became 120/0.3, three times the gate area. The bleed
 sources are 140/2, which keeps their gm and white noise low. The loads fell to about 380 ohm to
-hold the gain. A larger quad helps the 1/f noise but loads the gm drains at 2.4 GHz, and 160/0.3
-switches gave back in RF loss most of what they gained, so 120/0.3 was kept.
+hold the gain. A larger quad helps the 1/f noise but loads the gm drains at 2.4 GHz. 160/0.3 switches
+gained only 0.1 dB while adding 0.3 dB of RF loss, so 120/0.3 was kept. The LO sweeps put the
+knee at 241.5, 192.5 and 241.3 mV at tt, slow_cold and fast_hot, so 250 mV per side stays the
+choice, 0.75, 0.57 and 0.87 dB below the plateau (schematic sweeps of this core, since replaced
+in runs/lo_sweep_CORNER.txt by the sweeps of the extracted core, see the LO amplitude note). The LO source is set 3.6% above the pin
+amplitude, since the larger switch gates pull the pins further down.
 
 The core before the change gave 9.66 dB gain, and 72.9 mV trim range, at tt (working-folder runs,
 not kept). The present figures, from the schematic:
@@ -280,3 +288,43 @@ further 1.7 dB below that of the larger gm pair alone, to 6.97 dB, which leaves 
 clock. The row therefore stays missed, with 47.5 dB as its best figure on the schematic. The
 present core gives 23.6 dB on the schematic (runs/lo_rejection_schematic.txt); the extracted
 figure is in runs/feedthrough_samples_tt.txt.
+
+## Bias headroom at the corners and crossings
+
+The operating-point table (benches/op_table.py, `make op-table`) lists every transistor of the
+core, the tail mirror, the input bias and the trim DAC current cells with Vds minus Vdsat and
+gm/gds, once with the LO at rest and once with the LO frozen at its positive peak. It flags a
+device within 50 mV of triode and any device in triode, except the three start-up devices, which
+idle in triode or off.
+
+No device is flagged at tt, slow_cold or fast_hot (runs/op_tt.txt, runs/op_slow_cold.txt,
+runs/op_fast_hot.txt) or at any crossing. VBP is 0.46 V at slow_cold, where it was 0.29 V with the
+20/1 pfet diode, and XPLO keeps 79 mV over Vdsat there. The tail cascode XMTAILC keeps 60 mV at
+fast_hot and 53 mV at ff, 1.62 V, 85 C, where it was in triode, but its gm/gds is only about 5 at
+those corners. The tail follows the res_high_po replica in input_bias and falls to 0.34 V with low
+resistors, while the mirror's two Vdsat grow at the fast corner. A tail replica that tracks an
+nfet would restore the margin.
+
+The bleed current depends on the supply, because the 140/2 copies sit at the gm drains while
+their diode sits at one Vsg. It is 1.01 mA at tt, 0.94 mA at slow_cold and 1.11 mA at fast_hot,
+so the quad carries 0.34 to 0.53 mA a side.
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges
+(`make crossings`, corners in signoff/crossings/crossings.toml), with the whole mixer for the core
+and the input bias, both block benches and the operating-point table. Every row holds at every
+crossing. The figures below are from the schematic, one file a crossing in runs/crossing_NAME.txt.
+
+| crossing | conditions | gain (dB) | IIP3 (dBm) | trim range (mV) | supply (mA) | tail ratio | offset after (mV) | calibration (ns) | wrong decisions | op flags | tail cascode Vds-Vdsat (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | 12.819 | -5.86 | 62.09 | 3.3357 | 1 | 0.572 | 385.2 | 0 | 0 | 205 |
+| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | 11.395 | -4.87 | 52.158 | 3.3166 | 1 | 0.317 | 385.2 | 0 | 0 | 144 |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | 8.268 | -3.44 | 44.213 | 3.2678 | 1 | 0.025 | 385.2 | 0 | 0 | 53 |
+| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | 9.713 | -4.1 | 42.285 | 3.3101 | 1 | 0.434 | 385.2 | 0 | 0 | 92 |
+| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | 11.426 | -5.11 | 65.394 | 3.3161 | 1 | 0.765 | 385.2 | 0 | 0 | 172 |
+| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | 11.697 | -5.34 | 53.255 | 3.3039 | 1 | 0.631 | 385.2 | 0 | 0 | 156 |
+| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | 9.918 | -4.08 | 55.351 | 3.3238 | 1 | 0.189 | 385.2 | 0 | 0 | 91 |
+
+The trim range is thinnest with slow transistors and low resistors (42.3 mV against the 40 mV
+row), since the loads are lowest there and the DAC current does not follow them.
