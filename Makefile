@@ -55,7 +55,7 @@ lo-plot: all
 	mkdir -p $(RUNS)
 	tools/record $(RUNS)/lo_sweep_tt.txt signoff sim signoff/wignull.toml lo_sweep --corner tt
 	python3 tools/plot_lo_sweep.py $(LO_SWEEP_TT)/lo_sweep.csv $(LO_SWEEP_TT)/post.log doc/lo_sweep.png \
-	  "schematic, tt, run runs/lo_sweep_tt.txt"
+	  "Gilbert core extracted, other blocks schematic, tt, run runs/lo_sweep_tt.txt"
 
 # RECORDED SWEEPS
 # longer than CI; each run's figures and its failures go to runs/

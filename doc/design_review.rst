@@ -141,9 +141,11 @@ waveforms and its CI run on a clean clone.
      - The low gain limit has little margin for the layout. Gain is 7.07 dB at fast_hot on the
        schematic, and the fast_hot knee sat on the chosen 250 mV.
      - medium
-     - The loads were lengthened to 9.9 um, so tt gives 10.5 dB (9.5 before), slow_cold
-       12.5 dB and fast_hot 7.9 dB in the two-tone bench. The sweeps at the three corners put
-       the worst corner's knee at 197.7 mV, and the LO is now 200 mV per side at the pins.
+     - The gm pair was widened to 180/0.18 with a 1 mA bleed into each gm drain, and the loads
+       are 380 ohm. On the extracted core the mixer bench gives 10.46 dB at tt, 12.36 dB at
+       slow_cold and 7.80 dB at fast_hot (runs/mixer_*.txt). The LO sweeps of the extracted
+       core put the knee at 240 mV per side at all three corners; the LO stays at 250 mV, one
+       10 mV step above the worst knee, 0.79, 0.59 and 0.92 dB under the plateau.
      - runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt; row
        conversion_gain on the extracted core at every corner; the crossings
    * - R5
