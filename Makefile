@@ -107,7 +107,7 @@ IIP3_SAMPLES := build/signoff/wignull.sim.iip3/spec/iip3
 iip3-samples: all
 	mkdir -p $(RUNS)
 	tools/record $(RUNS)/iip3_samples_tt.txt signoff sim signoff/wignull.toml iip3 --corner tt
-	for log in $(IIP3_SAMPLES)/tt_sample_*/run.log; do \
+	for log in $(IIP3_SAMPLES)/tt_sample_*/post.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -hE '^(iip3_dbm|gain_db) = ' $$log | tr -s ' \n' ' ')"; \
 	done | sort -V >> $(RUNS)/iip3_samples_tt.txt
 	python3 tools/spread.py $(RUNS)/iip3_samples_tt.txt iip3_dbm gain_db >> $(RUNS)/iip3_samples_tt.txt

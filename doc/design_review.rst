@@ -142,10 +142,11 @@ waveforms and its CI run on a clean clone.
        schematic, and the fast_hot knee sat on the chosen 250 mV.
      - medium
      - The gm pair was widened to 180/0.18 with a 1 mA bleed into each gm drain, and the loads
-       are 380 ohm. On the extracted core the mixer bench gives 10.46 dB at tt, 12.36 dB at
-       slow_cold and 7.80 dB at fast_hot (runs/mixer_*.txt). The LO sweeps of the extracted
-       core put the knee at 240 mV per side at all three corners; the LO stays at 250 mV, one
-       10 mV step above the worst knee, 0.79, 0.59 and 0.92 dB under the plateau.
+       are 380 ohm. On the extracted core the mixer bench gives 10.56 dB at tt, 12.47 dB at
+       slow_cold and 7.89 dB at fast_hot (runs/mixer_*.txt). The LO sweeps of the extracted
+       core put the knee at 240.6, 191.7 and 240.5 mV per side at tt, slow_cold and fast_hot;
+       the LO stays at 250 mV, just above the worst knee, 0.76, 0.55 and 0.90 dB under the
+       plateau.
      - runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt; row
        conversion_gain on the extracted core at every corner; the crossings
    * - R5

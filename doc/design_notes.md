@@ -7,7 +7,7 @@ Figures come from schematic runs at the corner named.
 
 The first tail mirror used a 5/0.5 unit at 50 uA. Its Vgs was 0.84 V and its Vdsat near 0.3 V,
 while the low-voltage cascode left the bottom devices only about 0.2 V, so the bottom row sat in
-triode and the tail current followed the tail node. We widened the unit four times to 20/0.5.
+triode and the tail current followed the tail node. The unit was widened four times to 20/0.5.
 Its Vdsat is now about 0.15 V, and an operating point shows the bottom drain (NTAIL) at 0.21 V,
 0.19 V and 0.22 V at tt, slow_cold and fast_hot, with the tail at 2.0 mA at each.
 
@@ -38,10 +38,11 @@ the worst corner: the gain there was 0.48, 0.32 and 0.64 dB below the plateau at
 and fast_hot, and it is under the 300 mV headroom cap at slow_cold. The quieter core's sweeps
 are in the noise figure note below.
 
-On the drawn core the sweeps at the three corners put the knee at 240 mV at tt, slow_cold and
-fast_hot (runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt,
-extracted core). 250 mV per side stays the choice, the knee of the worst corner; the gain there
-is 0.79, 0.59 and 0.92 dB below the plateau, inside the 1 dB of the lo_plateau row.
+On the drawn core, with the quad in 12 fingers, the sweeps at the three corners put the knee at
+240.6 mV at tt, 191.7 mV at slow_cold and 240.5 mV at fast_hot (runs/lo_sweep_tt.txt,
+runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt, Gilbert core extracted, other blocks
+schematic). 250 mV per side stays the choice, just above the worst corner's knee;
+the gain there is 0.76, 0.55 and 0.90 dB below the plateau, inside the 1 dB of the lo_plateau row.
 
 ## Comparator offset against the residual budget
 
@@ -127,6 +128,13 @@ is kept.
   measure was missing from the first mixer run of a second checkout. Such runs set PYTHONPATH
   to the checkout's own root.
 
+## Sample lines missing from the iip3 record
+
+The first `make iip3-samples` wrote ten empty sample lines, and tools/spread.py stopped on the first
+of them ("sample line without iip3_dbm"), so the target failed. It read each sample's run.log, but
+a bench with a post script prints its figures in post.log. The target now reads post.log; the
+record of that run was completed from the same sample folders.
+
 ## First DRC of the drawn Gilbert core
 
 The first GDS of the core failed the kit's KLayout deck in two ways, while Magic found nothing.
@@ -162,7 +170,7 @@ are held at 32 equally spaced phases of the LO cycle by sources across the LO fe
 10 H, so they set the DC gate voltages and leave the 1 MHz and RF impedances of the gates alone.
 The sources are equal and opposite, so the LO common-mode replica carries no extra current. The
 gate amplitude is the pin amplitude (lo_amp) times the gate-over-pin ratio of a 2.4 GHz AC run.
-At each phase we run .op, an AC run at 1 MHz for the gate-to-IF gain, an AC run at 2.401 GHz for
+At each phase the script runs .op, an AC run at 1 MHz for the gate-to-IF gain, an AC run at 2.401 GHz for
 the port-to-gate gain, and .noise at the IF with every device's contribution, flicker included. The
 RF source is two 50 ohm resistors, so the port is driven from 100 ohm as the specification asks.
 
@@ -254,10 +262,22 @@ ends of the li strip, and with the 18 um gm fingers it came out 0.075 um from th
 0.08 um that li.5 asks where li is no wider than the cut. The column is now kept 0.08 um from
 the strip ends.
 
-The quad row now holds 96 gates at a 0.59 um pitch and sets the width of the core, so the core
+The quad row then held 96 gates at a 0.59 um pitch and set the width of the core, so the core
 grew from 1402 um2 to 2909 um2. The nominal LO rejection (feedthrough bench, no mismatch) on the
 extracted core is 73.9 dB at tt against 78.8 dB on the schematic, a smaller loss than with the
 first sizes, so no repair was needed.
+
+## Mixer deck over 6 minutes on the extracted core
+
+With the quad drawn in 24 fingers the extraction holds 96 quad devices, and the mixer deck at tt
+took 361 s when it was recorded and 388 s in a later run, over the 6 minutes allowed for it on one
+thread. The quad went to 12 fingers of 10 um, the same W and L, which halves its extracted devices
+and shortens the quad row. The two versions ran side by side at tt, one ngspice thread each on an
+otherwise idle machine (`signoff sim signoff/wignull.toml mixer --corner tt --samples 0`, outputs
+in build/, not kept): 388 s with 24 fingers, 312 s with 12, gain 10.46 against 10.56 dB, offset
+after trim 0.33 mV in both. The core shrank from 2909 to 1818 um2. The LO sweep, one 1.68 us transient
+of the same circuit with the LO stepped, ran past its 15-minute time-out on the 24-finger core under the load of other runs, and
+its time-out is now 30 minutes.
 
 ## LO rejection after mismatch
 
@@ -268,7 +288,7 @@ current difference that the quad chops into a square wave at the LO, and the IF 
 350 MHz) passes its fundamental at about 17 dB down. Device area lowers the offset only as the
 square root of W·L, so 27 dB from area alone would take a gm pair about 500 times larger.
 
-We tried three design patches (attempts/lo_rejection, `make lo-rejection-attempts`). Each ran the
+Three design patches were tried (attempts/lo_rejection, `make lo-rejection-attempts`). Each ran the
 ten seeded feedthrough samples and a nominal two-tone run at tt on the schematic of a copy of the
 tree, beside the same samples on the unchanged schematic. None is in the product.
 
