@@ -55,36 +55,56 @@ stays in precharge once the code is final, whatever CLK does.
 
 ## Results
 
-All figures are from the schematic with the estimated wire loads of each block, in ngspice with
-the SKY130 models; the Gilbert core is not drawn yet, so no figure is from an extracted layout.
-Each names the run in runs/ that printed it.
+Every whole-circuit figure below comes from ngspice with the SKY130 models, with the Gilbert core
+extracted from its drawn layout (capacitance only, Magic) and the other four blocks as schematics,
+unless the row says schematic. Each names the run in runs/ that printed it. `signoff sim` prints
+"met on the schematic" for any run that holds a schematic block; the last lines of each run list
+the blocks taken from their schematics, and a run whose list leaves out gilbert_core used the
+extraction.
 
 | row | figure | limit | tt | slow_cold | fast_hot | runs |
 |---|---|---|---|---|---|---|
-| conversion_gain | mixer.gain_db | 6 to 14 dB | 10.87 | 12.72 | 8.29 | mixer_tt.txt, mixer_slow_cold.txt, mixer_fast_hot.txt |
-| function_typical, function_corners | mixer.offset_after_mv, from -29.6 mV imposed at tt | at most 12 mV | 0.42 | 0.50 | 0.18 | mixer_*.txt |
+| conversion_gain | mixer.gain_db | 6 to 14 dB | 10.56 | 12.47 | 7.89 | mixer_tt.txt, mixer_slow_cold.txt, mixer_fast_hot.txt |
+| function_typical, function_corners | mixer.offset_after_mv, from about -29 mV imposed on IFP | at most 12 mV | 0.33 | 0.41 | 0.08 | mixer_*.txt |
 | calibration_time | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | mixer_*.txt |
-| residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.14 | not run | not run | calibration_samples_tt.txt |
-| iip3 | iip3.iip3_dbm | at least -8 dBm | -4.71 | -5.61 | not run | iip3_tt.txt, iip3_slow_cold.txt |
-| supply_current | supply.idd_ma | at most 5 mA at tt | 3.31 | | | supply_tt.txt |
-| lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (82.8 nominal) | at least 50 dB | 22.8, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
-| trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.1 | | 44.3 | trim_range_tt.txt, trim_range_fast_hot.txt |
-| lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.75 | 0.57 | 0.87 | lo_sweep_*.txt |
-| noise_figure | model.nf_ssb_db | at most 18 dB | not built; the frozen-LO estimate is 15.8 | | | noise_tt.txt, signoff/pending |
+| if_kick (own row) | mixer.if_kick_mv, after CAL_DONE with CLK running | at most 0.1 mV | 0.061 | 0.034 | 0.027 | mixer_*.txt |
+| residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.63 | | | calibration_samples_tt.txt |
+| residual_offset_ifn (own row) | calibration.offset_after_mv, about 30 mV imposed on IFN | at most 12 mV | 0.03 | 0.27 | 0.23 | calibration_ifn_*.txt |
+| iip3 | iip3.iip3_dbm | at least -8 dBm | -4.61 | -5.51 | -3.58 | iip3_tt.txt, iip3_slow_cold.txt, iip3_fast_hot.txt |
+| iip3_mismatch (own row) | iip3.iip3_dbm, worst of 10 seeded samples | at least -8 dBm | -4.99 | | | iip3_samples_tt.txt |
+| iip3_extracted (gilbert_core) | iip3.iip3_dbm | at least -8 dBm | -4.61 | -5.51 | -3.58 | extracted_vs_schematic.txt, gilbert_core_signoff.txt |
+| bias_startup | startup.tail_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | startup_*.txt |
+| supply_current | supply.idd_ma | at most 5 mA at tt | 3.30 | | | supply_tt.txt |
+| lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (74.7 without mismatch) | at least 50 dB | 26.4, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
+| trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.0 | TRIM_SC | TRIM_FH | trim_range_*.txt |
+| lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.76 | 0.55 | 0.90 | lo_sweep_*.txt |
+| noise_figure | model.nf_ssb_db | at most 18 dB | model not built; the frozen-LO estimate of the schematic is 15.81 | | | noise_tt.txt, signoff/pending |
 | model_gain | model.gain_error_db | at most 0.5 dB | not built | | | signoff/pending |
 
-The knee of the LO sweep is at 241.5, 192.5 and 241.3 mV per side at tt, slow_cold and fast_hot;
-doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
-the offset before trim ranges from -2.3 to 6.6 mV with no imposed imbalance, and after trim from
-0.10 to 3.14 mV. The sense amplifier's block bench decides every step of its sequence at all
-three corners (runs/block_sense_amp_*.txt). The residual offset row runs at tt only, as the
-specification asks; iip3 at fast_hot and the trim range at the outer corners run in CI through
-`signoff run`, whose output is printed by .ci/run and not kept in runs/.
+The drawn Gilbert core is 36.40 by 49.95 um, 1818 um2 (runs/gilbert_core_signoff.txt, which
+passes DRC in KLayout and Magic, LVS in netgen, extraction and iip3_extracted at the three
+corners, and catches the layout fault). From schematic to extracted core the whole mixer loses
+0.40, 0.34 and 0.48 dB of gain at tt, slow_cold and fast_hot, IIP3 rises by 0.14 to 0.15 dB, and
+the LO rejection without mismatch falls by 4.1, 2.8 and 5.8 dB to 74.7, 76.5 and 72.9 dB
+(runs/extracted_vs_schematic.txt, two-tone and feedthrough benches, no mismatch).
 
-Run times at tt on one ngspice thread, each the last line of its run file: mixer 301 s (run
-alone on the machine; the limit for this deck is 6 minutes), calibration 140 s, iip3 63 s,
-supply 29 s, feedthrough 38 s, trim_range 68 s, lo_sweep 466 s (outside CI), the ten calibration
-samples 297 s on eight cores, and the block benches 6 s (sense_amp) and 1 s (cal_sar_cosim).
+The knee of the LO sweep is at 240.6, 191.7 and 240.5 mV per side at tt, slow_cold and fast_hot;
+doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
+the offset before trim ranges from -1.82 to 1.91 mV with no imposed imbalance, and after trim
+from 0.02 to 3.63 mV in magnitude. Where the offset before trim is smaller than the comparator's
+own offset, the search settles on the comparator's offset instead, so three samples end larger
+than they began (1.21, 1.29 and 3.63 mV), all inside the 12 mV row; IIP3 spreads from -4.99 to -4.43 dBm (sigma 0.18 dB) and gain from 10.00 to
+10.61 dB (sigma 0.18 dB). Calibration with imposed_mv at -100 and 100 (74.2 and 74.3 mV of offset before
+trim, past the trim range) stops at codes 63 and -63 with 15.4 and 15.5 mV left, and does not wrap; that run misses the
+residual row on purpose (runs/calibration_out_of_range_tt.txt). The block benches of the sense
+amplifier and of cal_sar make no wrong decision at the three corners (runs/block_*.txt). The
+crossings of the specification's ranges are schematic runs (runs/crossing_*.txt, table in
+doc/design_notes.md). The residual offset row runs at tt only, as the specification asks.
+
+Run times at tt on one ngspice thread, each the last line of its run file: mixer MIXER_S s (run
+alone on the machine; the limit for this deck is 6 minutes), calibration 147 s, iip3 110 s,
+supply 45 s, feedthrough 59 s, trim_range 146 s, startup 5 s, and lo_sweep 760 s (outside CI).
+All but the mixer ran beside five to seven other simulations, which slows each of them.
 
 ## Using it
 
@@ -117,7 +137,7 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make iip3-samples` | the ten seeded two-tone samples at tt, with the spread of IIP3 and gain |
 | `make calibration-samples` | the ten seeded calibration samples at tt, with each sample's offsets before and after trim |
 | `make calibration-corners` | calibration at every corner, with the imbalance on IFP and on IFN |
-| `make calibration-out-of-range` | calibration at tt with about 95 mV imposed each way, past full scale |
+| `make calibration-out-of-range` | calibration at tt with imposed_mv at -100 and 100, past full scale |
 | `make lo-rejection-attempts` | the feedthrough samples on the schematic, and on each design patch in attempts/lo_rejection |
 | `make noise` | the frozen-LO noise figure estimate at tt |
 | `make op-table` | Vds minus Vdsat and gm/gds of every core and bias device at every corner |

@@ -239,7 +239,9 @@ in runs/lo_sweep_CORNER.txt by the sweeps of the extracted core, see the LO ampl
 amplitude, since the larger switch gates pull the pins further down.
 
 The core before the change gave 9.66 dB gain, and 72.9 mV trim range, at tt (working-folder runs,
-not kept). The present figures, from the schematic:
+not kept). Its figures then, from the schematic (the runs named below have since been recorded
+again with the Gilbert core extracted, and the README holds those figures; the noise estimate is
+still a schematic run):
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
