@@ -296,20 +296,21 @@ tree, beside the same samples on the unchanged schematic. None is in the product
 
 | attempt | worst lo_rejection of 10 | two-tone gain | IIP3 | run |
 |---|---|---|---|---|
-| none (present core) | 23.6 dB | 10.66 dB | -4.74 dBm | runs/lo_rejection_schematic.txt, runs/extracted_vs_schematic.txt |
-| 2 pF MIM across the IF | 36.5 dB | 10.32 dB | -4.89 dBm | runs/lo_rejection_if_capacitor.txt |
-| gm pair 360/0.36 | 27.0 dB | 8.65 dB | -2.49 dBm | runs/lo_rejection_gm_pair_area.txt |
-| gm pair 360/0.36 and 6 pF across the IF | 47.5 dB | 6.97 dB | -3.08 dBm | runs/lo_rejection_gm_pair_area_and_if_capacitor.txt |
+| none (present core) | 23.6 dB | 10.71 dB | -4.75 dBm | runs/lo_rejection_schematic.txt, runs/extracted_vs_schematic.txt |
+| 2 pF MIM across the IF | 36.5 dB | 10.37 dB | -4.89 dBm | runs/lo_rejection_if_capacitor.txt |
+| gm pair 360/0.36 | 27.0 dB | 8.72 dB | -2.51 dBm | runs/lo_rejection_gm_pair_area.txt |
+| gm pair 360/0.36 and 6 pF across the IF | 47.5 dB | 7.04 dB | -3.09 dBm | runs/lo_rejection_gm_pair_area_and_if_capacitor.txt |
 
 The capacitor works as the pole predicts, 12.9 dB for a pole about four times lower. The larger
 gm pair gains only 3.4 dB, near the 6 dB that four times the area gives, but its gate capacitance
 takes 2 dB of gain at 2.4 GHz against the 100 ohm termination. The third attempt comes within
 2.5 dB of the row, but it puts the IF pole near 30 MHz. The two-tone gain at 20 MHz falls a
-further 1.7 dB below that of the larger gm pair alone, to 6.97 dB, which leaves 1 dB over the
-6 dB limit at tt before the fast_hot corner and the layout take their share. A pole low enough for 50 dB would also slow each calibration step against the 25 ns half
-clock. The row therefore stays missed, with 47.5 dB as its best figure on the schematic. The
-present core gives 23.6 dB on the schematic (runs/lo_rejection_schematic.txt); the extracted
-figure is in runs/feedthrough_samples_tt.txt.
+further 1.7 dB below that of the larger gm pair alone, to 7.04 dB, which leaves 1 dB over the
+6 dB limit at tt before the fast_hot corner and the layout take their share. A pole low enough
+for 50 dB would also slow each calibration step against the 25 ns half clock. The row therefore stays missed, with 47.5 dB as its best figure on the schematic. The
+present core gives 23.6 dB on the schematic (runs/lo_rejection_schematic.txt) and 26.4 dB with
+the core extracted (runs/feedthrough_samples_tt.txt), worst of the same ten seeded samples. No run has
+split the 2.8 dB between the two.
 
 ## Bias headroom at the corners and crossings
 
@@ -336,17 +337,20 @@ so the quad carries 0.34 to 0.53 mA a side.
 Each block's shortest bench ran once at the crossings of the specification's ranges
 (`make crossings`, corners in signoff/crossings/crossings.toml), with the whole mixer for the core
 and the input bias, both block benches and the operating-point table. Every row holds at every
-crossing. The figures below are from the schematic, one file a crossing in runs/crossing_NAME.txt.
+crossing. The figures below come with the Gilbert core extracted and the other blocks as
+schematics; the block benches (wrong decisions) and the operating points (op flags and the tail
+cascode column) are schematic runs. One
+file a crossing, runs/crossing_NAME.txt; the seven ran at the same time, one thread each.
 
 | crossing | conditions | gain (dB) | IIP3 (dBm) | trim range (mV) | supply (mA) | tail ratio | offset after (mV) | calibration (ns) | wrong decisions | op flags | tail cascode Vds-Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | 12.819 | -5.86 | 62.09 | 3.3357 | 1 | 0.572 | 385.2 | 0 | 0 | 205 |
-| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | 11.395 | -4.87 | 52.158 | 3.3166 | 1 | 0.317 | 385.2 | 0 | 0 | 144 |
-| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | 8.268 | -3.44 | 44.213 | 3.2678 | 1 | 0.025 | 385.2 | 0 | 0 | 53 |
-| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | 9.713 | -4.1 | 42.285 | 3.3101 | 1 | 0.434 | 385.2 | 0 | 0 | 92 |
-| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | 11.426 | -5.11 | 65.394 | 3.3161 | 1 | 0.765 | 385.2 | 0 | 0 | 172 |
-| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | 11.697 | -5.34 | 53.255 | 3.3039 | 1 | 0.631 | 385.2 | 0 | 0 | 156 |
-| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | 9.918 | -4.08 | 55.351 | 3.3238 | 1 | 0.189 | 385.2 | 0 | 0 | 91 |
+| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | 12.569 | -5.77 | 62.00 | 3.3228 | 1 | 0.471 | 385.2 | 0 | 0 | 205 |
+| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | 11.144 | -4.78 | 52.08 | 3.3075 | 1 | 0.240 | 385.2 | 0 | 0 | 144 |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | 7.870 | -3.32 | 44.18 | 3.2562 | 1 | 0.053 | 385.2 | 0 | 0 | 53 |
+| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | 9.459 | -4.02 | 42.24 | 3.3005 | 1 | 0.362 | 385.2 | 0 | 0 | 92 |
+| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | 11.039 | -4.99 | 65.30 | 3.2992 | 1 | 0.662 | 385.2 | 0 | 0 | 172 |
+| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | 11.435 | -5.23 | 53.19 | 3.2927 | 1 | 0.543 | 385.2 | 0 | 0 | 156 |
+| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | 9.537 | -3.97 | 55.28 | 3.3107 | 1 | 0.105 | 385.2 | 0 | 0 | 91 |
 
-The trim range is thinnest with slow transistors and low resistors (42.3 mV against the 40 mV
+The trim range is thinnest with slow transistors and low resistors (42.2 mV against the 40 mV
 row), since the loads are lowest there and the DAC current does not follow them.
