@@ -76,7 +76,7 @@ extraction.
 | bias_startup | startup.tail_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | startup_*.txt |
 | supply_current | supply.idd_ma | at most 5 mA at tt | 3.30 | | | supply_tt.txt |
 | lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (74.7 without mismatch) | at least 50 dB | 26.4, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
-| trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.0 | 61.0 | TRIM_FH | trim_range_*.txt |
+| trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.0 | 61.0 | 44.3 | trim_range_*.txt |
 | lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.76 | 0.55 | 0.90 | lo_sweep_*.txt |
 | noise_figure | model.nf_ssb_db | at most 18 dB | model not built; the frozen-LO estimate of the schematic is 15.81 | | | noise_tt.txt, signoff/pending |
 | model_gain | model.gain_error_db | at most 0.5 dB | not built | | | signoff/pending |
@@ -101,10 +101,13 @@ amplifier and of cal_sar make no wrong decision at the three corners (runs/block
 crossings of the specification's ranges every row holds, with the core extracted in the whole
 mixer runs (runs/crossing_*.txt, table in doc/design_notes.md). The residual offset row runs at tt only, as the specification asks.
 
-Run times at tt on one ngspice thread, each the last line of its run file: mixer MIXER_S s (run
-alone on the machine; the limit for this deck is 6 minutes), calibration 147 s, iip3 110 s,
-supply 45 s, feedthrough 59 s, trim_range 146 s, startup 5 s, and lo_sweep 760 s (outside CI).
-All but the mixer ran beside five to seven other simulations, which slows each of them.
+Run times at tt on one ngspice thread, each the last line of its run file: mixer 350 s with the
+extraction and post script (beside one other mixer run; the limit for this deck is 6 minutes),
+calibration 147 s, iip3 110 s, supply 45 s, feedthrough 59 s, trim_range 146 s, startup 5 s, and
+lo_sweep 760 s (outside CI). All but the mixer ran beside five to seven other simulations, which
+slows each of them. The machine's own speed varies by about a third from hour to hour, and the
+mixer deck took from 312 to 485 s before it moved to KLU; doc/design_notes.md, Mixer deck over 6 minutes on the
+extracted core, has the runs and what was done about it.
 
 ## Using it
 

@@ -278,8 +278,29 @@ and shortens the quad row. The two versions ran side by side at tt, one ngspice 
 otherwise idle machine (`signoff sim signoff/wignull.toml mixer --corner tt --samples 0`, outputs
 in build/, not kept): 388 s with 24 fingers, 312 s with 12, gain 10.46 against 10.56 dB, offset
 after trim 0.33 mV in both. The core shrank from 2909 to 1818 um2. The LO sweep, one 1.68 us transient
-of the same circuit with the LO stepped, ran past its 15-minute time-out on the 24-finger core under the load of other runs, and
-its time-out is now 30 minutes.
+of the same circuit with the LO stepped, ran past its 15-minute time-out on the 24-finger core
+under the load of other runs, and its time-out is now 30 minutes.
+
+The same 12-finger deck later took 485 s alone on the machine and 378 to 402 s in plain ngspice
+runs of its copied run folder, two or three side by side, with the same .spiceinit as `signoff
+sim` (working folder, not kept): the machine's speed varies by a third from hour to hour. The
+deck steps at its 10 ps maximum almost everywhere (165,742 time points over 1.65 us), so the
+time goes into device evaluations. Side by side with an unchanged copy:
+
+| change to the deck | time | against the unchanged copy beside it | printed figures |
+|---|---|---|---|
+| .save of the seven vectors the post script reads | 394 s | 402 s | the same |
+| default reltol (1e-3) | 432 s | 378 s | if_kick 0.0608 against 0.0607 mV, the rest the same |
+| reltol 3e-4 | 390 s | 378 s | as with the default |
+| 20 ps maximum step (two ngspice threads) | 384 s | 339 s | 116,814 time points; not read further |
+| KLU in place of the sparse solver | 345 s | 385 s | the same |
+
+A looser reltol and a longer maximum step were both slower, not faster; their run logs were not
+read further to find why. The deck now runs with KLU and saves only the seven
+vectors; the recorded run at tt took 350 s beside one other mixer run, with the same figures
+(runs/mixer_tt.txt), and slow_cold 338 s. Fewer quad fingers would cut the device count further, but with 20 um fingers each gate
+would see about four times the poly resistance at 2.4 GHz, which the capacitance-only extraction
+does not show, so 12 fingers stay.
 
 ## LO rejection after mismatch
 
