@@ -90,24 +90,25 @@ the LO rejection without mismatch falls by 4.1, 2.8 and 5.8 dB to 74.7, 76.5 and
 
 The knee of the LO sweep is at 240.6, 191.7 and 240.5 mV per side at tt, slow_cold and fast_hot;
 doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
-the offset before trim ranges from -1.82 to 1.91 mV with no imposed imbalance, and after trim
-from 0.02 to 3.63 mV in magnitude. Where the offset before trim is smaller than the comparator's
-own offset, the search settles on the comparator's offset instead, so three samples end larger
-than they began (1.21, 1.29 and 3.63 mV), all inside the 12 mV row; IIP3 spreads from -4.99 to -4.43 dBm (sigma 0.18 dB) and gain from 10.00 to
-10.61 dB (sigma 0.18 dB). Calibration with imposed_mv at -100 and 100 (74.2 and 74.3 mV of offset before
-trim, past the trim range) stops at codes 63 and -63 with 15.4 and 15.5 mV left, and does not wrap; that run misses the
-residual row on purpose (runs/calibration_out_of_range_tt.txt). The block benches of the sense
-amplifier and of cal_sar make no wrong decision at the three corners (runs/block_*.txt). At the
-crossings of the specification's ranges every row holds, with the core extracted in the whole
-mixer runs (runs/crossing_*.txt, table in doc/design_notes.md). The residual offset row runs at tt only, as the specification asks.
+the offset before trim ranges from -1.82 to 1.91 mV with no imposed imbalance, and after trim from
+0.02 to 3.63 mV in magnitude. Where the offset before trim is smaller than the comparator's own
+offset, the search settles on the comparator's offset instead, so three samples end larger than they
+began (1.21, 1.29 and 3.63 mV), all inside the 12 mV row; IIP3 spreads from -4.99 to -4.43 dBm
+(sigma 0.18 dB) and gain from 10.00 to 10.61 dB (sigma 0.18 dB). Calibration with imposed_mv at -100
+and 100 (74.2 and 74.3 mV of offset before trim, past the trim range) stops at codes 63 and -63 with
+15.4 and 15.5 mV left, and does not wrap; that run misses the residual row on purpose
+(runs/calibration_out_of_range_tt.txt). The block benches of the sense amplifier and of cal_sar make
+no wrong decision at the three corners (runs/block_*.txt). At the crossings of the specification's
+ranges every row holds, with the core extracted in the whole mixer runs (runs/crossing_*.txt, table
+in doc/design_notes.md). The residual offset row runs at tt only, as the specification asks.
 
 Run times at tt on one ngspice thread, each the last line of its run file: mixer 350 s with the
 extraction and post script (beside one other mixer run; the limit for this deck is 6 minutes),
 calibration 147 s, iip3 110 s, supply 45 s, feedthrough 59 s, trim_range 146 s, startup 5 s, and
 lo_sweep 760 s (outside CI). All but the mixer ran beside five to seven other simulations, which
-slows each of them. The machine's own speed varies by about a third from hour to hour, and the
-mixer deck took from 312 to 485 s before it moved to KLU; doc/design_notes.md, Mixer deck over 6 minutes on the
-extracted core, has the runs and what was done about it.
+slows each of them. The machine's own speed varies by about a third from hour to hour, and the mixer
+deck took from 312 to 485 s before it moved to KLU; doc/design_notes.md, Mixer deck over 6 minutes
+on the extracted core, has the runs and what was done about it.
 
 ## Using it
 
