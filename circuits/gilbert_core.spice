@@ -12,7 +12,8 @@ XMGMN GMDN RFGN TAIL VSS sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=10 ad=26.1 as=3
 * SWITCHING QUAD
 * biased near threshold at 0.5 mA, so a small LO swing commutates fully; L=0.3 and W=120
 * triple the gate area of 80/0.15 against the switches' 1/f noise at the IF; nf=12 (10 um
-* fingers) halves the extracted devices of nf=24, keeping the mixer deck inside 6 minutes
+* fingers) halves the extracted devices of nf=24 and shortens the mixer deck, while wider
+* fingers would add gate poly resistance at 2.4 GHz
 XMSW1 IFP LOGP GMDP VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XMSW2 IFN LOGN GMDP VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XMSW3 IFN LOGP GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
