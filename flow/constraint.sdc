@@ -1,0 +1,40 @@
+current_design cal_sar
+
+# CLOCK
+create_clock -name CLK -period 50 [get_ports CLK]
+set_clock_uncertainty 0.2 [get_clocks CLK]
+set_clock_transition 0.5 [get_clocks CLK]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVE AND LOAD
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# INPUTS
+# Every register is clocked on the falling edge, and the input delays below count from the rising edge.
+# CMP is the SR latch output of the StrongARM, which fires on the rising edge and regenerates within a
+# few ns even at the slow corner, so 15 ns leaves 10 ns of the low phase for the capture.
+set_input_delay -clock CLK -max 15 [get_ports CMP]
+set_input_delay -clock CLK -min 0.5 [get_ports CMP]
+
+# CAL_EN and RST_N come from the host register that runs on the rising edge of the same clock.
+set_input_delay -clock CLK -max 15 [get_ports {CAL_EN RST_N}]
+set_input_delay -clock CLK -min 0.5 [get_ports {CAL_EN RST_N}]
+
+# OUTPUTS
+# TRIM moves on the falling edge, and the DAC cells and the comparator's RC filter need 20 ns of the
+# low phase to settle to half an LSB before the comparator fires on the next rising edge.
+set_output_delay -clock CLK -max 20 [get_ports {TRIM[*]}]
+set_output_delay -clock CLK -min 0 [get_ports {TRIM[*]}]
+
+# CMP_EN gates the comparator clock buffer, so it must settle before the rising edge and must not move
+# before the falling edge has reached the gate. The hold check is therefore taken against the falling edge.
+set_output_delay -clock CLK -max 5 [get_ports CMP_EN]
+set_output_delay -clock CLK -clock_fall -min 0 -add_delay [get_ports CMP_EN]
+
+# CAL_DONE is read by the host register on the rising edge.
+set_output_delay -clock CLK -max 10 [get_ports CAL_DONE]
+set_output_delay -clock CLK -min 0 [get_ports CAL_DONE]
