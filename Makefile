@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
+.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks logic flow noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -165,6 +165,17 @@ blocks: all
 	    tools/record $(RUNS)/block_$$(basename $$bench .sp)_$$corner.txt tools/blockbench $$bench $$corner; \
 	  done; \
 	done
+
+# CALIBRATION LOGIC
+# the cal_sar testbenches on the RTL and the routed netlist, and the OpenROAD flow with its slack
+
+logic: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/logic.txt signoff sim signoff/wignull.toml logic --out build/signoff/logic
+
+flow: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/flow.txt signoff sim signoff/wignull.toml flow --out build/signoff/flow
 
 # NOISE FIGURE ESTIMATE
 # frozen-LO .noise of the whole circuit at tt, combined over the LO cycle
