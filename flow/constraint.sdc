@@ -3,7 +3,6 @@ current_design cal_sar
 # CLOCK
 create_clock -name CLK -period 50 [get_ports CLK]
 set_clock_uncertainty 0.2 [get_clocks CLK]
-set_clock_transition 0.5 [get_clocks CLK]
 
 # DERATE
 set_timing_derate -early 0.95
@@ -15,18 +14,19 @@ set_load 0.02 [all_outputs]
 
 # INPUTS
 # Every register is clocked on the falling edge, and the input delays below count from the rising edge.
-# CMP is the SR latch output of the StrongARM, which fires on the rising edge and regenerates within a
-# few ns even at the slow corner, so 15 ns leaves 10 ns of the low phase for the capture.
+# CMP is the SR latch output of the StrongARM, which fires on the rising edge. Its block bench settles
+# within 3.4 ns of the edge at slow_cold, and 15 ns still leaves 10 ns before the falling edge.
 set_input_delay -clock CLK -max 15 [get_ports CMP]
 set_input_delay -clock CLK -min 0.5 [get_ports CMP]
 
-# CAL_EN and RST_N come from the host register that runs on the rising edge of the same clock.
+# CAL_EN and RST_N are taken as launched by a host register on the rising edge. RST_N asserts
+# asynchronously, and its release is timed by the recovery and removal checks of the registers.
 set_input_delay -clock CLK -max 15 [get_ports {CAL_EN RST_N}]
 set_input_delay -clock CLK -min 0.5 [get_ports {CAL_EN RST_N}]
 
 # OUTPUTS
-# TRIM moves on the falling edge, and the DAC cells and the comparator's RC filter need 20 ns of the
-# low phase to settle to half an LSB before the comparator fires on the next rising edge.
+# TRIM moves on the falling edge. The DAC, the IF node and the comparator's RC filter must settle to
+# half an LSB before the comparator fires on the next rising edge, and 20 ns of the low phase is theirs.
 set_output_delay -clock CLK -max 20 [get_ports {TRIM[*]}]
 set_output_delay -clock CLK -min 0 [get_ports {TRIM[*]}]
 
