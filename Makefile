@@ -167,15 +167,18 @@ blocks: all
 	done
 
 # CALIBRATION LOGIC
-# the cal_sar testbenches on the RTL and the routed netlist, and the OpenROAD flow with its slack
+# the cal_sar testbenches on the RTL and the routed netlist, and the OpenROAD flow with its slack;
+# each run file ends with the bench's own lines, which say what was counted
 
 logic: all
 	mkdir -p $(RUNS)
 	tools/record $(RUNS)/logic.txt signoff sim signoff/wignull.toml logic --out build/signoff/logic
+	cat build/signoff/logic/spec/logic/tt/command.log >> $(RUNS)/logic.txt
 
 flow: all
 	mkdir -p $(RUNS)
 	tools/record $(RUNS)/flow.txt signoff sim signoff/wignull.toml flow --out build/signoff/flow
+	cat build/signoff/flow/spec/flow/tt/command.log >> $(RUNS)/flow.txt
 
 # NOISE FIGURE ESTIMATE
 # frozen-LO .noise of the whole circuit at tt, combined over the LO cycle
