@@ -65,8 +65,9 @@ waveforms and its CI run on a clean clone.
      - low
      - RST_N clears the code and CAL_DONE. A rising CAL_EN starts one calibration, and the
        code is held afterwards.
-     - the mixer and calibration benches start from RST_N; the Icarus reset test is not
-       built yet and is listed in signoff/pending
+     - the mixer and calibration benches start from RST_N; row logic_reset, the Icarus reset
+       test on the RTL and the routed netlist, and row logic_bench with a reset in either phase
+       of CLK during a search and after CAL_DONE (runs/logic.txt, no unknown output bit)
    * - 8
      - The gm pair's DC mismatch is chopped by the quad into a square wave at the LO, about
        -27 dBc at the IF against a -30 dBm input, so the -50 dBc stretch row fails on symmetry
@@ -167,7 +168,8 @@ waveforms and its CI run on a clean clone.
        running.
      - row if_kick at every corner (runs/mixer_tt.txt and the other two corners); the cal_sar
        cosim bench counts the decisions, and the sense amplifier bench checks that it never
-       fires with CMP_EN low
+       fires with CMP_EN low; row logic_bench checks that CMP_EN moves only while CLK is low,
+       falls with CAL_DONE and stays low with CAL_EN held or raised again (runs/logic.txt)
    * - R7
      - The sense amplifier's block bench holds its input common mode at 1.35 V, while the IF sits
        at 1.07 V at slow_cold and 1.57 V at fast_hot.

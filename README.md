@@ -110,6 +110,34 @@ slows each of them. The machine's own speed varies by about a third from hour to
 deck took from 312 to 485 s before it moved to KLU; doc/design_notes.md, Mixer deck over 6 minutes
 on the extracted core, has the runs and what was done about it.
 
+### Calibration logic
+
+The figures of cal_sar come from Icarus and from the stock OpenROAD flow, not from ngspice. A
+self-checking testbench runs cal_sar against a model of the offset loop, with the imposed offset, a
+DAC step of 0.86 mV (TRIM[6] the sign), a comparator offset and a decision 3 ns after the rising
+edge. It sweeps the offset from -80 to 80 mV in 0.37 mV steps at comparator offsets of 0, 1.7 and
+-2.3 mV, and adds 54.4, 100 and 200 mV each way beyond the 54.2 mV full scale. It also covers a
+reset in either phase of CLK during a search, CAL_EN held high, raised again and pulsed, a CAL_EN
+pulse that no falling edge samples, CMP_EN moving only while CLK is low, and CAL_DONE on the eighth
+falling edge. The reset test counts every unknown or floating output bit once RST_N has fallen.
+Both run on the RTL and on the flow's routed netlist with the kit's cell models at unit delay.
+
+The flow routes cal_sar on sky130hd at 20 MHz into 112 cells of 1191.1 um2 (fillers and well taps
+left out) on a 60 by 60 um die. Slack is read in OpenSTA from the routed database and the flow's
+own extraction with a 5% derate, one Liberty corner at a time: ss at -40 C and 1.60 V, and ff at
+-40 C and 1.95 V. The kit has no fast library above 1.95 V, so hold at the 1.98 V top of the supply
+range is not timed.
+
+| row | figure | limit | result | run |
+|---|---|---|---|---|
+| logic_bench | logic.failures, RTL and routed netlist | 0 | 0 in 1323 calibrations on each | runs/logic.txt |
+| logic_reset | logic.reset_unknowns, RTL and routed netlist | 0 | 0 | runs/logic.txt |
+| flow_violations | flow.violations: routing DRC, antenna, slew, capacitance, fanout and unconstrained paths | 0 | 0 | runs/flow.txt |
+| flow_setup_slack | flow.setup_slack_ns, worse of the two corners | at least 0 ns | 2.39, slow, TRIM[6] to its output budget | runs/flow.txt |
+| flow_hold_slack | flow.hold_slack_ns, worse of the two corners | at least 0 ns | 0.212, fast, between registers | runs/flow.txt |
+
+The logic bench took 101 s and the flow bench 87 s, each with one flow run on two cores.
+
 ## Using it
 
 Two commands do everything on a fresh machine. The first runs the main job, the whole mixer at
@@ -122,8 +150,8 @@ make test
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`),
-together with ngspice 45, Verilator, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE)
-and Python 3. Only a last line of SIGNOFF PASS is signed
+together with ngspice 45, Verilator, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE),
+Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow in $FLOW_HOME, and Python 3. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending,
 which holds every figure not yet met and every part not yet built, each with its reason.
 .ci/run is the CI script. It installs the system packages that it uses, runs with an empty HOME
@@ -148,6 +176,8 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make crossings` | the short benches, the block benches and the operating points at each crossing of the ranges |
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
 | `make blocks` | each block bench in benches/blocks at every corner |
+| `make logic` | the cal_sar testbench and reset test on the RTL and the routed netlist |
+| `make flow` | the OpenROAD flow on cal_sar with the slack of its slow and fast corners |
 | `make layout-plot` | doc/gilbert_core_layout.png from the layout script |
 
 ## Layout of the repository
@@ -158,7 +188,7 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | layout/ | the Gilbert core's klayout.db script; `make layout` writes build/gilbert_core.gds |
 | attempts/ | design patches tried against a row and kept out of the product, with their runs in runs/ |
 | rtl/ | cal_sar and its d_cosim wrapper with one input and one output vector |
-| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/, the core configuration's deck in core/, the noise estimate and operating-point scripts |
+| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/, the core configuration's deck in core/, the cal_sar testbenches in logic/, the noise estimate and operating-point scripts |
 | wignull/ | measurement package (sine fit, coherent spectrum, IIP3, cycle averages, knee of the sweep) |
 | tests/ | pytest tests, written test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | wignull.toml, gilbert_core.toml, the locked limits, the crossing corners, and the pending list |
@@ -166,3 +196,4 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | runs/ | recorded runs that CI does not make |
 | tools/ | block bench runner, run recorder, crossing and attempt runners, plot and comparison scripts |
 | mk/ | make rules of the cal_sar cosim library and of the layout |
+| flow/ | the OpenROAD flow script of cal_sar, its configuration and constraints, and the OpenSTA script of one corner |
