@@ -37,6 +37,7 @@ def run_orfs(work, log):
         "FLOW_VARIANT=base",
         f"NUM_CORES={os.environ.get('FLOW_CORES', '2')}",
         "finish",
+        "drc",
     ]
     with open(log, "w") as output:
         status = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT).returncode
@@ -52,10 +53,16 @@ def flow_violations(work):
     counts = {}
 
     # ROUTING DRC
-    # The router's last iteration and its report file must agree, and both must be there.
+    # The router's last iteration and its report file are both read, and the larger count stands.
     drc_log = last_number(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", route_log, "the router's violations")
     drc_report = (reports / "5_route_drc.rpt").read_text(errors="replace")
     counts["routing DRC"] = max(drc_log, len(re.findall(r"(?m)^\s*violation type", drc_report)))
+
+    # KLAYOUT DRC OF THE FLOW'S GDS
+    drc_database = (reports / "6_drc.lyrdb").read_text(errors="replace")
+    if "<report-database>" not in drc_database:
+        raise FlowError("6_drc.lyrdb is not a KLayout report database")
+    counts["KLayout DRC"] = len(re.findall(r"<item>", drc_database))
 
     # ANTENNA
     counts["antenna nets"] = last_number(r"\[INFO ANT-0002\] Found (\d+) net violations", route_log, "antenna nets")

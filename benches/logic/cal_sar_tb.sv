@@ -119,6 +119,7 @@ module cal_sar_tb;
     calibrations++;
 
     @(posedge CLK);
+    check(CMP_EN === 1'b0 && CAL_DONE === 1'b0, $sformatf("%s: CMP_EN or CAL_DONE high before the start", label));
     #5 CAL_EN = 1'b1;
     decisions = 0;
     clocks = 0;

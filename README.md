@@ -132,11 +132,11 @@ range is not timed.
 |---|---|---|---|---|
 | logic_bench | logic.failures, RTL and routed netlist | 0 | 0 in 1323 calibrations on each | runs/logic.txt |
 | logic_reset | logic.reset_unknowns, RTL and routed netlist | 0 | 0 | runs/logic.txt |
-| flow_violations | flow.violations: routing DRC, antenna, slew, capacitance, fanout and unconstrained paths | 0 | 0 | runs/flow.txt |
+| flow_violations | flow.violations: routing DRC, KLayout DRC of the GDS, antenna, slew, capacitance, fanout and unconstrained paths | 0 | 0 | runs/flow.txt |
 | flow_setup_slack | flow.setup_slack_ns, worse of the two corners | at least 0 ns | 2.39, slow, TRIM[6] to its output budget | runs/flow.txt |
 | flow_hold_slack | flow.hold_slack_ns, worse of the two corners | at least 0 ns | 0.212, fast, between registers | runs/flow.txt |
 
-The logic bench took 101 s and the flow bench 87 s, each with one flow run on two cores.
+The logic bench took 92 s and the flow bench 90 s, each with one flow run on two cores.
 
 ## Using it
 
