@@ -41,10 +41,11 @@ module cal_sar_tb;
     return (offset + trim_mv(code) + comparator) > 0.0;
   endfunction
 
+  // The comparator samples at the rising edge and its latch output follows after the regeneration time.
   always @(posedge CLK) begin
     if (CMP_EN === 1'b1) begin
       decisions++;
-      #(REGENERATION_NS) CMP = decide(offset_mv, comparator_mv, TRIM);
+      CMP <= #(REGENERATION_NS) decide(offset_mv, comparator_mv, TRIM);
     end else if (CMP_EN !== 1'b0 && RST_N === 1'b1) begin
       check(1'b0, "CMP_EN is unknown at a rising edge");
     end
