@@ -123,10 +123,10 @@ falling edge. The reset test counts every unknown or floating output bit once RS
 Both run on the RTL and on the flow's routed netlist with the kit's cell models at unit delay.
 
 The flow routes cal_sar on sky130hd at 20 MHz into 112 cells of 1191.1 um2 (fillers and well taps
-left out) on a 60 by 60 um die. Slack is read in OpenSTA from the routed database and the flow's
-own extraction with a 5% derate, one Liberty corner at a time: ss at -40 C and 1.60 V, and ff at
--40 C and 1.95 V. The kit has no fast library above 1.95 V, so hold at the 1.98 V top of the supply
-range is not timed.
+left out) on a 60 by 60 um die. Slack is read in OpenSTA from the routed database with a 5%
+derate, one Liberty corner at a time: ss at -40 C and 1.60 V, and ff at -40 C and 1.95 V. Both
+corners use the flow's own extraction, which has one set of rules. The kit has no fast library
+above 1.95 V, so hold at the 1.98 V top of the supply range is not timed.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
