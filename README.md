@@ -136,7 +136,7 @@ above 1.95 V, so hold at the 1.98 V top of the supply range is not timed.
 | flow_setup_slack | flow.setup_slack_ns, worse of the two corners | at least 0 ns | 2.39, slow, TRIM[6] to its output budget | runs/flow.txt |
 | flow_hold_slack | flow.hold_slack_ns, worse of the two corners | at least 0 ns | 0.212, fast, between registers | runs/flow.txt |
 
-The logic bench took 92 s and the flow bench 90 s, each with one flow run on two cores.
+The logic bench took 96 s and the flow bench 90 s, each with one flow run on two cores.
 
 ## Using it
 
