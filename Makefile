@@ -47,25 +47,37 @@ pending:
 	@cat signoff/pending
 
 # LO SWEEP PLOT
-# doc/lo_sweep.png from the typical-corner sweep
+# the typical-corner sweep; every sweep target copies its corner's table to runs/lo_sweep_CORNER.csv,
+# beside its run file, and the plots are drawn from runs/ alone
 
 LO_SWEEP_TT := build/signoff/wignull.sim.lo_sweep/spec/lo_sweep/tt
+LO_SWEEP_RUNS := $(foreach corner,$(CORNERS),$(RUNS)/lo_sweep_$(corner).txt)
 
 lo-plot: all
 	mkdir -p $(RUNS)
+	rm -f $(LO_SWEEP_TT)/lo_sweep.csv
 	tools/record $(RUNS)/lo_sweep_tt.txt signoff sim signoff/wignull.toml lo_sweep --corner tt
-	python3 tools/plot_lo_sweep.py $(LO_SWEEP_TT)/lo_sweep.csv $(LO_SWEEP_TT)/post.log doc/lo_sweep.png \
-	  "Gilbert core extracted, other blocks schematic, tt, run runs/lo_sweep_tt.txt"
+	cp $(LO_SWEEP_TT)/lo_sweep.csv $(RUNS)/lo_sweep_tt.csv
+	$(MAKE) lo-sweep-plots
+
+lo-sweep-plots: venv
+	python3 tools/plot_lo_sweep.py doc/lo_sweep.png $(RUNS)/lo_sweep_tt.txt
+	python3 tools/plot_lo_sweep.py doc/lo_sweep_corners.png $(LO_SWEEP_RUNS)
 
 # RECORDED SWEEPS
 # longer than CI; each run's figures and its failures go to runs/
 
 sweeps: all
 	mkdir -p $(RUNS)
-	for corner in slow_cold fast_hot; do \
+	missing=0; for corner in slow_cold fast_hot; do \
+	  table=build/signoff/lo_sweep_$$corner/spec/lo_sweep/$$corner/lo_sweep.csv; \
+	  rm -f $$table; \
 	  tools/record $(RUNS)/lo_sweep_$$corner.txt signoff sim signoff/wignull.toml lo_sweep --corner $$corner \
 	    --out build/signoff/lo_sweep_$$corner; \
-	done
+	  cp $$table $(RUNS)/lo_sweep_$$corner.csv || missing=1; \
+	done; \
+	test $$missing = 0
+	$(MAKE) lo-sweep-plots
 	$(MAKE) outer-corners
 
 # the shorter benches at the two outer corners
@@ -195,6 +207,34 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	  tools/record $(RUNS)/crossing_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner $(CROSSING_BENCHES); \
 	done
+
+# DATASHEET PLOTS
+# the two-tone spectrum and the calibration waveform rerun their benches at tt and record them;
+# the noise chart is drawn from the recorded noise run
+
+DS_IIP3 := build/signoff/ds_iip3
+DS_MIXER := build/signoff/ds_mixer
+
+.PHONY: lo-sweep-plots datasheet-plots iip3-spectrum calibration-waveform noise-plot
+
+datasheet-plots: iip3-spectrum calibration-waveform lo-sweep-plots noise-plot
+
+iip3-spectrum: all
+	mkdir -p $(RUNS)
+	rm -rf $(DS_IIP3)
+	tools/record $(RUNS)/iip3_spectrum_tt.txt signoff sim signoff/wignull.toml iip3 --corner tt --samples 0 --out $(DS_IIP3)
+	python3 tools/plot_spectrum.py $(RUNS)/iip3_spectrum_tt.txt $(DS_IIP3)/spec/iip3/tt/iip3.txt doc/iip3_spectrum_tt.png tt
+
+calibration-waveform: all
+	mkdir -p $(RUNS)
+	rm -rf $(DS_MIXER)
+	tools/record $(RUNS)/calibration_waveform_tt.txt signoff sim signoff/wignull.toml mixer --corner tt --out $(DS_MIXER)
+	python3 tools/plot_calibration.py $(RUNS)/calibration_waveform_tt.txt $(DS_MIXER)/spec/mixer/tt/mixer.txt \
+	  doc/calibration_waveform_tt.png tt
+
+noise-plot: venv
+	python3 tools/plot_noise.py $(RUNS)/noise_tt.txt doc/noise_tt.png --source schematic \
+	  --about "frozen-LO .noise estimate at tt, 1 MHz IF"
 
 clean:
 	rm -rf build
