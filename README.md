@@ -112,6 +112,8 @@ on the extracted core, has the runs and what was done about it.
 
 ## Using it
 
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, figures and start-up procedure.
+
 Two commands do everything on a fresh machine. The first runs the main job, the whole mixer at
 the typical corner, and prints its figures. The second builds everything from source, runs the
 Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
@@ -133,8 +135,9 @@ Longer runs are make targets whose output goes to runs/, failures included:
 
 | target | what it runs |
 |---|---|
-| `make lo-plot` | the LO sweep at tt, and doc/lo_sweep.png from it |
-| `make sweeps` | the LO sweep at slow_cold and fast_hot, then `make outer-corners` |
+| `make lo-plot` | the LO sweep at tt with its table copied to runs/, then `make lo-sweep-plots` |
+| `make sweeps` | the LO sweep at slow_cold and fast_hot with their tables copied to runs/, then `make lo-sweep-plots` and `make outer-corners` |
+| `make lo-sweep-plots` | doc/lo_sweep.png (tt) and doc/lo_sweep_corners.png (three corners) from the sweep runs and tables in runs/ |
 | `make outer-corners` | iip3, trim_range and startup at slow_cold and fast_hot |
 | `make mixer-corners` | the whole mixer at slow_cold and fast_hot |
 | `make feedthrough-samples` | the ten seeded LO feedthrough samples at tt |
@@ -149,6 +152,10 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
 | `make blocks` | each block bench in benches/blocks at every corner |
 | `make layout-plot` | doc/gilbert_core_layout.png from the layout script |
+| `make iip3-spectrum` | the two-tone bench at tt, and doc/iip3_spectrum_tt.png from its IF record |
+| `make calibration-waveform` | the whole mixer at tt, and doc/calibration_waveform_tt.png from its record |
+| `make noise-plot` | doc/noise_tt.png from the noise table of runs/noise_tt.txt |
+| `make datasheet-plots` | `make iip3-spectrum`, `make calibration-waveform`, `make lo-sweep-plots` and `make noise-plot` |
 
 ## Layout of the repository
 

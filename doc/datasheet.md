@@ -1,0 +1,198 @@
+# Wignull datasheet
+
+Wignull is a 2.4 GHz double-balanced Gilbert down-conversion mixer IP in SKY130 for a low-IF
+Bluetooth receiver. An nfet transconductor pair on a cascoded-mirror tail drives an nfet switching
+quad with res_high_po loads, and the IF is DC-coupled to the pins. The switch gates are biased near
+threshold and the LO runs at the knee of the gain plateau, so gain changes little with LO level,
+process and temperature.
+
+At start-up the IP nulls its own IF offset. A StrongARM comparator reads the sign of the filtered
+differential IF, and the calibration logic (cal_sar) runs a successive-approximation search over a
+sign-plus-6-bit pfet current DAC into the load nodes. The code is final within eight clocks of
+CAL_EN and is then held.
+
+## Block diagram
+
+```
+ RFP/RFN ──> input_bias (100 ohm termination, MIM couplers, RF CM replica) ──> gm pair
+ LOP/LON ──> input_bias (MIM couplers, LO CM replica) ─────────────────────> switching quad
+ IREF ─────> tail_mirror ──> 3 mA tail, bleed into the gm drains, bias legs, DAC reference
+             gilbert_core (gm pair, quad, loads) ──> IFP/IFN
+ IFP/IFN ──> sense_amp (RC filter, StrongARM, SR latch) ──> CMP ──> cal_sar ──> TRIM[6:0]
+ TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells, 2.5 uA unit) ──> IFP/IFN
+ CLK ──────> sense_amp clock gate and cal_sar
+ cal_sar ──> CMP_EN ──> sense_amp clock gate
+ cal_sar ──> CAL_DONE
+```
+
+## Pins
+
+| pin | type | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| RFP, RFN | analog input | RF, 100 ohm differential termination, 0 V DC |
+| LOP, LON | analog input | LO, AC coupled and unterminated |
+| IREF | analog input | bias reference, 50 uA sunk by the IP |
+| CLK | digital input | calibration clock, 20 MHz |
+| RST_N | digital input | asynchronous reset, active low, which clears the trim code to zero and CAL_DONE low |
+| CAL_EN | digital input | a high level, sampled on a falling CLK edge, starts one calibration |
+| CAL_DONE | digital output | high when the trim code is final |
+| IFP, IFN | analog output | DC-coupled differential IF |
+
+CMP, CMP_EN and TRIM[6:0] are internal nets between the analog blocks and cal_sar. TRIM[6] is the
+sign and TRIM[5:0] the magnitude.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V | |
+| temperature | -20 | 27 | 85 | C | |
+| IREF | | 50 | | uA | sunk by the IP, from a source of 1 Mohm and 1 pF |
+| LO frequency | | 2.4 | | GHz | sine |
+| LO amplitude at the pins | | 250 | | mV | peak per side, from 50 ohm per side |
+| CLK frequency | | 20 | | MHz | 200 ps edges from 50 ohm |
+| IF load | | 1 | | pF | per side, to VSS |
+| RF source | | 100 | | ohm | differential |
+
+The benches drive the LO so that 250 mV peak lands at the pins. The pins measured 248.9 to
+253.8 mV per side in the runs below (lo_pin_mv in each run file).
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and
+fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Typ is the tt figure, and min and max
+are taken over the three corners. Rows over seeded mismatch samples give the extremes of the ten
+samples at tt and leave typ empty.
+
+Every figure comes from ngspice with the SKY130 models. In the source column, "extracted core"
+means a whole-circuit run with the Gilbert core taken from its drawn layout (Magic extraction,
+capacitance only) and the tail mirror, input bias, trim DAC and sense amplifier as schematics with
+estimated wire loads, since only the core is drawn. cal_sar runs as its RTL through d_cosim. Each
+run file lists the blocks that were taken from schematics in its last lines. Limits are the
+specification's, and rows marked project are the project's own.
+
+| parameter | conditions | min | typ | max | unit | limit | source | runs |
+|---|---|---|---|---|---|---|---|---|
+| conversion gain | 1 MHz IF, -30 dBm at 2.401 GHz, after calibration, differential IF over differential RF port voltage | 7.89 | 10.56 | 12.47 | dB | 6 to 14 | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| input IP3 | 2.420 and 2.430 GHz at -25 dBm each, worse of IM3 at 10 and 40 MHz | -5.51 | -4.61 | -3.58 | dBm | at least -8 | extracted core | runs/iip3_tt.txt, runs/iip3_slow_cold.txt, runs/iip3_fast_hot.txt |
+| input IP3 after mismatch | as above, 10 seeded samples at tt | -4.99 | | -4.43 | dBm | at least -8 | extracted core | runs/iip3_samples_tt.txt |
+| IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.82 | | 1.91 | mV | printed | extracted core | runs/calibration_samples_tt.txt |
+| residual IF offset | magnitude after calibration, comparator offset included, 10 seeded samples at tt, RF source at zero, LO running | 0.02 | | 3.63 | mV | at most 12 | extracted core | runs/calibration_samples_tt.txt |
+| residual IF offset, imbalance on IFP | magnitude after calibration, 28.4 to 29.7 mV before it from 21 kohm between IFP and ground | 0.08 | 0.33 | 0.41 | mV | at most 12 | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| residual IF offset, imbalance on IFN | magnitude after calibration, 19.8 to 24.7 mV before it from current drawn from IFN (imposed_mv = 30) | 0.03 | 0.03 | 0.27 | mV | at most 12 (project) | extracted core | runs/calibration_ifn_tt.txt, runs/calibration_ifn_slow_cold.txt, runs/calibration_ifn_fast_hot.txt |
+| calibration time | CAL_EN to the later of CAL_DONE and the LO-cycle average of the IF settling within 12 mV for good, CLK 20 MHz | 385.2 | 385.2 | 385.2 | ns | at most 500 | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| IF kick after CAL_DONE | largest LO-cycle average of the differential IF away from its median, 500 to 600 ns, CLK running | 0.027 | 0.061 | 0.061 | mV | at most 0.1 (project) | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| trim range | smaller of the IF offset shifts at plus and minus full-scale code | 44.3 | 54.0 | 61.0 | mV | at least 40 | extracted core | runs/trim_range_tt.txt, runs/trim_range_slow_cold.txt, runs/trim_range_fast_hot.txt |
+| supply current | LO running, RF source at zero, tt only | | 3.30 | | mA | at most 5 | extracted core | runs/supply_tt.txt |
+| tail current | operating point, LO and RF off | 2.92 | 2.97 | 2.99 | mA | | extracted core | runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt |
+| bias start-up | tail current 19 to 20 us after a 1 us supply ramp from zero, over its operating-point value | 1.000 | 1.000 | 1.000 | | 0.95 to 1.05 | extracted core | runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt |
+| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 10 MHz IF | 191.7 | 240.6 | 240.6 | mV | | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
+| gain below the plateau at 250 mV | highest gain of the sweep less the gain at 250 mV per side | 0.55 | 0.76 | 0.90 | dB | at most 1 (project) | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
+| LO rejection without mismatch | IF tone at -30 dBm input over the LO at the IF output | 72.9 | 74.7 | 76.5 | dB | | extracted core | runs/feedthrough_tt.txt, runs/extracted_vs_schematic.txt |
+| LO rejection after mismatch | as above, 10 seeded samples at tt | 26.4 | | 59.9 | dB | at least 50 (stretch), missed | extracted core | runs/feedthrough_samples_tt.txt |
+
+## Start-up procedure
+
+The sequence below is the one that the mixer bench applies, with the supply ramp
+of the startup bench in front of it. The two benches were not run as one transient, because the
+mixer bench starts from a solved operating point.
+
+1. Apply VDD with RST_N held low. The bias loop has a zero-current state, and its start-up path
+   takes it out of that state. The startup bench ramps VDD from zero in 1 us with no operating
+   point solved first and finds the tail at its operating value from 19 to 20 us at every corner.
+   Earlier instants were not measured, so calibration should not start until 20 us after the
+   ramp starts.
+2. Apply IREF (50 uA) together with VDD. The startup bench feeds it from a source that cannot
+   raise its pin above the supply.
+3. Start the LO at 250 mV per side and CLK at 20 MHz. The gate feeds and couplers of the input
+   bias settle with a time constant of 20 to 40 ns, and the bench runs the LO for 100 ns before
+   CAL_EN.
+4. Release RST_N. The bench releases it at 40 ns, after the first CLK cycle. While RST_N is low the
+   trim code is zero, CAL_DONE is low and CMP_EN is low, so the comparator stays in precharge.
+5. Raise CAL_EN and keep it high. It is sampled on the falling CLK edge, where cal_sar also moves
+   the code, so it must change away from that edge (the bench raises it 35 ns before the falling
+   edge that samples it). The comparator fires on each rising edge and cal_sar takes each
+   decision on the next falling edge. One start cycle sets CMP_EN, then the sign and six magnitude
+   bits take seven decisions.
+6. Wait for CAL_DONE. It rises on the seventh falling edge after the one that sampled CAL_EN, which
+   is 350 to 400 ns after CAL_EN at 20 MHz depending on the phase of CAL_EN. The bench measured
+   385.2 ns at every corner, and the IF offset had settled within 12 mV by then. CAL_DONE must be
+   high within 500 ns of CAL_EN.
+
+After CAL_DONE the code is held whatever CAL_EN does. CMP_EN is cleared on the edge that sets
+CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so the StrongARM stays in precharge
+and CLK may keep running. The if_kick row measures the IF with CLK running from 500 to 600 ns and
+finds at most 0.061 mV. CLK may also be stopped after CAL_DONE. A stopped clock was not simulated.
+
+To calibrate again, RST_N must be pulsed low, which clears the code to zero, and CAL_EN must be
+high on a falling CLK edge after RST_N is released. Note that CAL_EN is a level, so a CAL_EN still
+high when RST_N rises starts a calibration on the first falling edge. No whole-circuit run covers a
+second calibration. An offset beyond the trim range leaves the code at full scale in the right
+direction and still raises CAL_DONE (runs/calibration_out_of_range_tt.txt stops at codes 63 and -63
+with 15.4 and 15.5 mV left for 74.2 and 74.3 mV before trim).
+
+## Plots
+
+![LO sweep at three corners](lo_sweep_corners.png)
+
+Gain against LO amplitude at the three corners, with each corner's knee (diamond) and the chosen
+250 mV per side (star). Gilbert core extracted, other blocks schematic (runs/lo_sweep_tt.txt,
+runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt). The sweep tables are kept beside their
+runs as runs/lo_sweep_CORNER.csv.
+
+![Two-tone IF spectrum at tt](iip3_spectrum_tt.png)
+
+Differential IF spectrum of the iip3 bench at tt over its 200 ns coherent window, with the wanted
+tones at 20 and 30 MHz and the IM3 products at 10 and 40 MHz. Gilbert core extracted, other blocks
+schematic (runs/iip3_spectrum_tt.txt).
+
+![Calibration waveform at tt](calibration_waveform_tt.png)
+
+LO-cycle average of the differential IF in the mixer bench at tt, from the imposed offset through
+calibration to the 1 MHz IF of the RF tone, with CAL_EN and CAL_DONE. The short excursions during
+the search are the code steps on the falling CLK edges. Gilbert core extracted, other blocks
+schematic (runs/calibration_waveform_tt.txt).
+
+![Noise by device group at tt](noise_tt.png)
+
+Shares of the output noise density at 1 MHz IF by device group, white and flicker, from the
+frozen-LO .noise estimate at tt. This is an estimate from .noise, because ngspice has no periodic
+noise analysis, and it runs on the schematic of every block (runs/noise_tt.txt). The same estimate
+gives 15.81 dB SSB.
+
+## Gilbert core layout
+
+The Gilbert core (gm pair, switching quad, loads, dummies and guard ring) is drawn by a klayout.db
+script. It measures 36.40 by 49.95 um, 1818 um2. Its own sign-off configuration passes DRC, LVS,
+extraction, the iip3_extracted row and its layout fault (runs/gilbert_core_signoff.txt, which
+prints the area), and the row holds at each corner in runs/extracted_vs_schematic.txt. The outline
+is printed by the layout script when it writes the GDS. The other four blocks are not drawn, so
+the area of the whole IP is not known yet.
+
+![Gilbert core layout](gilbert_core_layout.png)
+
+From schematic to extracted core the whole mixer loses 0.34 to 0.48 dB of gain, IIP3 rises by 0.14
+to 0.15 dB, and the LO rejection without mismatch falls by 2.8 to 5.8 dB
+(runs/extracted_vs_schematic.txt).
+
+## Not met yet
+
+The pending list of the sign-off configuration holds every row not yet met and every part not yet
+built:
+
+- The noise figure row (at most 18 dB SSB at 1 MHz IF, at tt) must come from the Python model,
+  which is not built. The frozen-LO .noise estimate of the schematic gives 15.81 dB
+  (runs/noise_tt.txt).
+- The model's gain agreement with the extracted core (within 0.5 dB at every corner) and the
+  calibration yield over mismatch draws wait for the same model, as does the circuit fault that
+  moves a model figure.
+- The self-checking RTL testbench of cal_sar, its reset test in Icarus, the OpenROAD flow rows
+  (violations, setup and hold slack) and the logic fault are not built.
+- The lower-current gain mode is not built.
+- The stretch row lo_rejection (at least 50 dB after mismatch) is missed. The extracted core gives
+  26.4 dB worst of ten seeded samples at tt. Three recorded design attempts on the schematic reached
+  36.5, 27.0 and 47.5 dB, the best with the gm pair at 360/0.36 and 6 pF across the IF, which leaves
+  7.04 dB of gain at tt (runs/lo_rejection_gm_pair_area_and_if_capacitor.txt). The design notes,
+  section LO rejection after mismatch, explain why 50 dB is out of reach without breaking the gain
+  row at fast_hot or slowing the calibration steps, so the row stays printed as unmet.
