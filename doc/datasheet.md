@@ -68,8 +68,9 @@ samples at tt and leave typ empty.
 Every figure comes from ngspice with the SKY130 models. In the source column, "extracted core"
 means a whole-circuit run with the Gilbert core taken from its drawn layout (Magic extraction,
 capacitance only) and the tail mirror, input bias, trim DAC and sense amplifier as schematics with
-estimated wire loads, since only the core is drawn. cal_sar runs as its RTL through d_cosim. Each
-run file lists the blocks that were taken from schematics in its last lines. Limits are the
+estimated wire loads, since only the core is drawn. In the mixer and calibration benches cal_sar
+runs as its RTL through d_cosim, and the other benches drive the trim code directly. Each run file
+lists the blocks that were taken from schematics in its last lines. Limits are the
 specification's, and rows marked project are the project's own.
 
 | parameter | conditions | min | typ | max | unit | limit | source | runs |
@@ -94,20 +95,20 @@ specification's, and rows marked project are the project's own.
 
 ## Start-up procedure
 
-The sequence below is the one that the mixer bench applies, with the supply ramp
-of the startup bench in front of it. The two benches were not run as one transient, because the
+The sequence below is the one that the mixer bench applies, with the supply ramp of the startup
+bench in front of it. The two benches were not run as one transient, because the
 mixer bench starts from a solved operating point.
 
 1. Apply VDD with RST_N held low. The bias loop has a zero-current state, and its start-up path
    takes it out of that state. The startup bench ramps VDD from zero in 1 us with no operating
-   point solved first and finds the tail at its operating value from 19 to 20 us at every corner.
+   point solved first and finds the tail at its operating value from 19 to 20 us at every corner
+   (runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt, extracted core).
    Earlier instants were not measured, so calibration should not start until 20 us after the
    ramp starts.
 2. Apply IREF (50 uA) together with VDD. The startup bench feeds it from a source that cannot
    raise its pin above the supply.
-3. Start the LO at 250 mV per side and CLK at 20 MHz. The gate feeds and couplers of the input
-   bias settle with a time constant of 20 to 40 ns, and the bench runs the LO for 100 ns before
-   CAL_EN.
+3. Start the LO at 250 mV per side and CLK at 20 MHz. The bench starts both at time zero, 100 ns
+   before CAL_EN, and shorter lead times were not simulated.
 4. Release RST_N. The bench releases it at 40 ns, after the first CLK cycle. While RST_N is low the
    trim code is zero, CAL_DONE is low and CMP_EN is low, so the comparator stays in precharge.
 5. Raise CAL_EN and keep it high. It is sampled on the falling CLK edge, where cal_sar also moves
@@ -117,20 +118,22 @@ mixer bench starts from a solved operating point.
    bits take seven decisions.
 6. Wait for CAL_DONE. It rises on the seventh falling edge after the one that sampled CAL_EN, which
    is 350 to 400 ns after CAL_EN at 20 MHz depending on the phase of CAL_EN. The bench measured
-   385.2 ns at every corner, and the IF offset had settled within 12 mV by then. CAL_DONE must be
-   high within 500 ns of CAL_EN.
+   385.2 ns at every corner, and the IF offset had settled within 12 mV by then (runs/mixer_tt.txt,
+   runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt, extracted core), well inside the 500 ns
+   of the calibration time row.
 
 After CAL_DONE the code is held whatever CAL_EN does. CMP_EN is cleared on the edge that sets
 CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so the StrongARM stays in precharge
 and CLK may keep running. The if_kick row measures the IF with CLK running from 500 to 600 ns and
-finds at most 0.061 mV. CLK may also be stopped after CAL_DONE. A stopped clock was not simulated.
+finds at most 0.061 mV (runs/mixer_tt.txt). CLK may also be stopped after CAL_DONE, although a
+stopped clock was not simulated.
 
 To calibrate again, RST_N must be pulsed low, which clears the code to zero, and CAL_EN must be
 high on a falling CLK edge after RST_N is released. Note that CAL_EN is a level, so a CAL_EN still
 high when RST_N rises starts a calibration on the first falling edge. No whole-circuit run covers a
 second calibration. An offset beyond the trim range leaves the code at full scale in the right
 direction and still raises CAL_DONE (runs/calibration_out_of_range_tt.txt stops at codes 63 and -63
-with 15.4 and 15.5 mV left for 74.2 and 74.3 mV before trim).
+with 15.4 and 15.5 mV left for 74.2 and 74.3 mV before trim, extracted core).
 
 ## Plots
 
