@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
+.PHONY: all venv mixer test pytest signoff pending model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -185,6 +185,33 @@ noise: all
 	mkdir -p $(RUNS)
 	PYTHONPATH=$(CURDIR) tools/record $(RUNS)/noise_tt.txt python3 benches/noise_estimate.py --corner tt --out build/noise/tt
 
+# MODEL RECORDS
+# the model at each corner with its tables, and at tt over supply, temperature and LO amplitude;
+# every run also converts on the whole mixer with the core extracted, so each line holds both gains
+
+MODEL_OUT := build/signoff/model_record
+MODEL_LO_AMPS := 0.1,0.15,0.2,0.25,0.3,0.4,0.55,0.7
+
+model-corners: all
+	mkdir -p $(RUNS)
+	for corner in $(CORNERS); do \
+	  tools/record $(RUNS)/model_$$corner.txt signoff sim signoff/wignull.toml model --corner $$corner --samples 0 \
+	    --out $(MODEL_OUT)_$$corner; \
+	  cat $(MODEL_OUT)_$$corner/spec/model/$$corner/command.log >> $(RUNS)/model_$$corner.txt; \
+	done
+
+model-conditions: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/model_supply_tt.txt signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 2 \
+	  --at vdd=1.62,1.98 --out $(MODEL_OUT)_supply
+	tools/record $(RUNS)/model_temperature_tt.txt signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 2 \
+	  --at temp=-20,85 --out $(MODEL_OUT)_temperature
+
+model-lo-sweep: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/model_lo_sweep_tt.txt signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 3 \
+	  --at lo_amp=$(MODEL_LO_AMPS) --out $(MODEL_OUT)_lo_sweep
+
 # OPERATING POINTS
 # every core and bias transistor with its headroom over Vdsat, at the three corners
 
@@ -233,7 +260,7 @@ calibration-waveform: all
 	  doc/calibration_waveform_tt.png tt
 
 noise-plot: venv
-	python3 tools/plot_noise.py $(RUNS)/noise_tt.txt doc/noise_tt.png --source schematic \
+	python3 tools/plot_noise.py $(RUNS)/model_tt.txt doc/noise_tt.png --source "model, core extracted" \
 	  --about "frozen-LO .noise estimate at tt, 1 MHz IF"
 
 clean:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wignull import corners, noise
+from wignull import corners, netlist, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("wignull", "gilbert_core", "tail_mirror", "input_bias", "trim_dac", "sense_amp")
@@ -58,6 +58,56 @@ def first_match(rules, device):
     return next(value for pattern, value in rules if re.search(pattern, device))
 
 
+# EXTRACTED CORE
+# Magic numbers the core's devices X0, X1 ..., so each takes its class and group from its nets.
+CORE_ROLES = (
+    ("sky130_fd_pr__nfet", {"rfgp", "rfgn"}, "before", "gm pair"),
+    ("sky130_fd_pr__nfet", {"logp", "logn"}, "switch", "switching quad"),
+    ("sky130_fd_pr__res", {"ifp", "ifn"}, "after", "loads"),
+)
+
+
+def core_roles(text, prefix="xdut.xcore."):
+    """{device path: (class, group)} of an extracted gilbert_core subcircuit in SPICE text."""
+    subcircuits, _ = netlist.parse(text)
+    core = subcircuits.get("gilbert_core")
+    if core is None:
+        raise noise.NoiseError("no gilbert_core subcircuit in the netlist")
+    roles = {}
+    for element in core.elements:
+        if not element.is_kit:
+            continue
+        gate = element.nodes[1] if element.is_mosfet else None
+        found = ("after", "core dummies")
+        for model, nets, kind, name in CORE_ROLES:
+            touched = {gate} if gate else set(element.nodes)
+            if element.model.startswith(model) and touched & nets:
+                found = (kind, name)
+                break
+        roles[prefix + element.name] = found
+    return roles
+
+
+def role(device, roles):
+    """The role of a device or of the extracted device it lies inside, or None."""
+    path = device
+    while path:
+        if path in roles:
+            return roles[path]
+        path = path.rpartition(".")[0]
+    return None
+
+
+def device_class(device, roles):
+    found = role(device, roles)
+    return found[0] if found else first_match(CLASS_RULES, device)
+
+
+def device_group(device, roles):
+    found = role(device, roles)
+    return found[1] if found else first_match(GROUP_RULES, device)
+
+
 def device_of(element):
     """Instance that owns a noise element: a kit device's inner model is folded into its X line."""
     parts = element.split(".")
@@ -70,20 +120,21 @@ def device_of(element):
 
 def header(corner, circuits):
     if "SIGNOFF_HEADER" in os.environ:
-        lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                 f".include {ROOT}/circuits/wignull.spice"]
         return "\n".join(lines) + "\n", float(os.environ["SIGNOFF_TEMP"])
     found = corners.find(corner)
     cells = "".join(f".include {circuits.resolve()}/{cell}.spice\n" for cell in CELLS)
     return found.header() + cells, found.temp
 
 
-def bench(title, models, control):
+def bench(title, models, control, code="code_zero", fixture=""):
     return f"""{title}
 {models}
 .include {ROOT}/benches/include/sources.spice
 .include {ROOT}/benches/include/harness.spice
-.include {ROOT}/benches/include/code_zero.spice
-
+{f".include {ROOT}/benches/include/{code}.spice" if code else ""}
+{fixture}
 * RF PORT, 100 OHM SOURCE
 VRF NRFP NRFN dc 0 ac 1
 RRFP NRFP RFP 50
@@ -142,7 +193,8 @@ def phase_control(swings, gate_phases):
             f"ac lin 1 {LO_HZ + IF_HZ:g} {LO_HZ + IF_HZ:g}",
             "let port_to_gate = v(xdut.rfgp,xdut.rfgn)/v(rfp,rfn)",
             "let gate_to_drain_rf = v(xdut.gmdp,xdut.gmdn)/v(xdut.rfgp,xdut.rfgn)",
-            "print port_to_gate gate_to_drain_rf",
+            "let port_over_emf = v(rfp,rfn)",
+            "print port_to_gate gate_to_drain_rf port_over_emf",
             f"noise v(ifp,ifn) vrf lin 1 {IF_HZ:g} {IF_HZ:g} 1",
         ]
         lines += [f"echo \"@@ if {index}\"", "print all"]
@@ -154,9 +206,9 @@ def phase_control(swings, gate_phases):
     return "\n".join(lines)
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, init=("set num_threads=1",)):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in init))
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -172,7 +224,7 @@ def densities(section, prefix="onoise"):
     return noise.group(noise.spectra(section, prefix), device_of)
 
 
-def estimate(lo_log, phase_log, temperature, phases, gate_phases):
+def estimate(lo_log, phase_log, temperature, phases, gate_phases, roles=None):
     lo = noise.sections(lo_log)
     found = noise.sections(phase_log)
 
@@ -204,12 +256,12 @@ def estimate(lo_log, phase_log, temperature, phases, gate_phases):
         for index in gate_phases:
             for device, (white_part, flicker_part) in densities(get(f"gate{harmonic}", index, harmonic * LO_HZ + IF_HZ)).items():
                 gate.setdefault(device, np.zeros(HARMONICS + 1))[harmonic] += (white_part + flicker_part) / len(gate_phases)
-    classes = {device: first_match(CLASS_RULES, device) for device in set(white) | set(gate)}
+    classes = {device: device_class(device, roles or {}) for device in set(white) | set(gate)}
     result = noise.combine(white, flicker, gain, gate, classes, SOURCE, temperature + 273.15, port_to_gate, rf_gain)
     return result, lo[("lo", 0)], classes, drain_ratio
 
 
-def report(result, lo_values, classes, lo_amp, corner, drain_ratio):
+def report(result, lo_values, classes, lo_amp, corner, drain_ratio, roles=None):
     print(f"noise estimate at {corner}: {PHASES} frozen LO phases, {HARMONICS} LO harmonics, IF {IF_HZ / 1e6:g} MHz")
     print(f"LO {1e3 * lo_amp:.0f} mV per side at the pins, {1e3 * lo_amp * abs(lo_values['gate_over_pin']):.0f} mV at the gates")
     harmonics = ", ".join(f"{abs(value):.3f}" for value in result.harmonics[:8])
@@ -217,11 +269,21 @@ def report(result, lo_values, classes, lo_amp, corner, drain_ratio):
     loss = -20 * math.log10(np.mean(np.abs(drain_ratio)))
     print(f"RF loss at the gm drains: {loss:.2f} dB on average over the phases")
     print()
+    tables(result, classes, roles)
+    print(f"gain_db = {result.gain_db:.2f}")
+    print(f"output_nv_rthz = {1e9 * math.sqrt(result.output_density):.2f}")
+    print(f"nf_ssb_white_db = {result.nf_ssb_white_db:.2f}")
+    print(f"nf_ssb_flicker_power_db = {result.nf_ssb_flicker_power_db:.2f}")
+    print(f"nf_ssb_db = {result.nf_ssb_db:.2f}")
+
+
+def tables(result, classes, roles=None):
+    """Shares of the output noise by device group and for the largest devices."""
     print("| group | white % | flicker % |")
     print("|---|---|---|")
     groups = {}
     for device, white_share, flicker_share in noise.shares(result):
-        name = first_match(GROUP_RULES, device)
+        name = device_group(device, roles or {})
         previous = groups.get(name, (0.0, 0.0))
         groups[name] = (previous[0] + white_share, previous[1] + flicker_share)
     for name, (white_share, flicker_share) in sorted(groups.items(), key=lambda item: -sum(item[1])):
@@ -232,11 +294,6 @@ def report(result, lo_values, classes, lo_amp, corner, drain_ratio):
     for device, white_share, flicker_share in noise.shares(result)[:12]:
         print(f"| {device} | {classes[device]} | {white_share:.1f} | {flicker_share:.1f} |")
     print()
-    print(f"gain_db = {result.gain_db:.2f}")
-    print(f"output_nv_rthz = {1e9 * math.sqrt(result.output_density):.2f}")
-    print(f"nf_ssb_white_db = {result.nf_ssb_white_db:.2f}")
-    print(f"nf_ssb_flicker_power_db = {result.nf_ssb_flicker_power_db:.2f}")
-    print(f"nf_ssb_db = {result.nf_ssb_db:.2f}")
 
 
 def lo_amplitude():

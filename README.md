@@ -69,7 +69,7 @@ extraction.
 | calibration_time | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | mixer_*.txt |
 | if_kick (own row) | mixer.if_kick_mv, after CAL_DONE with CLK running | at most 0.1 mV | 0.061 | 0.034 | 0.027 | mixer_*.txt |
 | residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.63 | | | calibration_samples_tt.txt |
-| residual_offset_ifn (own row) | calibration.offset_after_mv, about 30 mV imposed on IFN | at most 12 mV | 0.03 | 0.27 | 0.23 | calibration_ifn_*.txt |
+| residual_offset_ifn (own row) | calibration.offset_after_mv, current drawn from IFN (imposed_mv = 30, 19.8 to 24.7 mV before trim) | at most 12 mV | 0.03 | 0.27 | 0.23 | calibration_ifn_*.txt |
 | iip3 | iip3.iip3_dbm | at least -8 dBm | -4.61 | -5.51 | -3.58 | iip3_tt.txt, iip3_slow_cold.txt, iip3_fast_hot.txt |
 | iip3_mismatch (own row) | iip3.iip3_dbm, worst of 10 seeded samples | at least -8 dBm | -4.99 | | | iip3_samples_tt.txt |
 | iip3_extracted (gilbert_core) | iip3.iip3_dbm | at least -8 dBm | -4.61 | -5.51 | -3.58 | extracted_vs_schematic.txt, gilbert_core_signoff.txt |
@@ -92,8 +92,8 @@ The knee of the LO sweep is at 240.6, 191.7 and 240.5 mV per side at tt, slow_co
 doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
 the offset before trim ranges from -1.82 to 1.91 mV with no imposed imbalance, and after trim from
 0.02 to 3.63 mV in magnitude. Where the offset before trim is smaller than the comparator's own
-offset, the search settles on the comparator's offset instead, so three samples end larger than they
-began (1.21, 1.29 and 3.63 mV), all inside the 12 mV row; IIP3 spreads from -4.99 to -4.43 dBm
+offset, the search settles on the comparator's offset instead, so three samples end well above
+where they began (1.21, 1.29 and 3.63 mV) and three more by 2 uV or less, all inside the 12 mV row. IIP3 spreads from -4.99 to -4.43 dBm
 (sigma 0.18 dB) and gain from 10.00 to 10.61 dB (sigma 0.18 dB). Calibration with imposed_mv at -100
 and 100 (74.2 and 74.3 mV of offset before trim, past the trim range) stops at codes 63 and -63 with
 15.4 and 15.5 mV left, and does not wrap; that run misses the residual row on purpose

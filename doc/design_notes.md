@@ -53,7 +53,8 @@ limit on the comparator (that run was not kept). The input pair is now 16/1, the
 8/0.5 and the tail a weak 1/0.5, so the pair integrates at low overdrive before the latch fires.
 The block bench still decides every step of its sequence, down to 1 mV, at all three corners,
 with the slowest decision 3.3 ns after the clock at slow_cold (runs/block_sense_amp_slow_cold.txt). The worst residual of the ten
-samples at tt is now 3.14 mV (runs/calibration_samples_tt.txt, schematic).
+samples at tt was then 3.14 mV on the schematic, and is 3.63 mV with the core extracted
+(runs/calibration_samples_tt.txt).
 
 ## Comparator clock after calibration
 
@@ -65,11 +66,12 @@ precharge while CMP_EN is low.
 
 | case | largest LO-cycle average of the differential IF, 500 to 600 ns | run |
 |---|---|---|
-| tt | 34 uV | runs/mixer_tt.txt |
-| slow_cold | 19 uV | runs/mixer_slow_cold.txt |
-| fast_hot | 17 uV | runs/mixer_fast_hot.txt |
+| tt | 61 uV | runs/mixer_tt.txt |
+| slow_cold | 34 uV | runs/mixer_slow_cold.txt |
+| fast_hot | 27 uV | runs/mixer_fast_hot.txt |
 
-These figures come from the schematic. They are set by the settling of the last code step at
+These figures come from the runs with the core extracted. The schematic gave 34, 19 and 17 uV
+when the change was made (those runs were replaced). They are set by the settling of the last code step at
 485 ns, which decays with a time constant of about 20 ns, and not by the clock. The clock edges
 after CAL_DONE move the LO-cycle averages by about 1 uV at tt. With CMP_EN held high the same
 deck gave 1.77 mV at tt (a working copy, not kept). The sense amplifier bench holds CMP_EN low
@@ -266,8 +268,9 @@ the strip ends.
 
 The quad row then held 96 gates at a 0.59 um pitch and set the width of the core, so the core
 grew from 1402 um2 to 2909 um2. The nominal LO rejection (feedthrough bench, no mismatch) on the
-extracted core is 73.9 dB at tt against 78.8 dB on the schematic, a smaller loss than with the
-first sizes, so no repair was needed.
+extracted core was 73.9 dB at tt against 78.8 dB on the schematic, a smaller loss than with the
+first sizes, so no repair was needed. With the quad in 12 fingers it is 74.71 dB
+(runs/feedthrough_tt.txt).
 
 ## Mixer deck over 6 minutes on the extracted core
 
@@ -306,7 +309,7 @@ does not show, so 12 fingers stay.
 
 The stretch row lo_rejection asks for 50 dB between the IF tone and the LO at the IF, over ten
 seeded mismatch samples at tt. Without mismatch the core gives 78.8 dB on the schematic and
-73.9 dB extracted, so the miss comes from mismatch. The gm pair's threshold offset leaves a DC
+74.71 dB extracted (runs/feedthrough_tt.txt), so the miss comes from mismatch. The gm pair's threshold offset leaves a DC
 current difference that the quad chops into a square wave at the LO, and the IF pole (near
 350 MHz) passes its fundamental at about 17 dB down. Device area lowers the offset only as the
 square root of W·L, so 27 dB from area alone would take a gm pair about 500 times larger.
@@ -375,3 +378,22 @@ file a crossing, runs/crossing_NAME.txt; the seven ran at the same time, one thr
 
 The trim range is thinnest with slow transistors and low resistors (42.2 mV against the 40 mV
 row), since the loads are lowest there and the DAC current does not follow them.
+
+## Model gain low from the frozen LO phases
+
+The first cut of the model took its conversion gain from the frozen-LO phases alone: the quad's
+steering and the RF loss at the gm drains from AC runs at 32 frozen phases, and the LO fundamental
+of the gate-to-IF gain. At tt with the core extracted it gave 10.19 dB against 10.70 dB from the
+whole mixer at code zero, 0.51 dB low and just outside the model_gain row (a working run, not
+kept). The LO amplitude was not the cause. A 12.5 ns LO transient put 205.9 mV per side on the
+gates against 200.6 mV from the AC divider, worth about 0.1 dB.
+
+The gm drains carry about 0.5 pF against the switches' conductance, a time constant near a third
+of an LO radian. So they hold their voltage through the crossings, and the pair switches harder
+than the frozen operating points show. The frozen phases put the RF loss at 2.21 dB and the
+steering at 0.957, a product of 0.742. A 50 ns transient of the whole circuit at 20 MHz IF gives
+0.788, so the model now takes that product from it and brings it back to 2.401 GHz and 1 MHz with
+the frozen AC of the input network, the gm drains and the IF load. The gain then agrees within
+0.02 dB at every corner (runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt).
+The noise estimate still divides by the frozen-phase gain, because its source noise passes the
+same frozen phases.
