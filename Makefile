@@ -211,6 +211,8 @@ model-lo-sweep: all
 	mkdir -p $(RUNS)
 	tools/record $(RUNS)/model_lo_sweep_tt.txt signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 3 \
 	  --at lo_amp=$(MODEL_LO_AMPS) --out $(MODEL_OUT)_lo_sweep
+	python3 tools/plot_model_lo_sweep.py $(RUNS)/model_lo_sweep_tt.txt $(RUNS)/lo_sweep_tt.csv $(RUNS)/lo_sweep_tt.txt \
+	  doc/model_lo_sweep_tt.png
 
 # OPERATING POINTS
 # every core and bias transistor with its headroom over Vdsat, at the three corners

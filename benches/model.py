@@ -86,7 +86,8 @@ def phase_control(swings, gate_phases, vdd):
         lines += freeze(swings[index])
         lines.append(f"echo \"@@ sweep {index}\"")
         for step, offset in enumerate(np.r_[SWEEP_V, -SWEEP_V]):
-            lines += [f"alter vfrzrp dc = {offset / 2:.9g}", "op", f"let sweep{step} = v(ifp) - v(ifn)", f"print sweep{step}"]
+            lines += [f"alter vfrzrp dc = {offset / 2:.9g}", "op", f"let sweep{step} = v(ifp) - v(ifn)", f"print sweep{step}",
+                      "destroy all"]
         lines.append("alter vfrzrp dc = 0")
 
     # IF IMPEDANCE, FULLY SWITCHED
@@ -113,7 +114,7 @@ def phase_control(swings, gate_phases, vdd):
         for position, (sign, magnitude) in enumerate(codes):
             bits = [sign] + [magnitude >> bit & 1 for bit in range(model.SAR_BITS - 1, -1, -1)]
             lines += [f"alter v{pin.lower()} dc = {vdd * bit:g}" for pin, bit in zip(TRIM_PINS, bits)]
-            lines += ["op", f"let code{position} = v(ifp) - v(ifn)", f"print code{position}"]
+            lines += ["op", f"let code{position} = v(ifp) - v(ifn)", f"print code{position}", "destroy all"]
         lines += [f"alter v{pin.lower()} dc = 0" for pin in TRIM_PINS]
     return "\n".join(lines), codes
 

@@ -202,7 +202,9 @@ def phase_control(swings, gate_phases):
             for harmonic in range(HARMONICS + 1):
                 frequency = harmonic * LO_HZ + IF_HZ
                 lines.append(f"noise v(xdut.rfgp,xdut.rfgn) vrf lin 1 {frequency:.10g} {frequency:.10g} 1")
-                lines += [f"echo \"@@ gate{harmonic} {index}\"", "print all"]
+                lines += [f"echo \"@@ gate{harmonic} {index}\"", "print all", "destroy all"]
+        # every analysis keeps its plot, several GB over the phases of an extracted core
+        lines.append("destroy all")
     return "\n".join(lines)
 
 

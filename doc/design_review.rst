@@ -72,11 +72,13 @@ waveforms and its CI run on a clean clone.
        -27 dBc at the IF against a -30 dBm input, so the -50 dBc stretch row fails on symmetry
        alone.
      - low
-     - None yet. The stretch row is printed in every CI run. A larger gm pair and a
-       differential IF capacitor are the levers, to be weighed against IM3 at 40 MHz.
-     - feedthrough bench, stretch row lo_rejection in 10 seeded samples: 22.8 dB worst on
-       the schematic, 9 of 10 samples under 50 dB (runs/feedthrough_samples_tt.txt); listed
-       in signoff/pending
+     - Out of reach after three recorded attempts. A differential IF capacitor, a larger gm
+       pair and both together reached 36.5, 27.0 and 47.5 dB on the schematic, the last at
+       7.04 dB of gain, and doc/design_notes.md (LO rejection after mismatch) shows why 50 dB
+       would break the gain row at fast_hot. The stretch row is printed in every CI run.
+     - feedthrough bench, stretch row lo_rejection in 10 seeded samples: 26.4 dB worst with
+       the core extracted (runs/feedthrough_samples_tt.txt), the attempts in
+       runs/lo_rejection_*.txt; listed in signoff/pending with its best figure
    * - T1
      - At the gain the plan aims for, RL near 360 ohm with a 125 uA full scale gives about
        45 mV at tt and under 40 mV with low loads, and no row held the range. The mixer rows
@@ -90,10 +92,12 @@ waveforms and its CI run on a clean clone.
        agree with the model while wiring capacitance lowers the drawn core's gain, so the
        comparison passes when the true error is large.
      - medium
-     - Not built yet. When the core is drawn, the model bench compares with the extracted core
-       at the same corner, takes the core's parameters from it, and fails when that netlist is
-       missing.
-     - listed in signoff/pending under the model_gain row
+     - The model bench takes its parameters from block runs of the extracted core at the same
+       corner, runs the whole mixer with that core inside the same command, and fails when the
+       core's netlist is not an extraction.
+     - row model_gain at every corner (0.015, 0.013 and 0.016 dB at tt, slow_cold and fast_hot,
+       runs/model_tt.txt and the other two corners); tests/test_model.py refuses a schematic
+       core
    * - T3
      - The LO port has no termination, so "50 ohm per side" can be read as a matched source
        whose open-circuit voltage is twice the pin voltage. A user who sets the generator to
@@ -127,8 +131,9 @@ waveforms and its CI run on a clean clone.
        and the loads fell to about 380 ohm to hold the gain. A frozen-LO estimate over 32
        phases, with the flicker and white sources combined as doc/design_notes.md describes,
        gives 15.8 dB SSB at tt.
-     - runs/noise_tt.txt (estimate, schematic); the model takes it over as the noise_figure row,
-       listed in signoff/pending
+     - row noise_figure from the model at tt, 16.08 dB SSB with the core extracted
+       (runs/model_tt.txt, an estimate from .noise); the planted fault bleed_diode_oversized
+       raises it to 18.71 dB and fails the row
    * - R3
      - The tail cascode is in triode at fast_hot, so the tail's output resistance falls about
        four times from slow_cold.

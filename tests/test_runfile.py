@@ -171,3 +171,30 @@ def test_recorded_sweep_tables_match_their_runs(corner):
     amplitude_mv, _ = runfile.sweep_table(ROOT / "runs" / f"lo_sweep_{corner}.csv")
 
     assert min(abs(amplitude_mv - figures["knee_mv"])) < 0.05
+
+
+MODEL_SWEEP_RUN = """# signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 3 --at lo_amp=0.25,0.1
+model tt lo_amp=0.25: gain_db=10.713, transistor_gain_db=10.698, gain_error_db=0.015
+model tt lo_amp=0.1: gain_db=6.2, transistor_gain_db=6.6, gain_error_db=0.4
+# exit status 0 after 900 s
+"""
+
+
+def test_swept_figures_in_rising_order(tmp_path):
+    swept = RunFile(written(tmp_path, MODEL_SWEEP_RUN)).swept("model", "tt", "lo_amp")
+
+    assert list(swept) == [0.1, 0.25]
+    assert swept[0.1]["transistor_gain_db"] == 6.6
+    assert swept[0.25]["gain_db"] == 10.713
+
+
+@pytest.mark.parametrize("old, new", [("lo_amp=0.1:", "lo_amp=low:"), ("lo_amp=0.1:", "lo_amp=0.25:"),
+                                      ("gain_db=6.2,", "gain_db=6.2x,")])
+def test_garbled_swept_lines(tmp_path, old, new):
+    with pytest.raises(RunFileError):
+        RunFile(written(tmp_path, MODEL_SWEEP_RUN.replace(old, new, 1))).swept("model", "tt", "lo_amp")
+
+
+def test_swept_lines_missing(tmp_path):
+    with pytest.raises(RunFileError):
+        RunFile(written(tmp_path, MODEL_SWEEP_RUN)).swept("model", "tt", "vdd")

@@ -59,6 +59,25 @@ class RunFile:
                 raise RunFileError(f"{self.path}: {name} is not finite")
         return figures
 
+    def swept(self, bench, corner, parameter):
+        """{value: figures} of the lines 'BENCH CORNER PARAMETER=VALUE: ...' of a run with --at."""
+        pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)} {re.escape(parameter)}=([^:\s]+): ")
+        found = {}
+        for line in self.lines:
+            match = pattern.match(line)
+            if not match:
+                continue
+            try:
+                setting = float(match.group(1))
+            except ValueError:
+                raise RunFileError(f"{self.path}: {parameter}={match.group(1)!r} is not a number") from None
+            if setting in found:
+                raise RunFileError(f"{self.path}: {parameter}={setting:g} is printed twice")
+            found[setting] = self.figures(bench, f"{corner} {parameter}={match.group(1)}")
+        if not found:
+            raise RunFileError(f"{self.path}: no '{bench} {corner} {parameter}=...' lines")
+        return dict(sorted(found.items()))
+
     def source(self):
         """Where the Gilbert core came from, read from the closing line of signoff sim."""
         for line in self.lines:

@@ -60,7 +60,9 @@ extracted from its drawn layout (capacitance only, Magic) and the other four blo
 unless the row says schematic. Each names the run in runs/ that printed it. `signoff sim` prints
 "met on the schematic" for any run that holds a schematic block; the last lines of each run list
 the blocks taken from their schematics, and a run whose list leaves out gilbert_core used the
-extraction.
+extraction. Rows labelled model come from the Python model (wignull/model.py), whose parameters
+come from block runs with the core extracted at the same corner. The noise figure is only bound
+at tt, and the fast_hot estimate of 18.03 dB is printed for reference.
 
 | row | figure | limit | tt | slow_cold | fast_hot | runs |
 |---|---|---|---|---|---|---|
@@ -78,8 +80,12 @@ extraction.
 | lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (74.7 without mismatch) | at least 50 dB | 26.4, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
 | trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.0 | 61.0 | 44.3 | trim_range_*.txt |
 | lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.76 | 0.55 | 0.90 | lo_sweep_*.txt |
-| noise_figure | model.nf_ssb_db | at most 18 dB | model not built; the frozen-LO estimate of the schematic is 15.81 | | | noise_tt.txt, signoff/pending |
-| model_gain | model.gain_error_db | at most 0.5 dB | not built | | | signoff/pending |
+| noise_figure | model.nf_ssb_db, frozen-LO .noise estimate, model | at most 18 dB at tt | 16.08 | 14.53 | 18.03 | model_tt.txt, model_slow_cold.txt, model_fast_hot.txt |
+| model_gain | model.gain_error_db, model against the whole mixer in the same command | at most 0.5 dB | 0.015 | 0.013 | 0.016 | model_*.txt |
+| cal_yield (own row) | model.cal_yield_pct, 10,000 mismatch draws, model | at least 99 % | 100 | 100 | 100 | model_*.txt |
+| model gain | model.gain_db at 1 MHz IF, model | | 10.71 | 12.61 | 8.13 | model_*.txt |
+| model IIP3 | model.iip3_dbm, model | | -4.33 | -4.92 | -3.80 | model_*.txt |
+| model offset before trim | model.offset_sigma_mv, sigma, model | | 1.31 | 1.51 | 1.08 | model_*.txt |
 
 The drawn Gilbert core is 36.40 by 49.95 um, 1818 um2 (runs/gilbert_core_signoff.txt, which
 passes DRC in KLayout and Magic, LVS in netgen, extraction and iip3_extracted at the three
@@ -146,7 +152,10 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make calibration-corners` | calibration at every corner, with the imbalance on IFP and on IFN |
 | `make calibration-out-of-range` | calibration at tt with imposed_mv at -100 and 100, past full scale |
 | `make lo-rejection-attempts` | the feedthrough samples on the schematic, and on each design patch in attempts/lo_rejection |
-| `make noise` | the frozen-LO noise figure estimate at tt |
+| `make noise` | the frozen-LO noise figure estimate at tt, on the schematic |
+| `make model-corners` | the model at every corner, with its parameter and noise tables |
+| `make model-conditions` | the model at tt over supply (1.62 and 1.98 V) and temperature (-20 and 85 C) |
+| `make model-lo-sweep` | the model at tt over the LO amplitude against the whole mixer, and doc/model_lo_sweep_tt.png |
 | `make op-table` | Vds minus Vdsat and gm/gds of every core and bias device at every corner |
 | `make crossings` | the short benches, the block benches and the operating points at each crossing of the ranges |
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
@@ -154,7 +163,7 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make layout-plot` | doc/gilbert_core_layout.png from the layout script |
 | `make iip3-spectrum` | the two-tone bench at tt, and doc/iip3_spectrum_tt.png from its IF record |
 | `make calibration-waveform` | the whole mixer at tt, and doc/calibration_waveform_tt.png from its record |
-| `make noise-plot` | doc/noise_tt.png from the noise table of runs/noise_tt.txt |
+| `make noise-plot` | doc/noise_tt.png from the noise table of runs/model_tt.txt |
 | `make datasheet-plots` | `make iip3-spectrum`, `make calibration-waveform`, `make lo-sweep-plots` and `make noise-plot` |
 
 ## Layout of the repository
@@ -165,8 +174,8 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | layout/ | the Gilbert core's klayout.db script; `make layout` writes build/gilbert_core.gds |
 | attempts/ | design patches tried against a row and kept out of the product, with their runs in runs/ |
 | rtl/ | cal_sar and its d_cosim wrapper with one input and one output vector |
-| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/, the core configuration's deck in core/, the noise estimate and operating-point scripts |
-| wignull/ | measurement package (sine fit, coherent spectrum, IIP3, cycle averages, knee of the sweep) |
+| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/, the core configuration's deck in core/, the noise estimate, the model bench and the operating-point scripts |
+| wignull/ | measurement package (sine fit, coherent spectrum, IIP3, cycle averages, knee of the sweep), the noise combination and the mixer model |
 | tests/ | pytest tests, written test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | wignull.toml, gilbert_core.toml, the locked limits, the crossing corners, and the pending list |
 | doc/ | design review, design notes, plots |

@@ -92,6 +92,53 @@ specification's, and rows marked project are the project's own.
 | gain below the plateau at 250 mV | highest gain of the sweep less the gain at 250 mV per side | 0.55 | 0.76 | 0.90 | dB | at most 1 (project) | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
 | LO rejection without mismatch | IF tone at -30 dBm input over the LO at the IF output | 72.9 | 74.7 | 76.5 | dB | | extracted core | runs/feedthrough_tt.txt, runs/extracted_vs_schematic.txt |
 | LO rejection after mismatch | as above, 10 seeded samples at tt | 26.4 | | 59.9 | dB | at least 50 (stretch), missed | extracted core | runs/feedthrough_samples_tt.txt |
+| noise figure, SSB | 1 MHz IF, frozen-LO .noise estimate (limit at tt only) | 14.53 | 16.08 | 18.03 | dB | at most 18 at tt | model, core extracted | runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt |
+| model gain error | model gain at 1 MHz IF less the whole mixer's in the same command | 0.013 | 0.015 | 0.016 | dB | at most 0.5 | model against extracted core | runs/model_*.txt |
+| IF offset sigma before trim | loads, quad and gm pair | 1.08 | 1.31 | 1.51 | mV | printed | model, core extracted | runs/model_*.txt |
+| calibration yield | 10,000 draws of offset, comparator offset and DAC steps through the SAR search | 100 | 100 | 100 | % | at least 99 (project) | model, core extracted | runs/model_*.txt |
+
+## Model
+
+The Python model (wignull/model.py, run by benches/model.py as the model bench) takes its
+parameters from short block runs at the same corner with the core extracted, and then runs the
+whole mixer itself to compare. Its conversion gain is
+
+    Gc = H (2/pi) eta gm RL / sqrt(1 + (f_IF/f_p)^2)
+
+where H is the RF port to gm gate ratio at 2.401 GHz, gm the gm pair's differential
+transconductance into the fully switched quad, RL and f_p the IF load and its pole from AC runs
+with a test current at the IF, and eta the switching efficiency with the RF loss at the gm drains.
+Eta comes from 50 ns of the core switching at 20 MHz IF, brought back to 2.401 GHz and 1 MHz by
+the frozen AC runs, because frozen LO phases alone read 0.5 dB low (doc/design_notes.md, Model
+gain low from the frozen LO phases). IIP3 is sqrt(4/3 |b1/b3|) at the gates, where b1 and b3 are
+the LO fundamentals of the gm pair's first and third-order terms from DC sweeps at 32 frozen LO
+phases, referred to the available power of the 100 ohm source. The noise figure is the frozen-LO
+.noise estimate over 32 phases, an estimate because ngspice has no periodic noise analysis.
+
+The offset before trim adds the load resistor mismatch (I RL sqrt(2) sigma_R) and each switch
+pair's threshold mismatch through the mean slope of its steering over the LO cycle. The gm pair's
+own imbalance is chopped to the LO and reaches DC only through a switch pair's imbalance. Each
+sigma comes from 60 copies of the drawn device at its operating point with the kit's mismatch on.
+The calibration yield runs a Python copy of the cal_sar search on 10,000 draws of that offset,
+the comparator input pair's offset and each DAC cell's error, against the 12 mV residual limit.
+
+| parameter at tt | value |
+|---|---|
+| H, RF port to gm gates | 0.859 |
+| gm | 19.93 mS |
+| eta with the RF loss | 0.788 |
+| RL, IF pole | 399.8 ohm, 145 MHz |
+| tail, bleed, switch pair current | 2.925, 0.983, 0.480 mA |
+| gm pair IIP3 at the gates | 229.9 mV peak |
+| offset sigma from loads, quad, gm pair | 1.227, 0.446, 0.019 mV |
+| comparator offset sigma | 1.241 mV |
+| DAC LSB | 0.942 mV |
+
+At the three corners the model gives 10.71, 12.61 and 8.13 dB of gain at tt, slow_cold and
+fast_hot against 10.70, 12.60 and 8.12 dB from the whole mixer at code zero in the same command,
+and IIP3 of -4.33, -4.92 and -3.80 dBm against -4.61, -5.51 and -3.58 dBm from the two-tone bench
+(runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt, runs/iip3_*.txt). The
+worst IF offset left after calibration over the 10,000 draws is 4.13 mV at tt.
 
 ## Start-up procedure
 
@@ -160,9 +207,8 @@ schematic (runs/calibration_waveform_tt.txt).
 ![Noise by device group at tt](noise_tt.png)
 
 Shares of the output noise density at 1 MHz IF by device group, white and flicker, from the
-frozen-LO .noise estimate at tt. This is an estimate from .noise, because ngspice has no periodic
-noise analysis, and it runs on the schematic of every block (runs/noise_tt.txt). The same estimate
-gives 15.81 dB SSB.
+model's frozen-LO .noise estimate at tt with the core extracted (runs/model_tt.txt), which gives
+16.08 dB SSB. This is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 ## Gilbert core layout
 
@@ -184,12 +230,6 @@ to 0.15 dB, and the LO rejection without mismatch falls by 2.8 to 5.8 dB
 The pending list of the sign-off configuration holds every row not yet met and every part not yet
 built:
 
-- The noise figure row (at most 18 dB SSB at 1 MHz IF, at tt) must come from the Python model,
-  which is not built. The frozen-LO .noise estimate of the schematic gives 15.81 dB
-  (runs/noise_tt.txt).
-- The model's gain agreement with the extracted core (within 0.5 dB at every corner) and the
-  calibration yield over mismatch draws wait for the same model, as does the circuit fault that
-  moves a model figure.
 - The self-checking RTL testbench of cal_sar, its reset test in Icarus, the OpenROAD flow rows
   (violations, setup and hold slack) and the logic fault are not built.
 - The lower-current gain mode is not built.

@@ -397,3 +397,11 @@ the frozen AC of the input network, the gm drains and the IF load. The gain then
 0.02 dB at every corner (runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt).
 The noise estimate still divides by the frozen-phase gain, because its source noise passes the
 same frozen phases.
+
+## Model phase run out of memory
+
+The first model run at tt and 1.98 V stopped in its frozen-LO phase deck, with ngspice warning
+that it was approaching its 4 GB data limit. Each op, AC and noise analysis kept its plot, and 32
+phases with their sweeps over the extracted core held several GB in each of the runs going side
+by side. The decks now destroy each phase's plots once its values are printed, and a model run
+stays near 0.2 GB.
