@@ -53,7 +53,7 @@ def models_header():
 
 
 def trim_fixture():
-    lines = ["* TRIM CODE FROM DC SOURCES, EACH PIN THROUGH 100 OHM; COMPARATOR CLOCK STOPPED"]
+    lines = ["* TRIM CODE FROM DC SOURCES"]
     for pin in TRIM_PINS:
         lines += [f"V{pin} N{pin} 0 dc 0", f"R{pin} N{pin} {pin} 100"]
     lines.append("RCMPEN CMP_EN 0 100")

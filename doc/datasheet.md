@@ -140,6 +140,17 @@ and IIP3 of -4.33, -4.92 and -3.80 dBm against -4.61, -5.51 and -3.58 dBm from t
 (runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt, runs/iip3_*.txt). The
 worst IF offset left after calibration over the 10,000 draws is 4.13 mV at tt.
 
+Over supply and temperature at the tt process the model and the whole mixer in the same command
+agree within 0.02 dB (runs/model_supply_tt.txt, runs/model_temperature_tt.txt):
+
+| condition at tt | model gain (dB) | transistor gain (dB) | model IIP3 (dBm) | noise figure (dB) |
+|---|---|---|---|---|
+| 1.62 V, 27 C | 10.67 | 10.65 | -4.32 | 16.14 |
+| 1.8 V, 27 C | 10.71 | 10.70 | -4.33 | 16.08 |
+| 1.98 V, 27 C | 10.74 | 10.73 | -4.34 | 16.05 |
+| 1.8 V, -20 C | 11.58 | 11.57 | -4.08 | 15.02 |
+| 1.8 V, 85 C | 9.70 | 9.69 | -4.51 | 17.29 |
+
 ## Start-up procedure
 
 The sequence below is the one that the mixer bench applies, with the supply ramp of the startup
