@@ -62,7 +62,8 @@ unless the row says schematic. Each names the run in runs/ that printed it. `sig
 the blocks taken from their schematics, and a run whose list leaves out gilbert_core used the
 extraction. Rows labelled model come from the Python model (wignull/model.py), whose parameters
 come from block runs with the core extracted at the same corner. The noise figure is only bound
-at tt, and the fast_hot estimate of 18.03 dB is printed for reference.
+at tt, and the fast_hot estimate of 18.03 dB is printed for reference. `signoff sim` judges every
+row at the corner it is asked for, so runs/model_fast_hot.txt ends with exit status 1 on that figure.
 
 | row | figure | limit | tt | slow_cold | fast_hot | runs |
 |---|---|---|---|---|---|---|
