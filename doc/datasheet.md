@@ -151,6 +151,14 @@ agree within 0.02 dB (runs/model_supply_tt.txt, runs/model_temperature_tt.txt):
 | 1.8 V, -20 C | 11.58 | 11.57 | -4.08 | 15.02 |
 | 1.8 V, 85 C | 9.70 | 9.69 | -4.51 | 17.29 |
 
+Over the LO amplitude at tt the model follows the whole mixer within 0.02 dB from 100 to 700 mV
+per side (runs/model_lo_sweep_tt.txt). The noise figure rises to 17.86 dB at 150 mV and 20.75 dB
+at 100 mV as the switches spend longer in transition, so that record ends with exit status 1 on
+the noise row at 100 mV. The plot adds the transistor LO sweep bench at 10 MHz IF
+(runs/lo_sweep_tt.txt).
+
+![Model against transistors over LO amplitude](model_lo_sweep_tt.png)
+
 ## Start-up procedure
 
 The sequence below is the one that the mixer bench applies, with the supply ramp of the startup
