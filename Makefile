@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks logic flow noise op-table crossings clean
+.PHONY: all venv mixer test pytest signoff pending model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times blocks logic flow noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -47,25 +47,37 @@ pending:
 	@cat signoff/pending
 
 # LO SWEEP PLOT
-# doc/lo_sweep.png from the typical-corner sweep
+# the typical-corner sweep; every sweep target copies its corner's table to runs/lo_sweep_CORNER.csv,
+# beside its run file, and the plots are drawn from runs/ alone
 
 LO_SWEEP_TT := build/signoff/wignull.sim.lo_sweep/spec/lo_sweep/tt
+LO_SWEEP_RUNS := $(foreach corner,$(CORNERS),$(RUNS)/lo_sweep_$(corner).txt)
 
 lo-plot: all
 	mkdir -p $(RUNS)
+	rm -f $(LO_SWEEP_TT)/lo_sweep.csv
 	tools/record $(RUNS)/lo_sweep_tt.txt signoff sim signoff/wignull.toml lo_sweep --corner tt
-	python3 tools/plot_lo_sweep.py $(LO_SWEEP_TT)/lo_sweep.csv $(LO_SWEEP_TT)/post.log doc/lo_sweep.png \
-	  "Gilbert core extracted, other blocks schematic, tt, run runs/lo_sweep_tt.txt"
+	cp $(LO_SWEEP_TT)/lo_sweep.csv $(RUNS)/lo_sweep_tt.csv
+	$(MAKE) lo-sweep-plots
+
+lo-sweep-plots: venv
+	python3 tools/plot_lo_sweep.py doc/lo_sweep.png $(RUNS)/lo_sweep_tt.txt
+	python3 tools/plot_lo_sweep.py doc/lo_sweep_corners.png $(LO_SWEEP_RUNS)
 
 # RECORDED SWEEPS
 # longer than CI; each run's figures and its failures go to runs/
 
 sweeps: all
 	mkdir -p $(RUNS)
-	for corner in slow_cold fast_hot; do \
+	missing=0; for corner in slow_cold fast_hot; do \
+	  table=build/signoff/lo_sweep_$$corner/spec/lo_sweep/$$corner/lo_sweep.csv; \
+	  rm -f $$table; \
 	  tools/record $(RUNS)/lo_sweep_$$corner.txt signoff sim signoff/wignull.toml lo_sweep --corner $$corner \
 	    --out build/signoff/lo_sweep_$$corner; \
-	done
+	  cp $$table $(RUNS)/lo_sweep_$$corner.csv || missing=1; \
+	done; \
+	test $$missing = 0
+	$(MAKE) lo-sweep-plots
 	$(MAKE) outer-corners
 
 # the shorter benches at the two outer corners
@@ -187,6 +199,35 @@ noise: all
 	mkdir -p $(RUNS)
 	PYTHONPATH=$(CURDIR) tools/record $(RUNS)/noise_tt.txt python3 benches/noise_estimate.py --corner tt --out build/noise/tt
 
+# MODEL RECORDS
+# the model at each corner with its tables, and at tt over supply, temperature and LO amplitude;
+# every run also converts on the whole mixer with the core extracted, so each line holds both gains
+
+MODEL_OUT := build/signoff/model_record
+MODEL_LO_AMPS := 0.1,0.15,0.2,0.25,0.3,0.4,0.55,0.7
+
+model-corners: all
+	mkdir -p $(RUNS)
+	for corner in $(CORNERS); do \
+	  tools/record $(RUNS)/model_$$corner.txt signoff sim signoff/wignull.toml model --corner $$corner --samples 0 \
+	    --out $(MODEL_OUT)_$$corner; \
+	  cat $(MODEL_OUT)_$$corner/spec/model/$$corner/command.log >> $(RUNS)/model_$$corner.txt; \
+	done
+
+model-conditions: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/model_supply_tt.txt signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 2 \
+	  --at vdd=1.62,1.98 --out $(MODEL_OUT)_supply
+	tools/record $(RUNS)/model_temperature_tt.txt signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 2 \
+	  --at temp=-20,85 --out $(MODEL_OUT)_temperature
+
+model-lo-sweep: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/model_lo_sweep_tt.txt signoff sim signoff/wignull.toml model --corner tt --samples 0 -j 3 \
+	  --at lo_amp=$(MODEL_LO_AMPS) --out $(MODEL_OUT)_lo_sweep
+	python3 tools/plot_model_lo_sweep.py $(RUNS)/model_lo_sweep_tt.txt $(RUNS)/lo_sweep_tt.csv $(RUNS)/lo_sweep_tt.txt \
+	  doc/model_lo_sweep_tt.png
+
 # OPERATING POINTS
 # every core and bias transistor with its headroom over Vdsat, at the three corners
 
@@ -209,6 +250,34 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	  tools/record $(RUNS)/crossing_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner $(CROSSING_BENCHES); \
 	done
+
+# DATASHEET PLOTS
+# the two-tone spectrum and the calibration waveform rerun their benches at tt and record them;
+# the noise chart is drawn from the recorded noise run
+
+DS_IIP3 := build/signoff/ds_iip3
+DS_MIXER := build/signoff/ds_mixer
+
+.PHONY: lo-sweep-plots datasheet-plots iip3-spectrum calibration-waveform noise-plot
+
+datasheet-plots: iip3-spectrum calibration-waveform lo-sweep-plots noise-plot
+
+iip3-spectrum: all
+	mkdir -p $(RUNS)
+	rm -rf $(DS_IIP3)
+	tools/record $(RUNS)/iip3_spectrum_tt.txt signoff sim signoff/wignull.toml iip3 --corner tt --samples 0 --out $(DS_IIP3)
+	python3 tools/plot_spectrum.py $(RUNS)/iip3_spectrum_tt.txt $(DS_IIP3)/spec/iip3/tt/iip3.txt doc/iip3_spectrum_tt.png tt
+
+calibration-waveform: all
+	mkdir -p $(RUNS)
+	rm -rf $(DS_MIXER)
+	tools/record $(RUNS)/calibration_waveform_tt.txt signoff sim signoff/wignull.toml mixer --corner tt --out $(DS_MIXER)
+	python3 tools/plot_calibration.py $(RUNS)/calibration_waveform_tt.txt $(DS_MIXER)/spec/mixer/tt/mixer.txt \
+	  doc/calibration_waveform_tt.png tt
+
+noise-plot: venv
+	python3 tools/plot_noise.py $(RUNS)/model_tt.txt doc/noise_tt.png --source "model, core extracted" \
+	  --about "frozen-LO .noise estimate at tt, 1 MHz IF"
 
 clean:
 	rm -rf build

@@ -60,7 +60,10 @@ extracted from its drawn layout (capacitance only, Magic) and the other four blo
 unless the row says schematic. Each names the run in runs/ that printed it. `signoff sim` prints
 "met on the schematic" for any run that holds a schematic block; the last lines of each run list
 the blocks taken from their schematics, and a run whose list leaves out gilbert_core used the
-extraction.
+extraction. Rows labelled model come from the Python model (wignull/model.py), whose parameters
+come from block runs with the core extracted at the same corner. The noise figure is only bound
+at tt, and the fast_hot estimate of 18.03 dB is printed for reference. `signoff sim` judges every
+row at the corner it is asked for, so runs/model_fast_hot.txt ends with exit status 1 on that figure.
 
 | row | figure | limit | tt | slow_cold | fast_hot | runs |
 |---|---|---|---|---|---|---|
@@ -69,7 +72,7 @@ extraction.
 | calibration_time | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | mixer_*.txt |
 | if_kick (own row) | mixer.if_kick_mv, after CAL_DONE with CLK running | at most 0.1 mV | 0.061 | 0.034 | 0.027 | mixer_*.txt |
 | residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.63 | | | calibration_samples_tt.txt |
-| residual_offset_ifn (own row) | calibration.offset_after_mv, about 30 mV imposed on IFN | at most 12 mV | 0.03 | 0.27 | 0.23 | calibration_ifn_*.txt |
+| residual_offset_ifn (own row) | calibration.offset_after_mv, current drawn from IFN (imposed_mv = 30, 19.8 to 24.7 mV before trim) | at most 12 mV | 0.03 | 0.27 | 0.23 | calibration_ifn_*.txt |
 | iip3 | iip3.iip3_dbm | at least -8 dBm | -4.61 | -5.51 | -3.58 | iip3_tt.txt, iip3_slow_cold.txt, iip3_fast_hot.txt |
 | iip3_mismatch (own row) | iip3.iip3_dbm, worst of 10 seeded samples | at least -8 dBm | -4.99 | | | iip3_samples_tt.txt |
 | iip3_extracted (gilbert_core) | iip3.iip3_dbm | at least -8 dBm | -4.61 | -5.51 | -3.58 | extracted_vs_schematic.txt, gilbert_core_signoff.txt |
@@ -78,8 +81,12 @@ extraction.
 | lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (74.7 without mismatch) | at least 50 dB | 26.4, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
 | trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.0 | 61.0 | 44.3 | trim_range_*.txt |
 | lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.76 | 0.55 | 0.90 | lo_sweep_*.txt |
-| noise_figure | model.nf_ssb_db | at most 18 dB | model not built; the frozen-LO estimate of the schematic is 15.81 | | | noise_tt.txt, signoff/pending |
-| model_gain | model.gain_error_db | at most 0.5 dB | not built | | | signoff/pending |
+| noise_figure | model.nf_ssb_db, frozen-LO .noise estimate, model | at most 18 dB at tt | 16.08 | 14.53 | 18.03 | model_tt.txt, model_slow_cold.txt, model_fast_hot.txt |
+| model_gain | model.gain_error_db, model against the whole mixer in the same command | at most 0.5 dB | 0.015 | 0.013 | 0.016 | model_*.txt |
+| cal_yield (own row) | model.cal_yield_pct, 10,000 mismatch draws, model | at least 99 % | 100 | 100 | 100 | model_*.txt |
+| model gain | model.gain_db at 1 MHz IF, model | | 10.71 | 12.61 | 8.13 | model_*.txt |
+| model IIP3 | model.iip3_dbm, model | | -4.33 | -4.92 | -3.80 | model_*.txt |
+| model offset before trim | model.offset_sigma_mv, sigma, model | | 1.31 | 1.51 | 1.08 | model_*.txt |
 
 The drawn Gilbert core is 36.40 by 49.95 um, 1818 um2 (runs/gilbert_core_signoff.txt, which
 passes DRC in KLayout and Magic, LVS in netgen, extraction and iip3_extracted at the three
@@ -92,8 +99,8 @@ The knee of the LO sweep is at 240.6, 191.7 and 240.5 mV per side at tt, slow_co
 doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
 the offset before trim ranges from -1.82 to 1.91 mV with no imposed imbalance, and after trim from
 0.02 to 3.63 mV in magnitude. Where the offset before trim is smaller than the comparator's own
-offset, the search settles on the comparator's offset instead, so three samples end larger than they
-began (1.21, 1.29 and 3.63 mV), all inside the 12 mV row; IIP3 spreads from -4.99 to -4.43 dBm
+offset, the search settles on the comparator's offset instead, so three samples end well above
+where they began (1.21, 1.29 and 3.63 mV) and three more by 2 uV or less, all inside the 12 mV row. IIP3 spreads from -4.99 to -4.43 dBm
 (sigma 0.18 dB) and gain from 10.00 to 10.61 dB (sigma 0.18 dB). Calibration with imposed_mv at -100
 and 100 (74.2 and 74.3 mV of offset before trim, past the trim range) stops at codes 63 and -63 with
 15.4 and 15.5 mV left, and does not wrap; that run misses the residual row on purpose
@@ -140,6 +147,8 @@ The logic bench took 96 s and the flow bench 90 s, each with one flow run on two
 
 ## Using it
 
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, figures and start-up procedure.
+
 Two commands do everything on a fresh machine. The first runs the main job, the whole mixer at
 the typical corner, and prints its figures. The second builds everything from source, runs the
 Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
@@ -151,8 +160,8 @@ make test
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`),
 together with ngspice 45, Verilator, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE),
-Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow in $FLOW_HOME, and Python 3. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending,
+Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow in $FLOW_HOME, and Python 3. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending,
 which holds every figure not yet met and every part not yet built, each with its reason.
 .ci/run is the CI script. It installs the system packages that it uses, runs with an empty HOME
 and calls `make test`.
@@ -161,8 +170,9 @@ Longer runs are make targets whose output goes to runs/, failures included:
 
 | target | what it runs |
 |---|---|
-| `make lo-plot` | the LO sweep at tt, and doc/lo_sweep.png from it |
-| `make sweeps` | the LO sweep at slow_cold and fast_hot, then `make outer-corners` |
+| `make lo-plot` | the LO sweep at tt with its table copied to runs/, then `make lo-sweep-plots` |
+| `make sweeps` | the LO sweep at slow_cold and fast_hot with their tables copied to runs/, then `make lo-sweep-plots` and `make outer-corners` |
+| `make lo-sweep-plots` | doc/lo_sweep.png (tt) and doc/lo_sweep_corners.png (three corners) from the sweep runs and tables in runs/ |
 | `make outer-corners` | iip3, trim_range and startup at slow_cold and fast_hot |
 | `make mixer-corners` | the whole mixer at slow_cold and fast_hot |
 | `make feedthrough-samples` | the ten seeded LO feedthrough samples at tt |
@@ -171,7 +181,10 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make calibration-corners` | calibration at every corner, with the imbalance on IFP and on IFN |
 | `make calibration-out-of-range` | calibration at tt with imposed_mv at -100 and 100, past full scale |
 | `make lo-rejection-attempts` | the feedthrough samples on the schematic, and on each design patch in attempts/lo_rejection |
-| `make noise` | the frozen-LO noise figure estimate at tt |
+| `make noise` | the frozen-LO noise figure estimate at tt, on the schematic |
+| `make model-corners` | the model at every corner, with its parameter and noise tables |
+| `make model-conditions` | the model at tt over supply (1.62 and 1.98 V) and temperature (-20 and 85 C) |
+| `make model-lo-sweep` | the model at tt over the LO amplitude against the whole mixer, and doc/model_lo_sweep_tt.png |
 | `make op-table` | Vds minus Vdsat and gm/gds of every core and bias device at every corner |
 | `make crossings` | the short benches, the block benches and the operating points at each crossing of the ranges |
 | `make bench-times` | one nominal run of each bench at tt, with its run time |
@@ -179,6 +192,10 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make logic` | the cal_sar testbench and reset test on the RTL and the routed netlist |
 | `make flow` | the OpenROAD flow on cal_sar with the slack of its slow and fast corners |
 | `make layout-plot` | doc/gilbert_core_layout.png from the layout script |
+| `make iip3-spectrum` | the two-tone bench at tt, and doc/iip3_spectrum_tt.png from its IF record |
+| `make calibration-waveform` | the whole mixer at tt, and doc/calibration_waveform_tt.png from its record |
+| `make noise-plot` | doc/noise_tt.png from the noise table of runs/model_tt.txt |
+| `make datasheet-plots` | `make iip3-spectrum`, `make calibration-waveform`, `make lo-sweep-plots` and `make noise-plot` |
 
 ## Layout of the repository
 
@@ -188,8 +205,8 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | layout/ | the Gilbert core's klayout.db script; `make layout` writes build/gilbert_core.gds |
 | attempts/ | design patches tried against a row and kept out of the product, with their runs in runs/ |
 | rtl/ | cal_sar and its d_cosim wrapper with one input and one output vector |
-| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/, the core configuration's deck in core/, the cal_sar testbenches in logic/, the noise estimate and operating-point scripts |
-| wignull/ | measurement package (sine fit, coherent spectrum, IIP3, cycle averages, knee of the sweep) |
+| benches/ | ngspice decks of the whole circuit, their Python post scripts, shared sources in include/, block benches in blocks/, the core configuration's deck in core/, the cal_sar testbenches in logic/, the noise estimate, the model bench and the operating-point scripts |
+| wignull/ | measurement package (sine fit, coherent spectrum, IIP3, cycle averages, knee of the sweep), the noise combination and the mixer model |
 | tests/ | pytest tests, written test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | wignull.toml, gilbert_core.toml, the locked limits, the crossing corners, and the pending list |
 | doc/ | design review, design notes, plots |

@@ -1,0 +1,260 @@
+# Wignull datasheet
+
+Wignull is a 2.4 GHz double-balanced Gilbert down-conversion mixer IP in SKY130 for a low-IF
+Bluetooth receiver. An nfet transconductor pair on a cascoded-mirror tail drives an nfet switching
+quad with res_high_po loads, and the IF is DC-coupled to the pins. The switch gates are biased near
+threshold and the LO runs at the knee of the gain plateau, so gain changes little with LO level,
+process and temperature.
+
+At start-up the IP nulls its own IF offset. A StrongARM comparator reads the sign of the filtered
+differential IF, and the calibration logic (cal_sar) runs a successive-approximation search over a
+sign-plus-6-bit pfet current DAC into the load nodes. The code is final within eight clocks of
+CAL_EN and is then held.
+
+## Block diagram
+
+```
+ RFP/RFN ──> input_bias (100 ohm termination, MIM couplers, RF CM replica) ──> gm pair
+ LOP/LON ──> input_bias (MIM couplers, LO CM replica) ─────────────────────> switching quad
+ IREF ─────> tail_mirror ──> 3 mA tail, bleed into the gm drains, bias legs, DAC reference
+             gilbert_core (gm pair, quad, loads) ──> IFP/IFN
+ IFP/IFN ──> sense_amp (RC filter, StrongARM, SR latch) ──> CMP ──> cal_sar ──> TRIM[6:0]
+ TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells, 2.5 uA unit) ──> IFP/IFN
+ CLK ──────> sense_amp clock gate and cal_sar
+ cal_sar ──> CMP_EN ──> sense_amp clock gate
+ cal_sar ──> CAL_DONE
+```
+
+## Pins
+
+| pin | type | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| RFP, RFN | analog input | RF, 100 ohm differential termination, 0 V DC |
+| LOP, LON | analog input | LO, AC coupled and unterminated |
+| IREF | analog input | bias reference, 50 uA sunk by the IP |
+| CLK | digital input | calibration clock, 20 MHz |
+| RST_N | digital input | asynchronous reset, active low, which clears the trim code to zero and CAL_DONE low |
+| CAL_EN | digital input | a high level, sampled on a falling CLK edge, starts one calibration |
+| CAL_DONE | digital output | high when the trim code is final |
+| IFP, IFN | analog output | DC-coupled differential IF |
+
+CMP, CMP_EN and TRIM[6:0] are internal nets between the analog blocks and cal_sar. TRIM[6] is the
+sign and TRIM[5:0] the magnitude.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V | |
+| temperature | -20 | 27 | 85 | C | |
+| IREF | | 50 | | uA | sunk by the IP, from a source of 1 Mohm and 1 pF |
+| LO frequency | | 2.4 | | GHz | sine |
+| LO amplitude at the pins | | 250 | | mV | peak per side, from 50 ohm per side |
+| CLK frequency | | 20 | | MHz | 200 ps edges from 50 ohm |
+| IF load | | 1 | | pF | per side, to VSS |
+| RF source | | 100 | | ohm | differential |
+
+The benches drive the LO so that 250 mV peak lands at the pins. The pins measured 248.9 to
+253.8 mV per side in the runs below (lo_pin_mv in each run file).
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and
+fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Typ is the tt figure, and min and max
+are taken over the three corners. Rows over seeded mismatch samples give the extremes of the ten
+samples at tt and leave typ empty.
+
+Every figure comes from ngspice with the SKY130 models. In the source column, "extracted core"
+means a whole-circuit run with the Gilbert core taken from its drawn layout (Magic extraction,
+capacitance only) and the tail mirror, input bias, trim DAC and sense amplifier as schematics with
+estimated wire loads, since only the core is drawn. In the mixer and calibration benches cal_sar
+runs as its RTL through d_cosim, and the other benches drive the trim code directly. Each run file
+lists the blocks that were taken from schematics in its last lines. Limits are the
+specification's, and rows marked project are the project's own.
+
+| parameter | conditions | min | typ | max | unit | limit | source | runs |
+|---|---|---|---|---|---|---|---|---|
+| conversion gain | 1 MHz IF, -30 dBm at 2.401 GHz, after calibration, differential IF over differential RF port voltage | 7.89 | 10.56 | 12.47 | dB | 6 to 14 | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| input IP3 | 2.420 and 2.430 GHz at -25 dBm each, worse of IM3 at 10 and 40 MHz | -5.51 | -4.61 | -3.58 | dBm | at least -8 | extracted core | runs/iip3_tt.txt, runs/iip3_slow_cold.txt, runs/iip3_fast_hot.txt |
+| input IP3 after mismatch | as above, 10 seeded samples at tt | -4.99 | | -4.43 | dBm | at least -8 | extracted core | runs/iip3_samples_tt.txt |
+| IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.82 | | 1.91 | mV | printed | extracted core | runs/calibration_samples_tt.txt |
+| residual IF offset | magnitude after calibration, comparator offset included, 10 seeded samples at tt, RF source at zero, LO running | 0.02 | | 3.63 | mV | at most 12 | extracted core | runs/calibration_samples_tt.txt |
+| residual IF offset, imbalance on IFP | magnitude after calibration, 28.4 to 29.7 mV before it from 21 kohm between IFP and ground | 0.08 | 0.33 | 0.41 | mV | at most 12 | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| residual IF offset, imbalance on IFN | magnitude after calibration, 19.8 to 24.7 mV before it from current drawn from IFN (imposed_mv = 30) | 0.03 | 0.03 | 0.27 | mV | at most 12 (project) | extracted core | runs/calibration_ifn_tt.txt, runs/calibration_ifn_slow_cold.txt, runs/calibration_ifn_fast_hot.txt |
+| calibration time | CAL_EN to the later of CAL_DONE and the LO-cycle average of the IF settling within 12 mV for good, CLK 20 MHz | 385.2 | 385.2 | 385.2 | ns | at most 500 | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| IF kick after CAL_DONE | largest LO-cycle average of the differential IF away from its median, 500 to 600 ns, CLK running | 0.027 | 0.061 | 0.061 | mV | at most 0.1 (project) | extracted core | runs/mixer_tt.txt, runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt |
+| trim range | smaller of the IF offset shifts at plus and minus full-scale code | 44.3 | 54.0 | 61.0 | mV | at least 40 | extracted core | runs/trim_range_tt.txt, runs/trim_range_slow_cold.txt, runs/trim_range_fast_hot.txt |
+| supply current | LO running, RF source at zero, tt only | | 3.30 | | mA | at most 5 | extracted core | runs/supply_tt.txt |
+| tail current | operating point, LO and RF off | 2.92 | 2.97 | 2.99 | mA | | extracted core | runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt |
+| bias start-up | tail current 19 to 20 us after a 1 us supply ramp from zero, over its operating-point value | 1.000 | 1.000 | 1.000 | | 0.95 to 1.05 | extracted core | runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt |
+| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 10 MHz IF | 191.7 | 240.6 | 240.6 | mV | | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
+| gain below the plateau at 250 mV | highest gain of the sweep less the gain at 250 mV per side | 0.55 | 0.76 | 0.90 | dB | at most 1 (project) | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
+| LO rejection without mismatch | IF tone at -30 dBm input over the LO at the IF output | 72.9 | 74.7 | 76.5 | dB | | extracted core | runs/feedthrough_tt.txt, runs/extracted_vs_schematic.txt |
+| LO rejection after mismatch | as above, 10 seeded samples at tt | 26.4 | | 59.9 | dB | at least 50 (stretch), missed | extracted core | runs/feedthrough_samples_tt.txt |
+| noise figure, SSB | 1 MHz IF, frozen-LO .noise estimate (limit at tt only) | 14.53 | 16.08 | 18.03 | dB | at most 18 at tt | model, core extracted | runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt |
+| model gain error | model gain at 1 MHz IF less the whole mixer's in the same command | 0.013 | 0.015 | 0.016 | dB | at most 0.5 | model against extracted core | runs/model_*.txt |
+| IF offset sigma before trim | loads, quad and gm pair | 1.08 | 1.31 | 1.51 | mV | printed | model, core extracted | runs/model_*.txt |
+| calibration yield | 10,000 draws of offset, comparator offset and DAC steps through the SAR search | 100 | 100 | 100 | % | at least 99 (project) | model, core extracted | runs/model_*.txt |
+
+## Model
+
+The Python model (wignull/model.py, run by benches/model.py as the model bench) takes its
+parameters from short block runs at the same corner with the core extracted, and then runs the
+whole mixer itself to compare. Its conversion gain is
+
+    Gc = H (2/pi) eta gm RL / sqrt(1 + (f_IF/f_p)^2)
+
+where H is the RF port to gm gate ratio at 2.401 GHz, gm the gm pair's differential
+transconductance into the fully switched quad, RL and f_p the IF load and its pole from AC runs
+with a test current at the IF, and eta the switching efficiency with the RF loss at the gm drains.
+Eta comes from 50 ns of the core switching at 20 MHz IF, brought back to 2.401 GHz and 1 MHz by
+the frozen AC runs, because frozen LO phases alone read 0.5 dB low (doc/design_notes.md, Model
+gain low from the frozen LO phases). IIP3 is sqrt(4/3 |b1/b3|) at the gates, where b1 and b3 are
+the LO fundamentals of the gm pair's first and third-order terms from DC sweeps at 32 frozen LO
+phases, referred to the available power of the 100 ohm source. The noise figure is the frozen-LO
+.noise estimate over 32 phases, an estimate because ngspice has no periodic noise analysis.
+
+The offset before trim adds the load resistor mismatch (I RL sqrt(2) sigma_R) and each switch
+pair's threshold mismatch through the mean slope of its steering over the LO cycle. The gm pair's
+own imbalance is chopped to the LO and reaches DC only through a switch pair's imbalance. Each
+sigma comes from 60 copies of the drawn device at its operating point with the kit's mismatch on.
+The calibration yield runs a Python copy of the cal_sar search on 10,000 draws of that offset,
+the comparator input pair's offset and each DAC cell's error, against the 12 mV residual limit.
+
+| parameter at tt | value |
+|---|---|
+| H, RF port to gm gates | 0.859 |
+| gm | 19.93 mS |
+| eta with the RF loss | 0.788 |
+| RL, IF pole | 399.8 ohm, 145 MHz |
+| tail, bleed, switch pair current | 2.925, 0.983, 0.480 mA |
+| gm pair IIP3 at the gates | 229.9 mV peak |
+| offset sigma from loads, quad, gm pair | 1.227, 0.446, 0.019 mV |
+| comparator offset sigma | 1.241 mV |
+| DAC LSB | 0.942 mV |
+
+At the three corners the model gives 10.71, 12.61 and 8.13 dB of gain at tt, slow_cold and
+fast_hot against 10.70, 12.60 and 8.12 dB from the whole mixer at code zero in the same command,
+and IIP3 of -4.33, -4.92 and -3.80 dBm against -4.61, -5.51 and -3.58 dBm from the two-tone bench
+(runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt, runs/iip3_*.txt). The
+worst IF offset left after calibration over the 10,000 draws is 4.13 mV at tt.
+
+Over supply and temperature at the tt process the model and the whole mixer in the same command
+agree within 0.02 dB (runs/model_supply_tt.txt, runs/model_temperature_tt.txt):
+
+| condition at tt | model gain (dB) | transistor gain (dB) | model IIP3 (dBm) | noise figure (dB) |
+|---|---|---|---|---|
+| 1.62 V, 27 C | 10.67 | 10.65 | -4.32 | 16.14 |
+| 1.8 V, 27 C | 10.71 | 10.70 | -4.33 | 16.08 |
+| 1.98 V, 27 C | 10.74 | 10.73 | -4.34 | 16.05 |
+| 1.8 V, -20 C | 11.58 | 11.57 | -4.08 | 15.02 |
+| 1.8 V, 85 C | 9.70 | 9.69 | -4.51 | 17.29 |
+
+Over the LO amplitude at tt the model follows the whole mixer within 0.02 dB from 100 to 700 mV
+per side (runs/model_lo_sweep_tt.txt). The noise figure rises to 17.86 dB at 150 mV and 20.75 dB
+at 100 mV as the switches spend longer in transition, so that record ends with exit status 1 on
+the noise row at 100 mV. The plot adds the transistor LO sweep bench at 10 MHz IF
+(runs/lo_sweep_tt.txt).
+
+![Model against transistors over LO amplitude](model_lo_sweep_tt.png)
+
+## Start-up procedure
+
+The sequence below is the one that the mixer bench applies, with the supply ramp of the startup
+bench in front of it. The two benches were not run as one transient, because the
+mixer bench starts from a solved operating point.
+
+1. Apply VDD with RST_N held low. The bias loop has a zero-current state, and its start-up path
+   takes it out of that state. The startup bench ramps VDD from zero in 1 us with no operating
+   point solved first and finds the tail at its operating value from 19 to 20 us at every corner
+   (runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt, extracted core).
+   Earlier instants were not measured, so calibration should not start until 20 us after the
+   ramp starts.
+2. Apply IREF (50 uA) together with VDD. The startup bench feeds it from a source that cannot
+   raise its pin above the supply.
+3. Start the LO at 250 mV per side and CLK at 20 MHz. The bench starts both at time zero, 100 ns
+   before CAL_EN, and shorter lead times were not simulated.
+4. Release RST_N. The bench releases it at 40 ns, after the first CLK cycle. While RST_N is low the
+   trim code is zero, CAL_DONE is low and CMP_EN is low, so the comparator stays in precharge.
+5. Raise CAL_EN and keep it high. It is sampled on the falling CLK edge, where cal_sar also moves
+   the code, so it must change away from that edge (the bench raises it 35 ns before the falling
+   edge that samples it). The comparator fires on each rising edge and cal_sar takes each
+   decision on the next falling edge. One start cycle sets CMP_EN, then the sign and six magnitude
+   bits take seven decisions.
+6. Wait for CAL_DONE. It rises on the seventh falling edge after the one that sampled CAL_EN, which
+   is 350 to 400 ns after CAL_EN at 20 MHz depending on the phase of CAL_EN. The bench measured
+   385.2 ns at every corner, and the IF offset had settled within 12 mV by then (runs/mixer_tt.txt,
+   runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt, extracted core), well inside the 500 ns
+   of the calibration time row.
+
+After CAL_DONE the code is held whatever CAL_EN does. CMP_EN is cleared on the edge that sets
+CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so the StrongARM stays in precharge
+and CLK may keep running. The if_kick row measures the IF with CLK running from 500 to 600 ns and
+finds at most 0.061 mV (runs/mixer_tt.txt). CLK may also be stopped after CAL_DONE, although a
+stopped clock was not simulated.
+
+To calibrate again, RST_N must be pulsed low, which clears the code to zero, and CAL_EN must be
+high on a falling CLK edge after RST_N is released. Note that CAL_EN is a level, so a CAL_EN still
+high when RST_N rises starts a calibration on the first falling edge. No whole-circuit run covers a
+second calibration. An offset beyond the trim range leaves the code at full scale in the right
+direction and still raises CAL_DONE (runs/calibration_out_of_range_tt.txt stops at codes 63 and -63
+with 15.4 and 15.5 mV left for 74.2 and 74.3 mV before trim, extracted core).
+
+## Plots
+
+![LO sweep at three corners](lo_sweep_corners.png)
+
+Gain against LO amplitude at the three corners, with each corner's knee (diamond) and the chosen
+250 mV per side (star). Gilbert core extracted, other blocks schematic (runs/lo_sweep_tt.txt,
+runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt). The sweep tables are kept beside their
+runs as runs/lo_sweep_CORNER.csv.
+
+![Two-tone IF spectrum at tt](iip3_spectrum_tt.png)
+
+Differential IF spectrum of the iip3 bench at tt over its 200 ns coherent window, with the wanted
+tones at 20 and 30 MHz and the IM3 products at 10 and 40 MHz. Gilbert core extracted, other blocks
+schematic (runs/iip3_spectrum_tt.txt).
+
+![Calibration waveform at tt](calibration_waveform_tt.png)
+
+LO-cycle average of the differential IF in the mixer bench at tt, from the imposed offset through
+calibration to the 1 MHz IF of the RF tone, with CAL_EN and CAL_DONE. The short excursions during
+the search are the code steps on the falling CLK edges. Gilbert core extracted, other blocks
+schematic (runs/calibration_waveform_tt.txt).
+
+![Noise by device group at tt](noise_tt.png)
+
+Shares of the output noise density at 1 MHz IF by device group, white and flicker, from the
+model's frozen-LO .noise estimate at tt with the core extracted (runs/model_tt.txt), which gives
+16.08 dB SSB. This is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+## Gilbert core layout
+
+The Gilbert core (gm pair, switching quad, loads, dummies and guard ring) is drawn by a klayout.db
+script. It measures 36.40 by 49.95 um, 1818 um2. Its own sign-off configuration passes DRC, LVS,
+extraction, the iip3_extracted row and its layout fault (runs/gilbert_core_signoff.txt, which
+prints the area), and the row holds at each corner in runs/extracted_vs_schematic.txt. The outline
+is printed by the layout script when it writes the GDS. The other four blocks are not drawn, so
+the area of the whole IP is not known yet.
+
+![Gilbert core layout](gilbert_core_layout.png)
+
+From schematic to extracted core the whole mixer loses 0.34 to 0.48 dB of gain, IIP3 rises by 0.14
+to 0.15 dB, and the LO rejection without mismatch falls by 2.8 to 5.8 dB
+(runs/extracted_vs_schematic.txt).
+
+## Not met yet
+
+The pending list of the sign-off configuration holds every row not yet met and every part not yet
+built:
+
+- The self-checking RTL testbench of cal_sar, its reset test in Icarus, the OpenROAD flow rows
+  (violations, setup and hold slack) and the logic fault are not built.
+- The lower-current gain mode is not built.
+- The stretch row lo_rejection (at least 50 dB after mismatch) is missed. The extracted core gives
+  26.4 dB worst of ten seeded samples at tt. Three recorded design attempts on the schematic reached
+  36.5, 27.0 and 47.5 dB, the best with the gm pair at 360/0.36 and 6 pF across the IF, which leaves
+  7.04 dB of gain at tt (runs/lo_rejection_gm_pair_area_and_if_capacitor.txt). The design notes,
+  section LO rejection after mismatch, explain why 50 dB is out of reach without breaking the gain
+  row at fast_hot or slowing the calibration steps, so the row stays printed as unmet.
