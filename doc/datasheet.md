@@ -159,6 +159,23 @@ the noise row at 100 mV. The plot adds the transistor LO sweep bench at 10 MHz I
 
 ![Model against transistors over LO amplitude](model_lo_sweep_tt.png)
 
+## Calibration logic
+
+cal_sar is synthesised and routed by the stock OpenROAD flow on sky130hd at 20 MHz. Slack is read
+one Liberty corner at a time with a 5% derate, and its self-checking testbench and reset test run
+on the RTL and on the routed netlist with the kit's cell models (runs/logic.txt, runs/flow.txt).
+
+| parameter | value | limit |
+|---|---|---|
+| cells, area (fillers and taps left out) | 112, 1191.1 um2 on a 60 by 60 um die | |
+| setup slack, worse of ss -40 C 1.60 V and ff -40 C 1.95 V | 2.39 ns | at least 0 |
+| hold slack, worse of the two | 0.212 ns | at least 0 |
+| routing, DRC and electrical violations | 0 | 0 |
+| testbench failures, RTL and routed netlist | 0 in 1323 calibrations each | 0 |
+| unknown or floating outputs after RST_N | 0 | 0 |
+
+The kit has no fast library above 1.95 V, so hold at 1.98 V is not timed.
+
 ## Start-up procedure
 
 The sequence below is the one that the mixer bench applies, with the supply ramp of the startup
@@ -249,8 +266,6 @@ to 0.15 dB, and the LO rejection without mismatch falls by 2.8 to 5.8 dB
 The pending list of the sign-off configuration holds every row not yet met and every part not yet
 built:
 
-- The self-checking RTL testbench of cal_sar, its reset test in Icarus, the OpenROAD flow rows
-  (violations, setup and hold slack) and the logic fault are not built.
 - The lower-current gain mode is not built.
 - The stretch row lo_rejection (at least 50 dB after mismatch) is missed. The extracted core gives
   26.4 dB worst of ten seeded samples at tt. Three recorded design attempts on the schematic reached
