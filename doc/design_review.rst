@@ -20,8 +20,8 @@ waveforms and its CI run on a clean clone.
      - An LO sweep of separate 1 MHz IF transients needs about 13 us of 2.4 GHz simulation,
        about 45 minutes in one deck, and ten mixer samples of 1.7 us take most of the rest.
      - high
-     - The sweep steps the LO inside one transient and reads gain at 10 MHz IF in 100 ns
-       windows (1.68 us). Mismatch samples run the 0.6 us calibration deck, and LO rejection a
+     - The sweep steps the LO inside one transient and reads gain at 20 MHz IF in 50 ns
+       windows (0.84 us). Mismatch samples run the 0.6 us calibration deck, and LO rejection a
        130 ns feedthrough deck.
      - run times of each bench at tt in runs/BENCH_tt.txt; lo_sweep at tt in CI
    * - 2
@@ -150,8 +150,8 @@ waveforms and its CI run on a clean clone.
      - The gm pair was widened to 180/0.18 with a 1 mA bleed into each gm drain, and the loads
        are 380 ohm. On the extracted core the mixer bench gives 10.56 dB at tt, 12.47 dB at
        slow_cold and 7.89 dB at fast_hot (runs/mixer_*.txt). The LO sweeps of the extracted
-       core put the knee at 240.6, 191.7 and 240.5 mV per side at tt, slow_cold and fast_hot;
-       the LO stays at 250 mV, just above the worst knee, 0.76, 0.55 and 0.90 dB under the
+       core put the knee at 240.1, 191.3 and 240.0 mV per side at tt, slow_cold and fast_hot;
+       the LO stays at 250 mV, just above the worst knee, 0.77, 0.56 and 0.92 dB under the
        plateau.
      - runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt; row
        conversion_gain on the extracted core at every corner; the crossings

@@ -48,7 +48,7 @@ def main(output_png, *run_paths):
                   markerfacecolor="none", markersize=8, color=colour)
         axes.plot(chosen_mv, figures["gain_at_chosen_db"], "*", markersize=12, color=colour)
 
-    title = "LO sweep, conversion gain at 10 MHz IF"
+    title = "LO sweep, conversion gain at 20 MHz IF"
     if len(sources) == 1:
         title += f", {sources.pop()}"
     runs = ", ".join(str(Path(path)) for path in run_paths)

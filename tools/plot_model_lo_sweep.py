@@ -43,7 +43,7 @@ def main():
     axes.plot(amplitudes, model_db, "o-", color="tab:blue", label="model, 1 MHz IF")
     axes.plot(amplitudes, transistor_db, "s--", color="tab:red", markerfacecolor="none",
               label="whole mixer in the same command, 1 MHz IF")
-    axes.plot(amplitude_mv, sweep_db, ".:", color="tab:gray", label="LO sweep bench, 10 MHz IF")
+    axes.plot(amplitude_mv, sweep_db, ".:", color="tab:gray", label="LO sweep bench, 20 MHz IF")
     axes.axvline(chosen, color="tab:gray", linestyle="--", linewidth=1, label=f"chosen {chosen:.0f} mV")
     axes.set_title(f"Model against transistors over LO amplitude at tt, Gilbert core extracted\n"
                    f"{arguments.model_run}, {arguments.sweep_run}", fontsize=8)

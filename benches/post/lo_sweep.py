@@ -9,10 +9,10 @@ import numpy as np
 from wignull import measure, wrdata
 
 LO_HZ = 2.4e9
-RF_HZ = 2.41e9
-IF_HZ = 10e6
-STEP_S = 120e-9
-WINDOW_S = 100e-9
+RF_HZ = 2.42e9
+IF_HZ = 20e6
+STEP_S = 60e-9
+WINDOW_S = 50e-9
 STEPS = 14
 SOURCES = Path(__file__).resolve().parents[1] / "include" / "sources.spice"
 

@@ -80,7 +80,7 @@ row at the corner it is asked for, so runs/model_fast_hot.txt ends with exit sta
 | supply_current | supply.idd_ma | at most 5 mA at tt | 3.30 | | | supply_tt.txt |
 | lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples (74.7 without mismatch) | at least 50 dB | 26.4, missed | | | feedthrough_samples_tt.txt, feedthrough_tt.txt |
 | trim_range (own row) | trim_range.range_mv | at least 40 mV | 54.0 | 61.0 | 44.3 | trim_range_*.txt |
-| lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.76 | 0.55 | 0.90 | lo_sweep_*.txt |
+| lo_plateau (own row) | lo_sweep.plateau_gap_db at 250 mV | at most 1 dB | 0.77 | 0.56 | 0.92 | lo_sweep_*.txt |
 | noise_figure | model.nf_ssb_db, frozen-LO .noise estimate, model | at most 18 dB at tt | 16.08 | 14.53 | 18.03 | model_tt.txt, model_slow_cold.txt, model_fast_hot.txt |
 | model_gain | model.gain_error_db, model against the whole mixer in the same command | at most 0.5 dB | 0.015 | 0.013 | 0.016 | model_*.txt |
 | cal_yield (own row) | model.cal_yield_pct, 10,000 mismatch draws, model | at least 99 % | 100 | 100 | 100 | model_*.txt |
@@ -95,7 +95,7 @@ corners, and catches the layout fault). From schematic to extracted core the who
 the LO rejection without mismatch falls by 4.1, 2.8 and 5.8 dB to 74.7, 76.5 and 72.9 dB
 (runs/extracted_vs_schematic.txt, two-tone and feedthrough benches, no mismatch).
 
-The knee of the LO sweep is at 240.6, 191.7 and 240.5 mV per side at tt, slow_cold and fast_hot;
+The knee of the LO sweep is at 240.1, 191.3 and 240.0 mV per side at tt, slow_cold and fast_hot;
 doc/lo_sweep.png shows the tt sweep and marks the chosen 250 mV. Over the ten seeded samples at tt
 the offset before trim ranges from -1.82 to 1.91 mV with no imposed imbalance, and after trim from
 0.02 to 3.63 mV in magnitude. Where the offset before trim is smaller than the comparator's own
@@ -112,7 +112,7 @@ in doc/design_notes.md). The residual offset row runs at tt only, as the specifi
 Run times at tt on one ngspice thread, each the last line of its run file: mixer 350 s with the
 extraction and post script (beside one other mixer run; the limit for this deck is 6 minutes),
 calibration 147 s, iip3 110 s, supply 45 s, feedthrough 59 s, trim_range 146 s, startup 5 s, and
-lo_sweep 760 s (outside CI). All but the mixer ran beside five to seven other simulations, which
+lo_sweep 217 s (runs/lo_sweep_tt.txt). All but the mixer ran beside five to seven other simulations, which
 slows each of them. The machine's own speed varies by about a third from hour to hour, and the mixer
 deck took from 312 to 485 s before it moved to KLU; doc/design_notes.md, Mixer deck over 6 minutes
 on the extracted core, has the runs and what was done about it.

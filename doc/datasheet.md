@@ -88,8 +88,8 @@ specification's, and rows marked project are the project's own.
 | supply current | LO running, RF source at zero, tt only | | 3.30 | | mA | at most 5 | extracted core | runs/supply_tt.txt |
 | tail current | operating point, LO and RF off | 2.92 | 2.97 | 2.99 | mA | | extracted core | runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt |
 | bias start-up | tail current 19 to 20 us after a 1 us supply ramp from zero, over its operating-point value | 1.000 | 1.000 | 1.000 | | 0.95 to 1.05 | extracted core | runs/startup_tt.txt, runs/startup_slow_cold.txt, runs/startup_fast_hot.txt |
-| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 10 MHz IF | 191.7 | 240.6 | 240.6 | mV | | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
-| gain below the plateau at 250 mV | highest gain of the sweep less the gain at 250 mV per side | 0.55 | 0.76 | 0.90 | dB | at most 1 (project) | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
+| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 20 MHz IF | 191.3 | 240.1 | 240.1 | mV | | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
+| gain below the plateau at 250 mV | highest gain of the sweep less the gain at 250 mV per side | 0.56 | 0.77 | 0.92 | dB | at most 1 (project) | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
 | LO rejection without mismatch | IF tone at -30 dBm input over the LO at the IF output | 72.9 | 74.7 | 76.5 | dB | | extracted core | runs/feedthrough_tt.txt, runs/extracted_vs_schematic.txt |
 | LO rejection after mismatch | as above, 10 seeded samples at tt | 26.4 | | 59.9 | dB | at least 50 (stretch), missed | extracted core | runs/feedthrough_samples_tt.txt |
 | noise figure, SSB | 1 MHz IF, frozen-LO .noise estimate (limit at tt only) | 14.53 | 16.08 | 18.03 | dB | at most 18 at tt | model, core extracted | runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt |
@@ -154,7 +154,7 @@ agree within 0.02 dB (runs/model_supply_tt.txt, runs/model_temperature_tt.txt):
 Over the LO amplitude at tt the model follows the whole mixer within 0.02 dB from 100 to 700 mV
 per side (runs/model_lo_sweep_tt.txt). The noise figure rises to 17.86 dB at 150 mV and 20.75 dB
 at 100 mV as the switches spend longer in transition, so that record ends with exit status 1 on
-the noise row at 100 mV. The plot adds the transistor LO sweep bench at 10 MHz IF
+the noise row at 100 mV. The plot adds the transistor LO sweep bench at 20 MHz IF
 (runs/lo_sweep_tt.txt).
 
 ![Model against transistors over LO amplitude](model_lo_sweep_tt.png)

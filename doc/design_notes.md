@@ -39,10 +39,12 @@ and fast_hot, and it is under the 300 mV headroom cap at slow_cold. The quieter 
 are in the noise figure note below.
 
 On the drawn core, with the quad in 12 fingers, the sweeps at the three corners put the knee at
-240.6 mV at tt, 191.7 mV at slow_cold and 240.5 mV at fast_hot (runs/lo_sweep_tt.txt,
+240.1 mV at tt, 191.3 mV at slow_cold and 240.0 mV at fast_hot (runs/lo_sweep_tt.txt,
 runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt, Gilbert core extracted, other blocks
 schematic). 250 mV per side stays the choice, just above the worst corner's knee;
-the gain there is 0.76, 0.55 and 0.90 dB below the plateau, inside the 1 dB of the lo_plateau row.
+the gain there is 0.77, 0.56 and 0.92 dB below the plateau, inside the 1 dB of the lo_plateau row.
+These come from the shorter sweep of the note on CI time with the model; the 10 MHz IF sweep
+before it gave 240.6, 191.7 and 240.5 mV and 0.76, 0.55 and 0.90 dB.
 
 ## Comparator offset against the residual budget
 
@@ -405,3 +407,16 @@ that it was approaching its 4 GB data limit. Each op, AC and noise analysis kept
 phases with their sweeps over the extracted core held several GB in each of the runs going side
 by side. The decks now destroy each phase's plots once its values are printed, and a model run
 stays near 0.2 GB.
+
+## CI time with the model
+
+With the model, logic and flow benches in, the first clean-clone CI run took 35 min 14 s on 8
+cores (155 CPU minutes), over the 30 minutes aimed at. The LO sweep set the length. signoff starts
+the benches of the locked rows first, so the sweep, which only the project's rows read, started
+10 minutes in and then ran 15 minutes beside the other runs. The model bench planted with its
+fault adds 7 minutes after the rows, most of it the 1 us conversion run of the whole mixer.
+
+The sweep now reads gain at 20 MHz IF in 50 ns windows, one IF period, in 60 ns steps, with the
+mixer deck's solver settings (10 ps steps, reltol 1e-4, KLU). That is 0.84 us in place of 1.68 us
+at 5 ps steps, and it took 217 s at tt beside other runs in place of 760 s. The knee moved by
+0.5 mV at most, and the gap to the plateau by 0.02 dB at most (runs/lo_sweep_*.txt).
