@@ -121,6 +121,8 @@ own imbalance is chopped to the LO and reaches DC only through a switch pair's i
 sigma comes from 60 copies of the drawn device at its operating point with the kit's mismatch on.
 The calibration yield runs a Python copy of the cal_sar search on 10,000 draws of that offset,
 the comparator input pair's offset and each DAC cell's error, against the 12 mV residual limit.
+The comparator's offset is taken from its input pair alone, at a fixed low overdrive, and the
+latch pair's share, which its sizing divides by about five at the input, is left out.
 
 | parameter at tt | value |
 |---|---|
