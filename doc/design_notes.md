@@ -420,3 +420,5 @@ The sweep now reads gain at 20 MHz IF in 50 ns windows, one IF period, in 60 ns 
 mixer deck's solver settings (10 ps steps, reltol 1e-4, KLU). That is 0.84 us in place of 1.68 us
 at 5 ps steps, and it took 217 s at tt beside other runs in place of 760 s. The knee moved by
 0.5 mV at most, and the gap to the plateau by 0.02 dB at most (runs/lo_sweep_*.txt).
+The next clean-clone CI run took 23 min 56 s on 8 cores (138 CPU minutes), with 16 minutes for
+the rows of signoff/wignull.toml and 5 for its four faults.
