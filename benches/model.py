@@ -147,29 +147,14 @@ quit
 
 # MISMATCH ARRAYS
 
-def kit_line(text, cell, predicate):
-    """The first kit device line of a subcircuit that passes predicate(element), with its parameters."""
-    subcircuits, _ = netlist.parse(text)
+def kit_line(subcircuits, cell, predicate):
+    """Model and parameters of the first kit device of a subcircuit that passes predicate(element)."""
     if cell not in subcircuits:
         raise BenchError(f"no subcircuit {cell} in the netlist")
-    for line in _subcircuit_lines(text, cell):
-        tokens = line.split()
-        element = netlist._element(tokens)
-        if element is not None and element.is_kit and predicate(element):
-            return element.model, " ".join(token for token in tokens if "=" in token)
+    for element in subcircuits[cell].elements:
+        if element.is_kit and predicate(element):
+            return element.model, element.parameters
     raise BenchError(f"no such device in {cell}")
-
-
-def _subcircuit_lines(text, cell):
-    inside = False
-    for line in netlist.logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            inside = line.split()[1].lower() == cell
-        elif word == ".ends":
-            inside = False
-        elif inside:
-            yield line
 
 
 def mismatch_header():
@@ -181,11 +166,12 @@ def mismatch_header():
 
 
 def mismatch_deck(text, point, vdd):
-    load = kit_line(text, "gilbert_core", lambda e: e.model.startswith("sky130_fd_pr__res") and "ifp" in e.nodes)
-    switch = kit_line(text, "gilbert_core", lambda e: e.is_mosfet and e.nodes[1] == "logp")
-    gm = kit_line(text, "gilbert_core", lambda e: e.is_mosfet and e.nodes[1] == "rfgp")
-    comparator = kit_line(text, "sense_amp", lambda e: e.name == "xinputp")
-    cells = [kit_line(text, "trim_dac", lambda e, bit=bit: e.name == f"xpc{bit}") for bit in range(model.SAR_BITS)]
+    subcircuits, _ = netlist.parse(text)
+    load = kit_line(subcircuits, "gilbert_core", lambda e: e.model.startswith("sky130_fd_pr__res") and "ifp" in e.nodes)
+    switch = kit_line(subcircuits, "gilbert_core", lambda e: e.is_mosfet and e.nodes[1] == "logp")
+    gm = kit_line(subcircuits, "gilbert_core", lambda e: e.is_mosfet and e.nodes[1] == "rfgp")
+    comparator = kit_line(subcircuits, "sense_amp", lambda e: e.name == "xinputp")
+    cells = [kit_line(subcircuits, "trim_dac", lambda e, bit=bit: e.name == f"xpc{bit}") for bit in range(model.SAR_BITS)]
     v = point
     lines = [f"VLOAD NLOAD 0 dc {vdd - v['v(ifp)']:.9g}"]
     for index in range(ARRAY):

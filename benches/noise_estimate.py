@@ -77,10 +77,9 @@ def core_roles(text, prefix="xdut.xcore."):
     for element in core.elements:
         if not element.is_kit:
             continue
-        gate = element.nodes[1] if element.is_mosfet else None
+        touched = {element.nodes[1]} if element.is_mosfet else set(element.nodes)
         found = ("after", "core dummies")
         for model, nets, kind, name in CORE_ROLES:
-            touched = {gate} if gate else set(element.nodes)
             if element.model.startswith(model) and touched & nets:
                 found = (kind, name)
                 break
@@ -323,8 +322,10 @@ def main(arguments):
     gate_phases = [index * PHASES // (4 * GATE_PHASES) for index in range(GATE_PHASES)]
     control = phase_control(swings, gate_phases)
     phase_log = run(bench("Wignull frozen-LO noise", models, control), options.out, "phases")
-    result, lo_values, classes, drain_ratio = estimate(lo_log, phase_log, temperature, PHASES, gate_phases)
-    report(result, lo_values, classes, lo_amp, options.corner, drain_ratio)
+    # under signoff the core may be its extraction, whose devices are numbered
+    roles = core_roles(Path(os.environ["SIGNOFF_NETLIST"]).read_text()) if "SIGNOFF_NETLIST" in os.environ else {}
+    result, lo_values, classes, drain_ratio = estimate(lo_log, phase_log, temperature, PHASES, gate_phases, roles)
+    report(result, lo_values, classes, lo_amp, options.corner, drain_ratio, roles)
     return 0
 
 

@@ -226,8 +226,6 @@ def _finite(values, name):
 
 
 def _positive(value, name):
-    if isinstance(value, complex):
-        value = abs(value)
     if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
         raise ModelError(f"{name} must be a positive finite number, got {value!r}")
     return float(value)

@@ -14,6 +14,7 @@ class Element:
     name: str  # lower case, as ngspice names it
     nodes: list
     model: str = ""  # subcircuit or kit device of an X line
+    parameters: str = ""  # the X line's name=value tokens, as written
 
     @property
     def is_kit(self):
@@ -149,7 +150,7 @@ def _element(tokens):
         plain = [token.lower() for token in tokens[1:] if "=" not in token]
         if len(plain) < 2:
             raise NetlistError(f"instance {name!r} has no nodes")
-        return Element(name, plain[:-1], plain[-1])
+        return Element(name, plain[:-1], plain[-1], " ".join(token for token in tokens[1:] if "=" in token))
     if kind in "rcvil":
         if len(tokens) < 3:
             raise NetlistError(f"element {name!r} has fewer than two nodes")
