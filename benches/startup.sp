@@ -18,9 +18,15 @@ RLON LON 0 50
 RRFP RFP 0 50
 RRFN RFN 0 50
 RCLK CLK 0 50
+
+* GAIN MODE
+* the mode pin rises with the supply when mode_low = 1
+.param mode_low = 0
+VMODE NMODE 0 DC {vdd*mode_low} PWL(0 0 1u {vdd*mode_low})
+RMODE NMODE MODE_LOW 100
 CIFP IFP 0 1p
 CIFN IFN 0 1p
-XDUT VDD 0 RFP RFN LOP LON IREF CLK IFP IFN CMP CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 wignull
+XDUT VDD 0 RFP RFN LOP LON IREF CLK IFP IFN CMP CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE_LOW wignull
 
 .control
 op

@@ -9,7 +9,7 @@
 .param gate_ohm_rf = 4.71
 .param gate_ohm_lo = 2.48
 
-.subckt wignull VDD VSS RFP RFN LOP LON IREF CLK IFP IFN CMP CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt wignull VDD VSS RFP RFN LOP LON IREF CLK IFP IFN CMP CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE_LOW
 
 XBIAS VDD VSS IREF TAIL VBP IBDAC GMDP GMDN tail_mirror
 XINPUT VDD VSS VBP RFP RFN LOP LON RFFP RFFN LOFP LOFN input_bias

@@ -27,7 +27,7 @@ RCMPEN CMPENSRC CMP_EN 100
 * some of them undefined.
 VDDMIX VDDMIX 0 {vdd}
 XMIXIREF MIXIREF iref_source
-XMIX VDDMIX 0 MIXRF MIXRF MIXLO MIXLO MIXIREF 0 MIXIFP MIXIFN MIXCMP 0 0 0 0 0 0 0 0 wignull
+XMIX VDDMIX 0 MIXRF MIXRF MIXLO MIXLO MIXIREF 0 MIXIFP MIXIFN MIXCMP 0 0 0 0 0 0 0 0 0 wignull
 RMIXRF MIXRF 0 25
 RMIXLO MIXLO 0 25
 BVCM VCM 0 V = (v(MIXIFP) + v(MIXIFN))/2
