@@ -28,6 +28,7 @@ DAC_PHASES = range(0, PHASES, 4)
 TRIM_PINS = ("TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
 ARRAY = 60  # devices of each kind in the mismatch run
 DAC_ARRAY = 30  # copies of each DAC cell
+SWITCHED_OFF_V = 10e-3  # a load resistor with less across it is switched off
 NUDGE_V = 1e-3  # gate step for gm in the mismatch run
 SENSE_PERIOD_S = 50e-9
 SENSE_EDGE_S = 5e-9  # first rising CLK edge of the sense amplifier run
@@ -35,7 +36,7 @@ SENSE_STOP_S = 10e-9  # the pair has integrated and the latch decided well befor
 INTEGRATED_V = 0.3  # drain fall at which the comparator's pair bias is read
 YIELD_DRAWS = 10000
 YIELD_SEED = 2401  # fixed, so the yield repeats run to run
-CONVERT_S = (80e-9, 580e-9)  # gain window of the whole-mixer comparison, half an IF period
+CONVERT_S = (40e-9, 540e-9)  # gain window of the whole-mixer comparison, half an IF period
 
 # The command's HOME is the caller's, so the runs take the settings of signoff's own deck runs here
 # to step the whole mixer as the mixer bench does.
@@ -114,7 +115,7 @@ def split_core(text):
             quad.append(line)
         else:
             quad.append(line)
-            if words[0][0] in "cC" and not {"gmdp", "gmdn", "ifp", "ifn", "logp", "logn"} & set(nodes):
+            if words[0][0] in "cC" and not {"gmdp", "gmdn", "ifp", "ifn", "logp", "logn", "lswp", "lswn"} & set(nodes):
                 gm.append(line)
     head = " ".join(ports)
     return (f".subckt gilbert_core_quad {head} LOGPSW1\n" + "\n".join(quad) + "\n.ends gilbert_core_quad\n\n"
@@ -152,6 +153,7 @@ def block_deck(title, models, blocks, body, control, analysis=""):
 
 VDD VDD 0 {{vdd}}
 XIREF IREF iref_source
+VMODE MODE_LOW 0 {{vdd*{frozen.mode_low()}}}
 {body}
 {analysis}
 .control
@@ -259,7 +261,7 @@ IZN 0 IFN dc 0 ac 0
     for index, swing in enumerate(swings):
         control += [f"alter vfrzp dc = {swing:.9g}", f"alter vfrzn dc = {-swing:.9g}", "alter vsw1 dc = 0", "op",
                     f"echo \"@@ frozen {index}\"", "let level = v(ifp) - v(ifn)",
-                    "print level v(ifp) v(gmdp) v(logp) v(ibdac)",
+                    "print level v(ifp) v(gmdp) v(logp) v(ibdac) v(lswp)",
                     f"alter vsw1 dc = {FLICKER_V:.9g}", "op", "let stepped = v(ifp) - v(ifn)", "print stepped", "destroy all"]
     full = int(np.argmax(swings))
     control += [f"alter vfrzp dc = {swings[full]:.9g}", f"alter vfrzn dc = {-swings[full]:.9g}", "alter vsw1 dc = 0",
@@ -391,17 +393,33 @@ def mismatch_header():
     return switched
 
 
-def mismatch_deck(text, point, comparator, vdd):
-    subcircuits, _ = netlist.parse(text)
-    load = kit_line(subcircuits, "gilbert_core", lambda e: e.model.startswith("sky130_fd_pr__res") and "ifp" in e.nodes)
+def load_kinds(subcircuits, point, vdd):
+    """{array prefix: (device, DC drop)} of the core's load resistors on IFP that carry current:
+    the load from VDD, and the switched load from LSWP where its switch is on."""
+    kinds = {}
+    for prefix, top, level in (("rl", "vdd", vdd), ("rs", "lswp", point["lswp"])):
+        device = kit_line(subcircuits, "gilbert_core",
+                          lambda e, top=top: e.model.startswith("sky130_fd_pr__res") and {top, "ifp"} <= set(e.nodes))
+        drop = level - point["ifp"]
+        if drop > SWITCHED_OFF_V:
+            kinds[prefix] = (device, drop)
+    if "rl" not in kinds:
+        raise BenchError(f"the load from VDD to IFP carries no current: {vdd - point['ifp']:g} V across it")
+    return kinds
+
+
+def mismatch_deck(subcircuits, loads, point, comparator, vdd):
     switch = kit_line(subcircuits, "gilbert_core", lambda e: e.is_mosfet and e.nodes[1] == "logp")
     gm = kit_line(subcircuits, "gilbert_core", lambda e: e.is_mosfet and e.nodes[1] == "rfgp")
     pair = kit_line(subcircuits, "sense_amp", lambda e: e.name == "xinputp")
     cells = [kit_line(subcircuits, "trim_dac", lambda e, bit=bit: e.name == f"xpc{bit}") for bit in range(model.SAR_BITS)]
     v = point
-    lines = [f"VLOAD NLOAD 0 dc {vdd - v['ifp']:.9g}"]
-    for index in range(ARRAY):
-        lines += [f"VRL{index} NLOAD NRL{index} dc 0", f"XRL{index} NRL{index} 0 0 {load[0]} {load[1]}"]
+    lines = []
+    for prefix, (device, drop) in loads.items():
+        lines.append(f"VDROP{prefix} NDROP{prefix} 0 dc {drop:.9g}")
+        for index in range(ARRAY):
+            lines += [f"V{prefix}{index} NDROP{prefix} N{prefix}{index} dc 0",
+                      f"X{prefix}{index} N{prefix}{index} 0 0 {device[0]} {device[1]}"]
 
     # NFETS, SOURCE AT GROUND
     nfets = {"sw": (switch, v["logp"] - v["drain"], v["ifp"] - v["drain"], -v["drain"]),
@@ -468,6 +486,7 @@ def convert_deck(models, name, lo_amp):
 .include {ROOT}/benches/include/sources.spice
 .include {ROOT}/benches/include/harness.spice
 .include {ROOT}/benches/include/code_zero.spice
+.param mode_low = {frozen.mode_low()}
 
 XLO LOP LON lo_drive amp={lo_amp:.9g}
 XRF RFP RFN rf_drive dbm=-30 freq={RF_HZ:.10g}
@@ -645,7 +664,7 @@ def main():
     frozen_transfer = float(np.mean(stepped - levels) / FLICKER_V)
     at_full = section(quad, "frozen", full)
     point |= {"ifp": value(at_full, "v(ifp)", "the frozen quad run"), "logp": value(at_full, "v(logp)", "the frozen quad run"),
-              "ibdac": value(at_full, "v(ibdac)", "the frozen quad run")}
+              "ibdac": value(at_full, "v(ibdac)", "the frozen quad run"), "lswp": value(at_full, "v(lswp)", "the frozen quad run")}
     common_mode = float(np.mean(over_phases(quad, "frozen", "v(ifp)", "the frozen quad run")))
     load_values = section(quad, "load", full)
     load_if, load_switch = (value(load_values, f"load{position}", "the IF load run") for position in range(2))
@@ -708,12 +727,16 @@ def main():
     comparator = integrating_bias(folder / "sense.txt")
 
     # MISMATCH
-    array_log = run(mismatch_deck(text, point, comparator, vdd), folder, "mismatch")
+    subcircuits, _ = netlist.parse(text)
+    load_resistors = load_kinds(subcircuits, point, vdd)
+    array_log = run(mismatch_deck(subcircuits, load_resistors, point, comparator, vdd), folder, "mismatch")
     arrays = noise.sections(array_log)
     nominal, nudged = section(arrays, "array", 0), section(arrays, "array", 1)
-    load_currents = array_currents(nominal, "rl", ARRAY)
-    load_sigma = float(np.std(load_currents, ddof=1) / np.mean(load_currents))
-    load_current = float(np.mean(load_currents))
+    load_currents, load_sigmas = [], []
+    for prefix in load_resistors:
+        currents = array_currents(nominal, prefix, ARRAY)
+        load_currents.append(float(np.mean(currents)))
+        load_sigmas.append(float(np.std(currents, ddof=1) / np.mean(currents)))
     sigmas = {kind: threshold_sigma(array_currents(nominal, kind, ARRAY), array_currents(nudged, kind, ARRAY))
               for kind in ("sw", "gm", "cm")}
     switch_fingers = sum(1 for device, role in roles.items() if role[1] == "switching quad") / 4
@@ -734,7 +757,7 @@ def main():
     steering = np.array([(gains[index] / axis).real for index in rising]) / abs(gains[full])
     swing = 2 * np.array([swings[index] for index in rising])
     slope = model.mean_slope(swing, steering, 2 * gate_amp)
-    loads, quad_sigma, gm_pair = model.offset_sigmas(load_current, load_if, load_sigma, abs(dynamic_transfer),
+    loads, quad_sigma, gm_pair = model.offset_sigmas(load_currents, load_if, load_sigmas, abs(dynamic_transfer),
                                                      switch_sigma, transconductance, gm_sigma, slope)
     offset_sigma = model.total_sigma(loads, quad_sigma, gm_pair)
 
@@ -747,7 +770,8 @@ def main():
     run(convert_deck(models, "convert", lo_amp), folder, "convert")
     transistor = model.db(converted_gain(folder / "convert.txt"))
 
-    print(f"model at {corner}: block runs with the Gilbert core extracted, {PHASES} frozen LO phases for noise and IIP3")
+    mode = "low-current mode" if frozen.mode_low() else "high mode"
+    print(f"model at {corner}, {mode}: block runs with the Gilbert core extracted, {PHASES} frozen LO phases for noise and IIP3")
     print(f"LO {1e3 * lo_amp:.0f} mV per side at the pins, {1e3 * gate_amp:.1f} mV at the gates")
     print("gate resistance (estimate) per RF and LO gate node: "
           + " and ".join(f"{float(ohms):g}" for ohms in re.findall(r"^\.param gate_ohm_(?:rf|lo) = (\S+)", wignull, re.M)) + " ohm")
@@ -772,7 +796,8 @@ def main():
                          ("gm pair IIP3 at the gates", f"{1e3 * iip3_gate:.1f} mV peak"),
                          ("comparator pair bias while integrating", f"Vgs {comparator['vgs']:.3f}, Vds {comparator['vds']:.3f}, "
                                                                     f"Vbs {comparator['vbs']:.3f} V"),
-                         ("load resistor sigma", f"{100 * load_sigma:.3f} %"),
+                         ("load resistor currents and sigmas, each kind that conducts",
+                          ", ".join(f"{1e6 * current:.0f} uA {100 * sigma:.3f} %" for current, sigma in zip(load_currents, load_sigmas))),
                          ("switch and gm device threshold sigma", f"{1e3 * switch_sigma:.3f} and {1e3 * gm_sigma:.3f} mV"),
                          ("comparator offset sigma", f"{1e3 * comparator_sigma:.3f} mV"),
                          ("DAC steps, LSB to MSB", ", ".join(f"{1e3 * step:.3f}" for step in steps) + " mV"),

@@ -12,7 +12,7 @@ import numpy as np
 from wignull import corners, netlist, noise
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("wignull", "gilbert_core", "tail_mirror", "input_bias", "trim_dac", "sense_amp")
+CELLS = ("wignull", "gilbert_core", "tail_mirror", "input_bias", "load_switch", "trim_dac", "sense_amp")
 LO_HZ = 2.4e9
 IF_HZ = 1e6
 PHASES = 32
@@ -51,6 +51,7 @@ GROUP_RULES = (
     (r"^xdut\.xbias\.xpbl", "bleed sources"),
     (r"^xdut\.xbias\.xmtail", "tail"),
     (r"^(xdut\.xbias\.|xiref\.)", "bias legs and reference"),
+    (r"^xdut\.xloadsw\.", "load switch"),
     (r"^xdut\.xtrim\.", "trim DAC"),
     (r"^xdut\.xsense\.", "sense amplifier"),
     (r".", "testbench"),
@@ -134,11 +135,24 @@ def header(corner, circuits):
     return found.header() + cells, found.temp
 
 
-def bench(title, models, control, code="code_zero", fixture=""):
+def mode_low():
+    """The gain mode of a run: 1 for the low-current mode (`--at mode_low=1` under signoff), else 0."""
+    text = os.environ.get("SIGNOFF_MODE_LOW") or "0"
+    try:
+        mode = float(text)
+    except ValueError:
+        raise noise.NoiseError(f"SIGNOFF_MODE_LOW is {text!r}, not 0 or 1") from None
+    if mode not in (0, 1):
+        raise noise.NoiseError(f"SIGNOFF_MODE_LOW is {text!r}, not 0 or 1")
+    return int(mode)
+
+
+def bench(title, models, control, code="code_zero", fixture="", mode=None):
     return f"""{title}
 {models}
 .include {ROOT}/benches/include/sources.spice
 .include {ROOT}/benches/include/harness.spice
+.param mode_low = {mode_low() if mode is None else mode}
 {f".include {ROOT}/benches/include/{code}.spice" if code else ""}
 {fixture}
 * RF PORT, 100 OHM SOURCE
@@ -319,17 +333,19 @@ def main(arguments):
     parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "noise")))
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="folder of the cells' schematics")
     parser.add_argument("--lo-amp", type=float, help="LO peak per side at the pins (default: lo_amp of the benches)")
+    parser.add_argument("--mode-low", type=int, choices=(0, 1), help="1 for the low-current mode (default: SIGNOFF_MODE_LOW, else 0)")
     options = parser.parse_args(arguments)
 
     models, temperature = header(options.corner, options.circuits)
     lo_amp = options.lo_amp if options.lo_amp is not None else lo_amplitude()
-    lo_log = run(bench("Wignull LO gate amplitude", models, lo_control()), options.out, "lo")
+    mode = options.mode_low if options.mode_low is not None else mode_low()
+    lo_log = run(bench("Wignull LO gate amplitude", models, lo_control(), mode=mode), options.out, "lo")
     gate_amp = lo_amp * abs(noise.sections(lo_log)[("lo", 0)]["gate_over_pin"])
 
     swings = [gate_amp * math.sin(2 * math.pi * index / PHASES) for index in range(PHASES)]
     gate_phases = [index * PHASES // (4 * GATE_PHASES) for index in range(GATE_PHASES)]
     control = phase_control(swings, gate_phases)
-    phase_log = run(bench("Wignull frozen-LO noise", models, control), options.out, "phases")
+    phase_log = run(bench("Wignull frozen-LO noise", models, control, mode=mode), options.out, "phases")
     # under signoff the core may be its extraction, whose devices are numbered
     roles = core_roles(Path(os.environ["SIGNOFF_NETLIST"]).read_text()) if "SIGNOFF_NETLIST" in os.environ else {}
     result, lo_values, classes, drain_ratio = estimate(lo_log, phase_log, temperature, PHASES, gate_phases, roles)

@@ -30,17 +30,17 @@ XDUT VDD 0 RFP RFN LOP LON IREF CLK IFP IFN CMP CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 T
 
 .control
 op
-* the tail cascode row is three instances
-let tail_op = @m.xdut.xbias.xmtailc.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtailc2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtailc3.msky130_fd_pr__nfet_01v8[id]
+* the tail cascode rows are two instances
+let tail_op = @m.xdut.xbias.xmtailca.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtailcb.msky130_fd_pr__nfet_01v8[id]
 
-save @m.xdut.xbias.xmtailc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtailc2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtailc3.msky130_fd_pr__nfet_01v8[id] v(iref)
+save @m.xdut.xbias.xmtailca.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtailcb.msky130_fd_pr__nfet_01v8[id] v(iref)
 tran 10n 10u 0 10n uic
 
 * END OF THE RUN
 * The ramp ends at 1 us. The last microsecond reads the same at 10 us as it did at 20 us, at
 * every corner (runs/window_startup_*.txt).
 let tail_end = 0
-let tail = @m.xdut.xbias.xmtailc.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtailc2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtailc3.msky130_fd_pr__nfet_01v8[id]
+let tail = @m.xdut.xbias.xmtailca.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtailcb.msky130_fd_pr__nfet_01v8[id]
 meas tran tail_end avg tail from=9u to=10u
 let tail_op = op1.tail_op
 if (tail_op <= 0)

@@ -1,4 +1,4 @@
-Wignull supply current with the LO and the calibration clock running
+Wignull supply current in both gain modes, with the LO and the calibration clock running
 
 .include $ROOT/circuits/wignull.spice
 .include $ROOT/benches/include/sources.spice
@@ -10,25 +10,37 @@ XCLK CLK clock_drive period=50n delay=10n
 RRFP RFP 0 50
 RRFN RFN 0 50
 
-.tran 5p 100n 0 5p
-
 .control
-run
+* 50 to 100 ns of each run holds 120 LO cycles and one clock period
 
-* AVERAGES
-* 50 to 100 ns holds 120 LO cycles and one clock period
-let idd = 1
+* HIGH MODE
+alterparam mode_low = 0
+reset
+tran 5p 100n 0 5p
+let idd_high = 1
 let lo_pin_pp = -1
-meas tran idd avg i(VDD) from=50n to=100n
+meas tran idd_high avg i(VDD) from=50n to=100n
 meas tran lo_pin_pp pp v(lop) from=50n to=100n
-if (idd >= 0) | (lo_pin_pp <= 0)
-  echo "Error: supply current or LO level not measured"
+
+* LOW-CURRENT MODE
+alterparam mode_low = 1
+reset
+tran 5p 100n 0 5p
+let idd_low = 1
+meas tran idd_low avg i(VDD) from=50n to=100n
+
+let idd_high = tran1.idd_high
+let lo_pin_pp = tran1.lo_pin_pp
+if (idd_high >= 0) | (idd_low >= 0) | (lo_pin_pp <= 0)
+  echo "Error: a supply current or the LO level was not measured"
   quit 1
 end
 
-let idd_ma = -1e3*idd
+let idd_ma = -1e3*idd_high
+let idd_low_ma = -1e3*idd_low
+let low_over_high = idd_low/idd_high
 let lo_pin_mv = 500*lo_pin_pp
-print idd_ma lo_pin_mv
+print idd_ma idd_low_ma low_over_high lo_pin_mv
 quit
 .endc
 

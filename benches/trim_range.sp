@@ -30,31 +30,31 @@ RTRIM0 NMAG TRIM0 100
 * 54.0 mV over 50 to 100 ns and 54.4 mV over 75 to 100 ns against 55.4 mV from the operating point
 * at tt (runs/trim_range_stepped_tt.txt). From the operating point only the LO start settles, and
 * by 20 ns each offset lies within 10 uV of its value 50 to 100 ns in (runs/window_trim_range_tt.txt).
-* The last 20 ns hold 48 LO cycles.
+* The last 10 ns hold 24 LO cycles.
 
 * CODE ZERO
-tran 5p 40n 0 5p
+tran 5p 30n 0 5p
 let if_diff = v(ifp) - v(ifn)
 let offset_zero = 1
 let lo_pin_pp = -1
-meas tran offset_zero avg if_diff from=20n to=40n
-meas tran lo_pin_pp pp v(lop) from=20n to=40n
+meas tran offset_zero avg if_diff from=20n to=30n
+meas tran lo_pin_pp pp v(lop) from=20n to=30n
 
 * PLUS FULL SCALE
 alterparam trim_full = 1
 reset
-tran 5p 40n 0 5p
+tran 5p 30n 0 5p
 let if_diff = v(ifp) - v(ifn)
 let offset_plus = -1
-meas tran offset_plus avg if_diff from=20n to=40n
+meas tran offset_plus avg if_diff from=20n to=30n
 
 * MINUS FULL SCALE
 alterparam trim_sign = 1
 reset
-tran 5p 40n 0 5p
+tran 5p 30n 0 5p
 let if_diff = v(ifp) - v(ifn)
 let offset_minus = 1
-meas tran offset_minus avg if_diff from=20n to=40n
+meas tran offset_minus avg if_diff from=20n to=30n
 
 * SHIFTS
 let offset_zero = tran1.offset_zero

@@ -1,6 +1,6 @@
 * Gilbert cell core: nfet gm pair, nfet switching quad, res_high_po loads
 
-.subckt gilbert_core VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN
+.subckt gilbert_core VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN LSWP LSWN
 
 * GM PAIR
 * 1.5 mA each at W/L=180/0.18: the larger gm lowers the pair's own share of the noise figure,
@@ -24,7 +24,12 @@ XMSW3 IFN LOGP GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=20 ad=17.4 as=18.
 XMSW4 IFP LOGN GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=20 ad=17.4 as=18.27 pd=125.8 ps=132.09
 
 * LOADS
-XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=5.8  $ about 380 ohm: gain at tt near 10.9 dB with the larger gm
-XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
+* The first pair alone is the low mode's load, about 700 ohm: with the gm pair at 0.57 of its
+* high-mode gm, the gain at tt stays within about 0.2 dB of the high mode's. In the high mode the
+* load switch puts the second pair beside it, with the switch's 27 ohm in series, for about 380 ohm.
+XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=11.15
+XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=11.15
+XRLSP LSWP IFP VSS sky130_fd_pr__res_high_po w=5.73 l=14.66  $ about 900 ohm
+XRLSN LSWN IFN VSS sky130_fd_pr__res_high_po w=5.73 l=14.66
 
 .ends gilbert_core

@@ -11,9 +11,10 @@
 
 .subckt wignull VDD VSS RFP RFN LOP LON IREF CLK IFP IFN CMP CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE_LOW
 
-XBIAS VDD VSS IREF TAIL VBP IBDAC GMDP GMDN tail_mirror
+XBIAS VDD VSS IREF TAIL VBP IBDAC GMDP GMDN MODE_LOW tail_mirror
 XINPUT VDD VSS VBP RFP RFN LOP LON RFFP RFFN LOFP LOFN input_bias
-XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN gilbert_core
+XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN LSWP LSWN gilbert_core
+XLOADSW VDD VSS MODE_LOW LSWP LSWN load_switch
 XTRIM VDD VSS IFP IFN IBDAC TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
 XSENSE VDD VSS IFP IFN CLK CMP_EN CMP sense_amp
 
@@ -27,6 +28,8 @@ RGLON LOFN LOGN {gate_ohm_lo}
 CWTAIL TAIL VSS 20f
 CWIFP IFP VSS 30f
 CWIFN IFN VSS 30f
+CWLSWP LSWP VSS 15f
+CWLSWN LSWN VSS 15f
 CWRFFP RFFP VSS 10f
 CWRFFN RFFN VSS 10f
 CWLOFP LOFP VSS 15f

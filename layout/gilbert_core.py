@@ -564,12 +564,16 @@ def main():
     check_sizes(devices)
     gm = devices["XMGMP"]
     quad = devices["XMSW1"]
-    load = devices["XRLP"]
+    load, switched = devices["XRLP"], devices["XRLSP"]
     canvas = Canvas("gilbert_core")
 
-    # dummy, RLP, RLN, dummy; 0.48 um apart as the kit's generator spaces them
-    load_width, load_length = load["w"], load["l"]
-    centres = [(index - 1.5) * (load_width + 0.48) for index in range(4)]
+    # dummy, RLSP, RLP, RLN, RLSN, dummy; 0.48 um apart as the kit's generator spaces them. The
+    # switched pair and the dummies share one length, and every resistor one width.
+    if switched["w"] != load["w"]:
+        raise SystemExit("the switched loads must be as wide as the loads, to sit in one row")
+    load_width = load["w"]
+    lengths = [switched["l"], switched["l"], load["l"], load["l"], switched["l"], switched["l"]]
+    centres = [(index - 2.5) * (load_width + 0.48) for index in range(6)]
 
     # Feeds and through wires in met4, as (x, width, net)
     rf_feeds = {"RFGP": (-7.6, 5.4), "RFGN": (7.6, -5.4)}
@@ -577,7 +581,7 @@ def main():
     rf_wires = [(x, FEED, net) for net, xs in rf_feeds.items() for x in xs]
     lo_wires = [(x, FEED, net) for net, xs in lo_feeds.items() for x in xs]
     gmd_wires = [(-GMD_X, WIRE, "GMDP"), (GMD_X, WIRE, "GMDN")]
-    if_wires = [(centres[1], WIRE, "IFP"), (centres[2], WIRE, "IFN")]
+    if_wires = [(centres[2], WIRE, "IFP"), (centres[3], WIRE, "IFN")]
 
     # GM PAIR
     # One island of two-finger units, XMGMP at the left end and XMGMN at the right, common-centroid
@@ -723,13 +727,18 @@ def main():
 
     # LOADS
     load_y0 = quad_above[1] + 1.8
-    heads = [draw_resistor(canvas, x, load_y0, load_width, load_length) for x in centres]
-    load_top = load_y0 + 2 * HEAD + load_length
+    heads = [draw_resistor(canvas, x, load_y0, load_width, length) for x, length in zip(centres, lengths)]
+    load_top = load_y0 + 2 * HEAD + max(lengths)
     outline = (centres[0] - load_width / 2, load_y0, centres[-1] + load_width / 2, load_top)
     canvas.rect(PSDM, outline[0] - 0.11, outline[1] - 0.11, outline[2] + 0.11, outline[3] + 0.11)
     canvas.rect(RPM, outline[0] - 0.2, outline[1] - 0.2, outline[2] + 0.2, outline[3] + 0.2)
-    vdd = (heads[1][1][0], heads[1][1][1], heads[2][1][2], heads[2][1][3])
+    vdd = (heads[2][1][0], heads[2][1][1], heads[3][1][2], heads[3][1][3])
     canvas.rect(MET1, *vdd)
+
+    # each switched load's lower head joins its load's lower head on the IF net
+    for outer, inner in ((1, 2), (4, 3)):
+        left, right = sorted((heads[outer][0], heads[inner][0]))
+        canvas.rect(MET1, left[0], left[1], right[2], left[3])
 
     # GUARD RING
     ring = 0.6
@@ -747,7 +756,7 @@ def main():
         canvas.rect(MET1, -inner_x, low, inner_x, high)
         canvas.rect(MET2, -core_half, low, core_half, high)
         canvas.via1(-core_half, low, core_half, high)
-    for index, direction in ((0, -1), (3, +1)):
+    for index, direction in ((0, -1), (5, +1)):
         for head in heads[index]:
             edge = head[0] if direction < 0 else head[2]
             canvas.rect(MET1, direction * inner_x, head[1], edge, head[3])
@@ -766,7 +775,7 @@ def main():
     # IF ROUTES
     # straight up from the quad to the loads; both start at the lower IF strap, so each crosses
     # the other IF strap and both LO rails
-    for (x, _, net), head in zip(if_wires, (heads[1][0], heads[2][0])):
+    for (x, _, net), head in zip(if_wires, (heads[2][0], heads[3][0])):
         vertical(canvas, x, quad_tracks["LOW"][0], head[3],
                  ((*quad_tracks["LOW"], MET3), (head[1] + 0.3, head[3] - 0.3, MET1)))
         canvas.label(MET4, net, x, (quad_above[1] + load_y0) / 2)
@@ -778,6 +787,8 @@ def main():
 
     # PORT LABELS
     canvas.label(MET1, "VDD", (vdd[0] + vdd[2]) / 2, (vdd[1] + vdd[3]) / 2)
+    for net, head in (("LSWP", heads[1][1]), ("LSWN", heads[4][1])):
+        canvas.label(MET1, net, (head[0] + head[2]) / 2, (head[1] + head[3]) / 2)
     canvas.label(MET1, "VSS", -core_half + 0.3, (tap_low + tap_high) / 2)
 
     out = Path(sys.argv[1])
@@ -802,8 +813,8 @@ def main():
             width = row_length(2, length)
             for x in (x0 - DIFF_SPACE - width / 2, x0 + span + DIFF_SPACE + width / 2):
                 marks.append(("d", x, y0 + height / 2))
-        for text, x in zip(("dummy", "RLP", "RLN", "dummy"), centres):
-            marks.append((text, x, load_y0 + HEAD + load_length / 2))
+        for text, x, length in zip(("dummy", "RLSP", "RLP", "RLN", "RLSN", "dummy"), centres, lengths):
+            marks.append((text, x, load_y0 + HEAD + length / 2))
         plot(out, Path(sys.argv[2]), marks)
 
 

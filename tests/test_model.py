@@ -147,6 +147,17 @@ def test_offset_sigmas_known_answers():
     assert model.total_sigma(3e-3, 4e-3) == pytest.approx(5e-3)
 
 
+def test_offset_sigmas_adds_parallel_loads_by_their_currents():
+    # 0.3 mA at 1 % beside 0.2 mA at 2 %, 400 ohm in all: sqrt(3^2 + 4^2) uA of error current
+    loads = model.offset_sigmas([0.3e-3, 0.2e-3], 400.0, [0.01, 0.02], 0.4, 0.0, 30e-3, 0.0, 2.0)[0]
+    assert loads == pytest.approx(400 * math.sqrt(2) * 5e-6)
+    assert model.offset_sigmas([0.2e-3, 0.3e-3], 400.0, [0.02, 0.01], 0.4, 0.0, 30e-3, 0.0, 2.0)[0] == pytest.approx(loads)
+    with pytest.raises(model.ModelError):
+        model.offset_sigmas([0.3e-3, 0.2e-3], 400.0, [0.01], 0.4, 0.0, 30e-3, 0.0, 2.0)
+    with pytest.raises(model.ModelError):
+        model.offset_sigmas([0.3e-3, 0.0], 400.0, [0.01, 0.02], 0.4, 0.0, 30e-3, 0.0, 2.0)
+
+
 # CALIBRATION
 
 STEPS = 1e-3 * np.array([1, 2, 4, 8, 16, 32], dtype=float)

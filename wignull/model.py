@@ -153,20 +153,27 @@ def mean_slope(swing, steering, amplitude):
 def offset_sigmas(load_current, load_ohm, load_sigma, switch_transfer, switch_sigma, gm, gm_sigma, slope):
     """Sigmas (V) of the IF offset from the loads, the quad and the gm pair.
 
-    load_sigma: relative sigma of one load resistor. switch_transfer: IF volts per volt of DC on
+    load_current, load_sigma: the DC current and relative sigma of one load resistor, or sequences
+    of them for resistors in parallel on each IF node, whose errors add in power, each weighted by
+    its current. load_ohm: the IF load, all of them in parallel. switch_transfer: IF volts per volt of DC on
     one switch gate with the LO running, which a threshold error of that switch is. switch_sigma,
     gm_sigma: threshold sigma (V) of one switch and one gm device. The four switches add. The gm
     pair's DC imbalance is chopped to the LO by the quad and reaches DC only through a switch
     pair's own imbalance, with the mean steering slope <s'>, so its term is a product of both.
     """
-    for value, name in ((load_current, "load_current"), (load_ohm, "load_ohm"), (switch_transfer, "switch_transfer"),
-                        (slope, "slope"), (gm, "gm")):
+    load_current = np.atleast_1d(_finite(load_current, "load_current")).astype(float)
+    load_sigma = np.atleast_1d(_finite(load_sigma, "load_sigma")).astype(float)
+    if load_current.shape != load_sigma.shape or load_current.ndim != 1:
+        raise ModelError(f"{load_current.size} load currents for {load_sigma.size} load sigmas")
+    if not np.all(load_current > 0) or not np.all(load_sigma >= 0):
+        raise ModelError("load currents must be positive and load sigmas not negative")
+    for value, name in ((load_ohm, "load_ohm"), (switch_transfer, "switch_transfer"), (slope, "slope"), (gm, "gm")):
         _positive(value, name)
-    for value, name in ((load_sigma, "load_sigma"), (switch_sigma, "switch_sigma"), (gm_sigma, "gm_sigma")):
+    for value, name in ((switch_sigma, "switch_sigma"), (gm_sigma, "gm_sigma")):
         if not (math.isfinite(value) and value >= 0):
             raise ModelError(f"{name} must be finite and not negative, got {value!r}")
     pair_switch = math.sqrt(2) * switch_sigma
-    loads = load_current * load_ohm * math.sqrt(2) * load_sigma
+    loads = load_ohm * math.sqrt(2) * float(np.sqrt(np.sum((load_current * load_sigma) ** 2)))
     quad = 2 * switch_transfer * switch_sigma
     gm_pair = load_ohm * gm * math.sqrt(2) * gm_sigma * slope * pair_switch
     return loads, quad, gm_pair

@@ -3,6 +3,7 @@ sense amplifier block bench
 .include $ROOT/circuits/wignull.spice
 .include $ROOT/circuits/tail_mirror.spice
 .include $ROOT/circuits/input_bias.spice
+.include $ROOT/circuits/load_switch.spice
 .include $ROOT/circuits/gilbert_core.spice
 .include $ROOT/circuits/trim_dac.spice
 .include $ROOT/benches/include/sources.spice

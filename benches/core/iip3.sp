@@ -4,6 +4,7 @@ Wignull two-tone IIP3 around the drawn Gilbert core: 2.420 and 2.430 GHz at -25 
 .include $ROOT/circuits/wignull.spice
 .include $ROOT/circuits/tail_mirror.spice
 .include $ROOT/circuits/input_bias.spice
+.include $ROOT/circuits/load_switch.spice
 .include $ROOT/circuits/trim_dac.spice
 .include $ROOT/circuits/sense_amp.spice
 .include $ROOT/benches/include/sources.spice

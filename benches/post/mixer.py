@@ -10,11 +10,11 @@ from wignull import measure, wrdata
 LO_HZ = 2.4e9
 RF_HZ = 2.401e9
 IF_HZ = 1e6
-RF_ON_S = 600e-9
-BEFORE_S = (60e-9, 100e-9)
-AFTER_S = (520e-9, 600e-9)
-QUIET_S = (500e-9, 600e-9)
-GAIN_S = (650e-9, 1150e-9)  # half an IF period
+RF_ON_S = 510e-9
+BEFORE_S = (20e-9, 60e-9)
+AFTER_S = (430e-9, 510e-9)
+QUIET_S = (410e-9, 510e-9)
+GAIN_S = (560e-9, 1060e-9)  # half an IF period
 SETTLED_V = 12e-3
 
 
