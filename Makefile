@@ -293,12 +293,14 @@ extracted-vs-schematic: all
 	python3 tools/compare_core.py $(RUNS)/extracted_vs_schematic.txt
 
 # OPERATING POINTS
-# every core and bias transistor with its headroom over Vdsat, at the three corners
+# every core and bias transistor with its headroom over Vdsat, at the three corners in each mode
 
 op-table: all
 	mkdir -p $(RUNS)
 	for corner in $(CORNERS); do \
 	  PYTHONPATH=$(CURDIR) tools/record $(RUNS)/op_$$corner.txt python3 benches/op_table.py --corner $$corner --out build/op/$$corner; \
+	  PYTHONPATH=$(CURDIR) tools/record $(RUNS)/op_low_$$corner.txt python3 benches/op_table.py --corner $$corner --mode-low 1 \
+	    --out build/op/low_$$corner; \
 	done
 
 # CROSSINGS

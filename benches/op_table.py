@@ -11,17 +11,25 @@ from wignull import corners, netlist, noise
 
 ROOT = bench.ROOT
 PARAMETERS = ("id", "vgs", "vds", "vth", "vdsat", "gm", "gds")
-BLOCKS = ("xdut.xcore.", "xdut.xbias.", "xdut.xinput.", "xdut.xtrim.xpref", "xdut.xtrim.xpc")
+BLOCKS = ("xdut.xcore.", "xdut.xbias.", "xdut.xinput.", "xdut.xtrim.xpref", "xdut.xtrim.xpc", "xdut.xloadsw.xsw")
 TRIODE_MARGIN = 0.0  # V of Vds over Vdsat below which a device counts as in triode
 NEAR_MARGIN = 0.05  # V, flagged as near triode
 
 # DEVICES LEFT OUT OF THE SATURATION CHECK
-# the start-up path idles with its sense device in triode and its injector off
+# the start-up path idles with its sense device in triode and its injector off, and the mode
+# logic and switches sit at a rail or pass no current
+MODE_SWITCH = "mode logic or switch, at a rail or passing no current"
 NOT_SATURATED = {
     "xdut.xbias.xstartpull": "start-up pull-up, a few uA in triode",
     "xdut.xbias.xstartsense": "start-up sense, holds NSTART at ground in triode",
     "xdut.xbias.xstartinj": "start-up injector, off in normal operation",
+    "xdut.xloadsw.xswp": "load switch, in triode by design",
+    "xdut.xloadsw.xswn": "load switch, in triode by design",
+    **{f"xdut.xbias.{name}": MODE_SWITCH for name in ("xmoden", "xmodep", "xlown", "xlowp", "xcnpassn", "xcnpassp",
+                                                      "xcnoff", "xblpassn", "xblpassp", "xbloff")},
 }
+OFF_IN_LOW_MODE = {f"xdut.xbias.{name}": "off in the low-current mode"
+                   for name in ("xmtailcb", "xmtailbb", "xmtailbb2", "xpblpb", "xpblnb")}
 
 
 def devices(circuits):
@@ -50,7 +58,7 @@ def control(found, swing):
     return "\n".join(lines)
 
 
-def rows(section, found):
+def rows(section, found, skipped=NOT_SATURATED):
     table = []
     for device in found:
         try:
@@ -60,7 +68,7 @@ def rows(section, found):
         pfet = "pfet" in device.element.model
         headroom = abs(values["vds"]) - abs(values["vdsat"])
         overdrive = (-1 if pfet else 1) * (values["vgs"] - values["vth"])
-        if device.path in NOT_SATURATED:
+        if device.path in skipped:
             flag = "-"
         elif headroom < TRIODE_MARGIN:
             flag = "TRIODE"
@@ -74,8 +82,9 @@ def rows(section, found):
     return table
 
 
-def report(found, sections, corner, description):
-    print(f"operating points at {corner} ({description}), schematic")
+def report(found, sections, corner, description, mode=0):
+    skipped = NOT_SATURATED | (OFF_IN_LOW_MODE if mode else {})
+    print(f"operating points at {corner} ({description}), {'low-current' if mode else 'high'} mode, schematic")
     flagged = []
     for state, title in (("rest", "LO at rest (pins at 0 V through 50 ohm)"), ("peak", "LO frozen at its positive peak")):
         section = sections[(state, 0)]
@@ -86,12 +95,12 @@ def report(found, sections, corner, description):
         print()
         print("| device | Id (uA) | |Vgs| (V) | Vgs-Vth (V) | |Vds| (V) | |Vdsat| (V) | Vds-Vdsat (V) | gm/gds | flag |")
         print("|---|---|---|---|---|---|---|---|---|")
-        for path, current, vgs, overdrive, vds, vdsat, headroom, gain, flag in rows(section, found):
+        for path, current, vgs, overdrive, vds, vdsat, headroom, gain, flag in rows(section, found, skipped):
             print(f"| {path} | {current:.1f} | {vgs:.3f} | {overdrive:+.3f} | {vds:.3f} | {vdsat:.3f} | {headroom:+.3f} | {gain:.1f} | {flag} |")
             if flag in ("TRIODE", "near"):
                 flagged.append(f"{state} {path} {flag} ({headroom * 1e3:+.0f} mV)")
     print()
-    for path, reason in NOT_SATURATED.items():
+    for path, reason in skipped.items():
         print(f"not checked: {path.removeprefix('xdut.')}, {reason}")
     print(f"flagged = {len(flagged)}")
     for line in flagged:
@@ -104,15 +113,17 @@ def main(arguments):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path)
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits")
+    parser.add_argument("--mode-low", type=int, choices=(0, 1), default=0, help="1 for the low-current mode")
     options = parser.parse_args(arguments)
     out = options.out or ROOT / "build" / "op" / options.corner
 
     models, _ = bench.header(options.corner, options.circuits)
     found = devices(options.circuits)
-    lo_log = bench.run(bench.bench("Wignull LO gate amplitude", models, bench.lo_control()), out, "lo")
+    mode = options.mode_low
+    lo_log = bench.run(bench.bench("Wignull LO gate amplitude", models, bench.lo_control(), mode=mode), out, "lo")
     swing = bench.lo_amplitude() * abs(noise.sections(lo_log)[("lo", 0)]["gate_over_pin"])
-    log = bench.run(bench.bench("Wignull operating points", models, control(found, swing)), out, "op")
-    report(found, noise.sections(log), options.corner, corners.find(options.corner).describe())
+    log = bench.run(bench.bench("Wignull operating points", models, control(found, swing), mode=mode), out, "op")
+    report(found, noise.sections(log), options.corner, corners.find(options.corner).describe(), mode)
     return 0
 
 
