@@ -8,7 +8,7 @@ Wignull whole mixer: imposed IF imbalance, calibration, then conversion at 1 MHz
 
 XLO LOP LON lo_drive amp={lo_amp}
 XCLK CLK clock_drive period=50n delay=20n
-XRF RFP RFN rf_drive dbm=-30 freq=2.401g delay=510n
+XRF RFP RFN rf_drive dbm=-30 freq=2.401g delay=460n
 
 * IMPOSED IMBALANCE
 * 21 kohm from IFP to ground draws about 77 uA through the 380 ohm load, about 29 mV at tt
@@ -30,7 +30,7 @@ XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TR
 * reads; neither changes a printed figure at tt.
 .options reltol=1e-4 klu
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(cal_en) v(cal_done)
-.tran 10p 1060n 0 10p
+.tran 10p 1010n 0 10p
 
 .control
 set wr_singlescale

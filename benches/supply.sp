@@ -11,23 +11,23 @@ RRFP RFP 0 50
 RRFN RFN 0 50
 
 .control
-* 50 to 100 ns of each run holds 120 LO cycles and one clock period
+* 30 to 80 ns of each run holds 120 LO cycles and one clock period
 
 * HIGH MODE
 alterparam mode_low = 0
 reset
-tran 5p 100n 0 5p
+tran 5p 80n 0 5p
 let idd_high = 1
 let lo_pin_pp = -1
-meas tran idd_high avg i(VDD) from=50n to=100n
-meas tran lo_pin_pp pp v(lop) from=50n to=100n
+meas tran idd_high avg i(VDD) from=30n to=80n
+meas tran lo_pin_pp pp v(lop) from=30n to=80n
 
 * LOW-CURRENT MODE
 alterparam mode_low = 1
 reset
-tran 5p 100n 0 5p
+tran 5p 80n 0 5p
 let idd_low = 1
-meas tran idd_low avg i(VDD) from=50n to=100n
+meas tran idd_low avg i(VDD) from=30n to=80n
 
 let idd_high = tran1.idd_high
 let lo_pin_pp = tran1.lo_pin_pp

@@ -10,11 +10,11 @@ from wignull import measure, wrdata
 LO_HZ = 2.4e9
 RF_HZ = 2.401e9
 IF_HZ = 1e6
-RF_ON_S = 510e-9
+RF_ON_S = 460e-9
 BEFORE_S = (20e-9, 60e-9)
-AFTER_S = (430e-9, 510e-9)
-QUIET_S = (410e-9, 510e-9)
-GAIN_S = (560e-9, 1060e-9)  # half an IF period
+AFTER_S = (415e-9, 460e-9)
+QUIET_S = (410e-9, 460e-9)  # one CLK period
+GAIN_S = (510e-9, 1010e-9)  # half an IF period
 SETTLED_V = 12e-3
 
 
@@ -39,7 +39,7 @@ def main():
     settled = measure.settled(time, if_diff, lo_period, enable, RF_ON_S, SETTLED_V)
 
     # CLOCK KICK AFTER CALIBRATION
-    # Two rising and two falling CLK edges fall between CAL_DONE and the RF start.
+    # One rising and one falling CLK edge fall between CAL_DONE and the RF start.
     if done > QUIET_S[0]:
         raise measure.MeasurementError(f"CAL_DONE at {done * 1e9:.1f} ns, after the kick window opens")
     kick = measure.largest_deviation(time, if_diff, lo_period, QUIET_S[0], round((QUIET_S[1] - QUIET_S[0]) * LO_HZ))
