@@ -20,7 +20,7 @@ VRST NRST 0 pwl(0 0 40n 0 40.2n {vdd})
 VEN NEN 0 pwl(0 0 100n 0 100.2n {vdd})
 RRST NRST RST_N 100
 REN NEN CAL_EN 100
-XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
+XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE_LOW cal_sar_logic
 
 * At the default reltol and a 5 ps step the step collapsed to 1e-23 s on a clock edge once the comparator
 * regenerated next to the logic bridges, so this deck runs at reltol=1e-4. KLU solves the same

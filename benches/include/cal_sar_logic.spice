@@ -1,14 +1,15 @@
-.subckt cal_sar_logic VDD VSS CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt cal_sar_logic VDD VSS CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE_LOW
 
 * INPUT BRIDGES
 * in_low = in_high puts one threshold at mid-supply and never reports an unknown level
-AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CAL_EN VSS) %vd(CMP VSS)] [DCLK DRST_N DCAL_EN DCMP] cal_sar_in
+AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CAL_EN VSS) %vd(CMP VSS) %vd(MODE_LOW VSS)] [DCLK DRST_N DCAL_EN DCMP DMODE_LOW]
++ cal_sar_in
 .model cal_sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * LOGIC
-* d_cosim orders each vector MSB first, so din = {CLK, RST_N, CAL_EN, CMP} and dout = {CMP_EN, CAL_DONE, TRIM[6:0]}
+* d_cosim orders each vector MSB first, so din = {MODE_LOW, CLK, RST_N, CAL_EN, CMP} and dout = {CMP_EN, CAL_DONE, TRIM[6:0]}
 * The deck defines the model cal_sar_sim, because $ROOT is filled in only in the deck itself.
-ASAR [DCLK DRST_N DCAL_EN DCMP] [DCMP_EN DCAL_DONE DTRIM6 DTRIM5 DTRIM4 DTRIM3 DTRIM2 DTRIM1 DTRIM0] cal_sar_sim
+ASAR [DMODE_LOW DCLK DRST_N DCAL_EN DCMP] [DCMP_EN DCAL_DONE DTRIM6 DTRIM5 DTRIM4 DTRIM3 DTRIM2 DTRIM1 DTRIM0] cal_sar_sim
 
 * OUTPUT BRIDGES
 AOUT [DCMP_EN DCAL_DONE DTRIM6 DTRIM5 DTRIM4 DTRIM3 DTRIM2 DTRIM1 DTRIM0]
