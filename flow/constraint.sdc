@@ -21,8 +21,10 @@ set_input_delay -clock CLK -min 0.5 [get_ports CMP]
 
 # CAL_EN and RST_N are taken as launched by a host register on the rising edge. RST_N asserts
 # asynchronously, and its release is timed by the recovery and removal checks of the registers.
-set_input_delay -clock CLK -max 15 [get_ports {CAL_EN RST_N}]
-set_input_delay -clock CLK -min 0.5 [get_ports {CAL_EN RST_N}]
+# MODE_LOW is asynchronous and only feeds the first synchroniser stage, but it carries the same delays
+# so that its path is timed rather than reported as unconstrained.
+set_input_delay -clock CLK -max 15 [get_ports {CAL_EN RST_N MODE_LOW}]
+set_input_delay -clock CLK -min 0.5 [get_ports {CAL_EN RST_N MODE_LOW}]
 
 # OUTPUTS
 # TRIM moves on the falling edge. The DAC, the IF node and the comparator's RC filter must settle to
