@@ -8,6 +8,7 @@ module reset_tb;
   logic       RST_N = 1'b1;
   logic       CAL_EN = 1'b0;
   logic       CMP = 1'b0;
+  logic       MODE_LOW = 1'b1;
   logic [6:0] TRIM;
   logic       CAL_DONE;
   logic       CMP_EN;
@@ -56,28 +57,42 @@ module reset_tb;
     #5 RST_N = 1'b0;
     #10 armed = 1'b1;
     sample("in reset");
-    sample_clocks(3, "in reset, CLK running");
+    sample_clocks(2, "in reset, CLK running, MODE_LOW high");
+    MODE_LOW = 1'b0;
+    sample_clocks(2, "in reset, MODE_LOW low");
+    MODE_LOW = 1'b1;
+    sample_clocks(1, "in reset, MODE_LOW high again");
 
     @(posedge CLK);
     #5 RST_N = 1'b1;
-    sample_clocks(3, "idle after reset");
+    sample_clocks(4, "idle after reset, MODE_LOW high");
+    MODE_LOW = 1'b0;
+    sample_clocks(4, "idle, MODE_LOW low");
 
+    // MODE_LOW moved during the search and again with the code final, so it restarts twice
     @(posedge CLK);
     #5 CAL_EN = 1'b1;
-    sample_clocks(12, "during and after a search");
+    sample_clocks(4, "during a search");
+    MODE_LOW = 1'b1;
+    sample_clocks(14, "during and after a search restarted by MODE_LOW");
+    MODE_LOW = 1'b0;
+    sample_clocks(14, "during and after a restart with the code final");
 
     @(posedge CLK);
     #5 CAL_EN = 1'b0;
     repeat (3) @(negedge CLK);
     #7 RST_N = 1'b0;
     #10 sample("reset after CAL_DONE");
+    MODE_LOW = 1'b1;
     @(posedge CLK);
     #5 RST_N = 1'b1;
     #5 CAL_EN = 1'b1;
     repeat (3) @(negedge CLK);
     #7 RST_N = 1'b0;
     #10 sample("reset during a search");
-    sample_clocks(2, "in reset again");
+    sample_clocks(2, "in reset again, MODE_LOW high");
+    MODE_LOW = 1'b0;
+    sample_clocks(2, "in reset again, MODE_LOW low");
 
     $display("reset_tb: %0d unknown output bits in %0d samples", unknowns, checks);
     $finish;
