@@ -5,6 +5,9 @@ Calibration SAR logic alone in d_cosim, closing a behavioural IF offset loop
 
 .param offset_mv=23
 .param lsb_mv=0.95
+.param offset_low_mv=-41  ; offset and step once MODE_LOW is high
+.param lsb_low_mv=1.6
+.param mode_at=2u
 
 VDD VDD 0 {vdd}
 
@@ -14,20 +17,24 @@ RCLK NCLK CLK 50
 CCLK CLK 0 0.5p
 VRST RST_N 0 PWL(0 0 40n 0 40.2n {vdd})
 VEN CAL_EN 0 PWL(0 0 111n 0 111.2n {vdd})
+VMODE MODE_LOW 0 PWL(0 0 {mode_at} 0 {mode_at+2e-10} {vdd})
 
-XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cal_sar_logic
+XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE_LOW cal_sar_logic
 
 * OFFSET LOOP
 * A positive code raises IFP, which is what the DAC does with TRIM6 low.
 BMAG MAG 0 V = 32*u(v(TRIM5)-{vdd/2}) + 16*u(v(TRIM4)-{vdd/2}) + 8*u(v(TRIM3)-{vdd/2})
 + + 4*u(v(TRIM2)-{vdd/2}) + 2*u(v(TRIM1)-{vdd/2}) + u(v(TRIM0)-{vdd/2})
 BCODE CODE 0 V = (1 - 2*u(v(TRIM6)-{vdd/2}))*v(MAG)
-BIF IFRAW 0 V = {offset_mv*1m} + {lsb_mv*1m}*v(CODE)
+BLOW LOW 0 V = u(v(MODE_LOW)-{vdd/2})
+BIF IFRAW 0 V = (1 - v(LOW))*({offset_mv*1m} + {lsb_mv*1m}*v(CODE))
++ + v(LOW)*({offset_low_mv*1m} + {lsb_low_mv*1m}*v(CODE))
 RIF IFRAW IFDIFF 1k
 CIF IFDIFF 0 4p
 * The search stops with a residual of the original sign, so it can end one LSB
 * short of the nearest code. Beyond the range the code must stop at full scale.
-BIDEAL IDEAL 0 V = {max(min(-floor(offset_mv/lsb_mv + 0.5), 63), -63)}
+BIDEAL IDEAL 0 V = (1 - v(LOW))*{max(min(-floor(offset_mv/lsb_mv + 0.5), 63), -63)}
++ + v(LOW)*{max(min(-floor(offset_low_mv/lsb_low_mv + 0.5), 63), -63)}
 
 * COMPARATOR
 * Fires on the rising edge while CMP_EN is high and holds its decision, as the SR latch does.
@@ -43,22 +50,26 @@ ALATCH DSIGN DFIRE NULL NULL DCMP NULL decision_latch
 ACMP [DCMP DFIRE] [CMP FIRE] decision_out
 .model decision_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-.tran 100p 700n
+.tran 100p 1050n
 
 .control
 set num_threads=1
 set failures=0
 
 * RUNS
-* two offsets inside the range, then one beyond it on either side (about 95 LSB)
-set labels = ( pos neg over_pos over_neg )
-set offsets = ( 23 -17 90 -90 )
+* two offsets inside the range, then one beyond it on either side (about 95 LSB), then a
+* search in the high mode that MODE_LOW restarts after CAL_DONE, 10 ns after a rising edge
+set labels = ( pos neg over_pos over_neg mode )
+set offsets = ( 23 -17 90 -90 23 )
+set mode_times = ( 2u 2u 2u 2u 520n )
+set restarts = ( 0 0 0 0 1 )
 set done_worst = 0
 set error_worst = 0
 set fires_worst = 0
-foreach k 1 2 3 4
+foreach k 1 2 3 4 5
   set label = $labels[$k]
   alterparam offset_mv = $offsets[$k]
+  alterparam mode_at = $mode_times[$k]
   reset
   run
   let half = vdd[0]/2
@@ -75,9 +86,9 @@ foreach k 1 2 3 4
   meas tran t_done when v(CAL_DONE)=$&half rise=1 > /dev/null
   meas tran t_enable_on when v(CMP_EN)=$&half rise=1 > /dev/null
   meas tran t_enable_off when v(CMP_EN)=$&half fall=1 > /dev/null
-  meas tran code_end find v(CODE) at=690n > /dev/null
-  meas tran ideal_end find v(IDEAL) at=690n > /dev/null
-  meas tran enable_end find v(CMP_EN) at=690n > /dev/null
+  meas tran code_end find v(CODE) at=1040n > /dev/null
+  meas tran ideal_end find v(IDEAL) at=1040n > /dev/null
+  meas tran enable_end find v(CMP_EN) at=1040n > /dev/null
   if t_done < 0 | t_enable < 0 | t_enable_on < 0 | t_enable_off < 0 | code_end > 100 | ideal_end > 100 | enable_end > 100 | offset_start < -100
     set failures=1
   end
@@ -88,9 +99,30 @@ foreach k 1 2 3 4
   let fired = v(FIRE) gt half
   let last = length(fired) - 1
   let rises = (fired[1,last] - fired[0,last-1]) gt 0.5
-  let fire_count = mean(rises)*length(rises)
+  let fire_count = floor(mean(rises)*length(rises) + 0.5)
   let late = (abs(t_enable_off - t_done) gt 1n) + (t_enable_on lt t_enable) + (enable_end gt half)
   let fires_wrong = abs(fire_count - 7) + late
+
+  * MODE RESTART
+  * The restart must clear CAL_DONE and raise CMP_EN on one edge, two to three clocks after the
+  * pin moves, and the new search must take seven more clocks and seven more decisions.
+  if $restarts[$k] > 0
+    let t_mode = -1
+    let t_undone = -1
+    let t_again = -1
+    let t_enable_again = -1
+    meas tran t_mode when v(MODE_LOW)=$&half rise=1 > /dev/null
+    meas tran t_undone when v(CAL_DONE)=$&half fall=1 > /dev/null
+    meas tran t_again when v(CAL_DONE)=$&half rise=2 > /dev/null
+    meas tran t_enable_again when v(CMP_EN)=$&half rise=2 > /dev/null
+    if t_mode < 0 | t_undone < 0 | t_again < 0 | t_enable_again < 0
+      set failures=1
+    end
+    let restart_late = (t_undone - t_mode lt 100n) + (t_undone - t_mode gt 150n) + (abs(t_again - t_undone - 350n) gt 1n)
+    let fires_wrong = abs(fire_count - 14) + late + restart_late + (abs(t_enable_again - t_undone) gt 1n)
+    let restart_ns = (t_undone - t_mode)*1e9
+    let search_ns = (t_again - t_undone)*1e9
+  end
 
   let done_ns = (t_done - t_enable)*1e9
   let error = code_end - ideal_end
@@ -115,6 +147,8 @@ end
 echo "cal_done_ns = $done_worst"
 echo "code_error_lsb = $error_worst"
 echo "fires_wrong = $fires_worst"
+echo "mode_restart_ns = $&restart_ns"
+echo "mode_search_ns = $&search_ns"
 quit
 .endc
 
