@@ -180,17 +180,41 @@ transistor LO sweep bench at 20 MHz IF (runs/lo_sweep_tt.txt).
 
 ## Calibration logic
 
+MODE_LOW moves the analog blocks to the low-current mode at once, and the trim DAC's step with
+them, so the trim code must be searched again in the new mode. cal_sar reads the pin through two
+flip-flops on the falling CLK edge and a stored mode, all cleared by RST_N, and sees a change on the
+third falling edge after the pin moves, or on the fourth when the pin moves at a falling edge.
+
+| state when MODE_LOW moves | what cal_sar does on the edge that sees it |
+|---|---|
+| reset (RST_N low) | nothing |
+| IDLE, before CAL_EN | the stored mode follows the pin, and no search starts |
+| searching | the search restarts with TRIM at zero and CMP_EN high, sign bit first |
+| CAL_DONE high | CAL_DONE falls, and the search restarts as above |
+
+A restarted search takes the same eight falling edges as a first one, counting the restart edge,
+so with CLK running at 20 MHz the code is final for the new mode 450 to 550 ns after the pin moves,
+and no action from the host is needed. CAL_DONE keeps its old level until the restart edge, so it
+should be read no sooner than four clocks after the pin moves. The pin should be held at each level
+for at least one clock, because a pulse that spans no falling edge moves the analog blocks without
+being seen by cal_sar. With MODE_LOW high when RST_N rises, the stored mode takes its level on the
+third falling edge after RST_N, and a calibration started before that edge is restarted once and
+ends one or two clocks later.
+
 cal_sar is synthesised and routed by the stock OpenROAD flow on sky130hd at 20 MHz. Slack is read
 one Liberty corner at a time with a 5% derate, and its self-checking testbench and reset test run
 on the RTL and on the routed netlist with the kit's cell models (runs/logic.txt, runs/flow.txt).
+The testbench sweeps the offset in both modes and moves MODE_LOW in reset, in IDLE, on each falling
+edge of a search, after CAL_DONE and back and forth within one clock, and the reset test drives
+MODE_LOW at both levels.
 
 | parameter | value | limit |
 |---|---|---|
-| cells, area (fillers and taps left out) | 112, 1191.1 um2 on a 60 by 60 um die | |
-| setup slack, worse of ss -40 C 1.60 V and ff -40 C 1.95 V | 2.39 ns | at least 0 |
-| hold slack, worse of the two | 0.212 ns | at least 0 |
+| cells, area (fillers and taps left out) | 143, 1453.9 um2 on a 60 by 60 um die | |
+| setup slack, worse of ss -40 C 1.60 V and ff -40 C 1.95 V | 2.373 ns | at least 0 |
+| hold slack, worse of the two | 0.204 ns | at least 0 |
 | routing, DRC and electrical violations | 0 | 0 |
-| testbench failures, RTL and routed netlist | 0 in 1323 calibrations each | 0 |
+| testbench failures, RTL and routed netlist | 0 in 2599 calibrations each | 0 |
 | unknown or floating outputs after RST_N | 0 | 0 |
 
 The kit has no fast library above 1.95 V, so hold at 1.98 V is not timed.
