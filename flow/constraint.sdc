@@ -19,10 +19,8 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock CLK -max 15 [get_ports CMP]
 set_input_delay -clock CLK -min 0.5 [get_ports CMP]
 
-# CAL_EN and RST_N are taken as launched by a host register on the rising edge. RST_N asserts
+# CAL_EN, MODE_LOW and RST_N are taken as launched by a host register on the rising edge. RST_N asserts
 # asynchronously, and its release is timed by the recovery and removal checks of the registers.
-# MODE_LOW is asynchronous and only feeds the first synchroniser stage, but it carries the same delays
-# so that its path is timed rather than reported as unconstrained.
 set_input_delay -clock CLK -max 15 [get_ports {CAL_EN RST_N MODE_LOW}]
 set_input_delay -clock CLK -min 0.5 [get_ports {CAL_EN RST_N MODE_LOW}]
 

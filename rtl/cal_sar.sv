@@ -5,7 +5,7 @@ module cal_sar (
     input  logic       RST_N,
     input  logic       CAL_EN,
     input  logic       CMP,
-    input  logic       MODE_LOW,  // gain mode pin, asynchronous to CLK
+    input  logic       MODE_LOW,  // gain mode, sampled on the falling edge like CAL_EN
     output logic [6:0] TRIM,
     output logic       CAL_DONE,
     output logic       CMP_EN     // comparator clock enable, changes only while CLK is low
@@ -21,27 +21,19 @@ module cal_sar (
   state_t     state;
   logic [5:0] probe;  // magnitude bit under test, one-hot
   logic       same_sign;
-  logic [1:0] mode_sync;
   logic       mode_stored;
   logic       mode_changed;
 
   // The offset has not been crossed while the comparator still agrees with the sign bit.
   assign same_sign = (CMP == TRIM[6]);
 
-  // MODE SYNCHRONISER
-  // The change is taken between the second stage and the stored mode, never from the first stage,
-  // so that a level still settling after a metastable sample cannot reach the state register.
+  // STORED MODE
   always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
-      mode_sync   <= 2'b00;
-      mode_stored <= 1'b0;
-    end else begin
-      mode_sync   <= {mode_sync[0], MODE_LOW};
-      mode_stored <= mode_sync[1];
-    end
+    if (!RST_N) mode_stored <= 1'b0;
+    else mode_stored <= MODE_LOW;
   end
 
-  assign mode_changed = (mode_sync[1] != mode_stored);
+  assign mode_changed = (MODE_LOW != mode_stored);
 
   // SEARCH STEPS
   // Every update is taken on the falling edge, so the DAC and the comparator
