@@ -62,10 +62,8 @@ module cal_sar_tb;
   endfunction
 
   // REFERENCE MONITOR
-  // Each falling edge is checked against a model of the search and of the mode synchroniser,
-  // with two stages and the stored mode, all cleared by RST_N.
-  logic       mode_first = 1'b0;
-  logic       mode_second = 1'b0;
+  // Each falling edge is checked against a model of the search and of the stored mode, which
+  // RST_N clears and every falling edge loads from MODE_LOW.
   logic       mode_seen = 1'b0;
   bit         started = 1'b0;       // a search has started since reset
   int         search_edge = 0;      // falling edges of the present search, its start or restart edge being 1
@@ -78,8 +76,6 @@ module cal_sar_tb;
   bit         reset_since_edge = 1'b0;
 
   task automatic clear_reference();
-    mode_first = 1'b0;
-    mode_second = 1'b0;
     mode_seen = 1'b0;
     started = 1'b0;
     search_edge = 0;
@@ -96,11 +92,9 @@ module cal_sar_tb;
     if (RST_N !== 1'b1) begin
       clear_reference();
     end else begin
-      restart = started && mode_second !== mode_seen;
+      restart = started && MODE_LOW !== mode_seen;
       start = !started && CAL_EN === 1'b1;
-      mode_seen = mode_second;
-      mode_second = mode_first;
-      mode_first = MODE_LOW;
+      mode_seen = MODE_LOW;
       if (restart) begin
         restarts++;
         restart_time = $realtime;
@@ -255,11 +249,10 @@ module cal_sar_tb;
   endtask
 
   // MODE CHANGES
-  // Reset with MODE_LOW already at its level, then three idle edges, after which the stored mode has followed it
+  // Reset with MODE_LOW already at its level
   task automatic reset_in_mode(input logic mode);
     MODE_LOW = mode;
     reset_pulse();
-    repeat (3) @(negedge CLK);
   endtask
 
   // CAL_EN is raised in the high phase, and the next falling edge starts the search.
@@ -296,7 +289,7 @@ module cal_sar_tb;
 
   // Follows at least four falling edges, and on until the search has ended and held its code for two
   // edges, then checks the restarts since first_restart and the code against the reference for the
-  // mode at the end. The last restart must come on the third falling edge after the pin last moved.
+  // mode at the end. The last restart must come on the first falling edge after the pin last moved.
   task automatic finish_search(input string label, input int first_restart, input int expected_restarts, input realtime moved);
     int         clocks;
     logic [6:0] expected;
@@ -311,7 +304,7 @@ module cal_sar_tb;
     check(restarts - first_restart == expected_restarts,
           $sformatf("%s: %0d restarts, expected %0d", label, restarts - first_restart, expected_restarts));
     if (expected_restarts > 0)
-      check(restart_time - moved > 2 * PERIOD_NS && restart_time - moved < 3 * PERIOD_NS,
+      check(restart_time > moved && restart_time - moved < PERIOD_NS,
             $sformatf("%s: restart %.1f ns after MODE_LOW moved", label, restart_time - moved));
     check(TRIM === expected && CAL_DONE === 1'b1 && CMP_EN === 1'b0,
           $sformatf("%s: TRIM %b CAL_DONE %b CMP_EN %b, expected %b 1 0", label, TRIM, CAL_DONE, CMP_EN, expected));
@@ -333,9 +326,9 @@ module cal_sar_tb;
     reset_in_mode(from_mode);
     first_restart = restarts;
 
-    // The pin is first sampled on edge restart_edge - 2, counted as the start edge is.
-    for (int edge_index = -2; edge_index <= restart_edge - 2 || edge_index <= 2; edge_index++) begin
-      if (low_phase && edge_index == restart_edge - 2) begin
+    // Edges are counted as the start edge is, and edge 0 is an idle edge.
+    for (int edge_index = 0; edge_index <= restart_edge || edge_index <= 2; edge_index++) begin
+      if (low_phase && edge_index == restart_edge) begin
         #(CHANGE_NS) MODE_LOW = !from_mode;
         moved = $realtime;
       end
@@ -343,7 +336,7 @@ module cal_sar_tb;
       #5;
       if (edge_index == 1) CAL_EN = 1'b1;
       if (edge_index == 2 && from_mode) CAL_EN = 1'b0;
-      if (!low_phase && edge_index == restart_edge - 2) begin
+      if (!low_phase && edge_index == restart_edge) begin
         MODE_LOW = !from_mode;
         moved = $realtime;
       end
@@ -474,8 +467,8 @@ module cal_sar_tb;
     calibrate(19.4, -1.2, 1'b0, 1'b0);
     check(restarts == first_restart, "a restart after MODE_LOW moved before any CAL_EN");
 
-    // MODE_LOW moved while RST_N is low, then left high: nothing starts, and after three edges a
-    // search runs in the low mode with no restart
+    // MODE_LOW moved while RST_N is low, then left high: nothing starts, and after three idle edges
+    // a search runs in the low mode with no restart
     @(posedge CLK);
     CAL_EN = 1'b0;
     #5 RST_N = 1'b0;
@@ -497,17 +490,29 @@ module cal_sar_tb;
     calibrate(-28.8, 0.3, 1'b0, 1'b0);
     check(restarts == first_restart, "a restart after reset with MODE_LOW high");
 
-    // CAL_EN already high when RST_N rises with MODE_LOW high: the stored mode follows on the
-    // third edge and restarts the search once
-    @(posedge CLK);
-    #5 RST_N = 1'b0;
-    @(posedge CLK);
-    CAL_EN = 1'b1;
-    #5 RST_N = 1'b1;
-    moved = $realtime;
-    first_restart = restarts;
-    finish_search("CAL_EN high as RST_N rises with MODE_LOW high", first_restart, 1, moved);
-    CAL_EN = 1'b0;
+    // A search started on each of the first four falling edges after reset, in either mode, with no
+    // restart. For the first edge CAL_EN is already high when RST_N rises.
+    offset_mv = '{14.6, -52.7};
+    comparator_mv = 0.8;
+    for (int mode = 1; mode >= 0; mode--) begin
+      for (int start_edge = 1; start_edge <= 4; start_edge++) begin
+        @(posedge CLK);
+        CAL_EN = 1'b0;
+        MODE_LOW = mode[0];
+        #5 RST_N = 1'b0;
+        @(posedge CLK);
+        if (start_edge == 1) CAL_EN = 1'b1;
+        #5 RST_N = 1'b1;
+        if (start_edge > 1) begin
+          repeat (start_edge - 1) @(posedge CLK);
+          #5 CAL_EN = 1'b1;
+        end
+        first_restart = restarts;
+        finish_search($sformatf("CAL_EN first sampled on edge %0d after reset, %s mode", start_edge, low_or_high(mode[0])),
+                      first_restart, 0, moved);
+        CAL_EN = 1'b0;
+      end
+    end
 
     // MODE_LOW moved with the code final, high to low in the high phase, back in the low phase
     reset_in_mode(1'b0);
