@@ -57,16 +57,17 @@ set num_threads=1
 set failures=0
 
 * RUNS
-* two offsets inside the range, then one beyond it on either side (about 95 LSB), then a
-* search in the high mode that MODE_LOW restarts after CAL_DONE, 10 ns after a rising edge
-set labels = ( pos neg over_pos over_neg mode )
-set offsets = ( 23 -17 90 -90 23 )
-set mode_times = ( 2u 2u 2u 2u 520n )
-set restarts = ( 0 0 0 0 1 )
+* two offsets inside the range, then one beyond it on either side (about 95 LSB), then a search
+* with MODE_LOW high from the start, which must not restart, and a search in the high mode that
+* MODE_LOW restarts after CAL_DONE, 10 ns after a rising edge
+set labels = ( pos neg over_pos over_neg low mode )
+set offsets = ( 23 -17 90 -90 23 23 )
+set mode_times = ( 2u 2u 2u 2u 1n 520n )
+set restarts = ( 0 0 0 0 0 1 )
 set done_worst = 0
 set error_worst = 0
 set fires_worst = 0
-foreach k 1 2 3 4 5
+foreach k 1 2 3 4 5 6
   set label = $labels[$k]
   alterparam offset_mv = $offsets[$k]
   alterparam mode_at = $mode_times[$k]
@@ -104,8 +105,8 @@ foreach k 1 2 3 4 5
   let fires_wrong = abs(fire_count - 7) + late
 
   * MODE RESTART
-  * The restart must clear CAL_DONE and raise CMP_EN on one edge, two to three clocks after the
-  * pin moves, and the new search must take seven more clocks and seven more decisions.
+  * The restart must clear CAL_DONE and raise CMP_EN on the first falling edge after the pin moves,
+  * and the new search must take seven more clocks and seven more decisions.
   if $restarts[$k] > 0
     let t_mode = -1
     let t_undone = -1
@@ -118,7 +119,7 @@ foreach k 1 2 3 4 5
     if t_mode < 0 | t_undone < 0 | t_again < 0 | t_enable_again < 0
       set failures=1
     end
-    let restart_late = (t_undone - t_mode lt 100n) + (t_undone - t_mode gt 150n) + (abs(t_again - t_undone - 350n) gt 1n)
+    let restart_late = (t_undone - t_mode lt 0) + (t_undone - t_mode gt 50n) + (abs(t_again - t_undone - 350n) gt 1n)
     let fires_wrong = abs(fire_count - 14) + late + restart_late + (abs(t_enable_again - t_undone) gt 1n)
     let restart_ns = (t_undone - t_mode)*1e9
     let search_ns = (t_again - t_undone)*1e9
