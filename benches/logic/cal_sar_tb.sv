@@ -18,6 +18,7 @@ module cal_sar_tb;
   logic [6:0] TRIM;
   logic       CAL_DONE;
   logic       CMP_EN;
+  bit         clock_stopped = 1'b0;  // CLK holds its level while set
 
   real lsb_mv[2] = '{0.86, 1.6};     // trim DAC step at the IF in the high and the low mode
   real offset_mv[2] = '{0.0, 0.0};  // imposed IF offset in each mode, IFP minus IFN
@@ -32,7 +33,7 @@ module cal_sar_tb;
 
   cal_sar dut (.*);
 
-  always #(PERIOD_NS / 2) CLK = ~CLK;
+  always #(PERIOD_NS / 2) if (!clock_stopped) CLK = ~CLK;
 
   // OFFSET LOOP MODEL
   // A set sign bit steers the DAC current so that it pulls a positive offset down. The analog
@@ -526,6 +527,23 @@ module cal_sar_tb;
     move_mode(1'b0, 1'b1, moved);
     finish_search("low to high with the code final", first_restart, 1, moved);
     CAL_EN = 1'b0;
+
+    // CLK stopped after CAL_DONE, high and then low, and MODE_LOW moved while it is stopped. The code
+    // and CAL_DONE hold until the first falling edge once CLK runs again, which restarts the search.
+    for (int stop_level = 1; stop_level >= 0; stop_level--) begin
+      held = TRIM;
+      if (stop_level) @(posedge CLK);
+      else @(negedge CLK);
+      clock_stopped = 1'b1;
+      first_restart = restarts;
+      #107 MODE_LOW = ~MODE_LOW;
+      #200 check(TRIM === held && CAL_DONE === 1'b1 && CMP_EN === 1'b0 && restarts == first_restart,
+                 $sformatf("MODE_LOW moved with CLK stopped %s: TRIM %b CAL_DONE %b CMP_EN %b, expected %b 1 0",
+                           stop_level ? "high" : "low", TRIM, CAL_DONE, CMP_EN, held));
+      clock_stopped = 1'b0;
+      moved = $realtime;
+      finish_search($sformatf("CLK run again after it stopped %s", stop_level ? "high" : "low"), first_restart, 1, moved);
+    end
 
     // MODE_LOW moved during a search, seen on each of its edges and on the two after CAL_DONE
     for (int restart_edge = 1; restart_edge <= SEARCH_EDGES + 2; restart_edge++)
