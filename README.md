@@ -52,14 +52,16 @@ series with the drains (about 4 ohm per gm device and up to 9 ohm per switch) ar
 | CLK | input | 20 MHz calibration clock |
 | RST_N | input, logic | asynchronous reset, clears the code to zero and CAL_DONE low |
 | CAL_EN | input, logic | a rising level, sampled on the falling CLK edge, starts one calibration |
+| MODE_LOW | input, logic | high for the low-current gain mode, sampled on the falling CLK edge as CAL_EN is. A change once a calibration has started restarts it |
 | CAL_DONE | output, logic | high when the code is final |
 | IFP, IFN | output | DC-coupled IF, 1 pF load per side |
 | CMP, CMP_EN, TRIM[6:0] | internal | comparator decision to cal_sar, the comparator clock enable from cal_sar, and the trim code (TRIM[6] sign) to trim_dac |
 
 The comparator fires on the rising CLK edge, and cal_sar moves the code on the falling edge. One
 start cycle and seven decisions take eight clocks. The code is held after CAL_DONE whatever
-CAL_EN does. CMP_EN is set when the search starts and cleared with CAL_DONE, so the comparator
-stays in precharge once the code is final, whatever CLK does.
+CAL_EN does, until RST_N falls or MODE_LOW changes. CMP_EN is set when the search starts and
+cleared with CAL_DONE, so the comparator stays in precharge once the code is final, whatever CLK
+does.
 
 ## Results
 
@@ -137,62 +139,74 @@ minutes on the extracted core).
 
 MODE_LOW selects the low-current gain mode. The analog blocks follow the pin at once, and the trim
 DAC's step moves from about 0.86 mV to about 1.6 mV, so a code found in one mode is wrong in the
-other. cal_sar reads the pin through two flip-flops on the falling CLK edge and keeps a stored mode
-beside them, all three cleared by RST_N. On every falling edge the second stage is compared with
-the stored mode, which then takes its value. A difference seen in IDLE only updates the stored
-mode, so nothing starts before CAL_EN. Once a search has started, during the search or with
-CAL_DONE high, a difference restarts it on that edge as CAL_EN starts it: TRIM goes to zero,
-CAL_DONE low and CMP_EN high, and the sign is decided next. No action from the host is needed as
-long as CLK runs.
+other. The host drives MODE_LOW from the CLK domain, as it drives CAL_EN, and cal_sar samples it on
+the falling CLK edge with the same setup and hold and no synchroniser. A stored mode, cleared by
+RST_N, takes the sampled level on every falling edge. In IDLE a difference only updates the stored
+mode, so nothing starts before CAL_EN, and a search started on any edge after reset runs in the
+mode of the pin. Once a search has started, during the search or with CAL_DONE high, the falling
+edge on which the pin differs from the stored mode restarts it as CAL_EN starts it: TRIM goes to
+zero, CAL_DONE low and CMP_EN high, and the sign is decided next.
 
 | state when MODE_LOW moves | what cal_sar does |
 |---|---|
-| reset (RST_N low) | nothing, the synchroniser and the stored mode stay cleared |
-| IDLE, before CAL_EN | the stored mode follows on the third falling edge, and nothing starts |
-| searching | the search restarts on the third falling edge |
-| CAL_DONE high | CAL_DONE falls and the search restarts on the third falling edge |
+| reset (RST_N low) | nothing, the stored mode stays cleared |
+| IDLE, before CAL_EN | the stored mode follows on the next falling edge, and nothing starts |
+| searching | the search restarts on the next falling edge |
+| CAL_DONE high, CLK running | CAL_DONE falls and the search restarts on the next falling edge |
+| CAL_DONE high, CLK stopped | nothing until CLK runs again, then as above on its first falling edge |
 
-The restart edge is the third falling edge after the pin moves (100 to 150 ns at 20 MHz), or the
-fourth when the pin moves so close to a falling edge that the first stage misses it. CAL_DONE rises
-on the eighth falling edge counting the restart edge, so the code is final for the new mode 450 to
-550 ns after the pin moved. Until the restart edge CAL_DONE keeps its old level, and the host
-should read it no sooner than four clocks after moving the pin. When the pin moves within the last
-two clocks of a search, CAL_DONE can rise with a code partly found in the old mode and falls again
-on the restart edge. A pulse on the pin that spans no falling edge is never seen by cal_sar,
-although the analog blocks follow it, and a decision taken during it can leave the code off, so the
-pin should be held for at least one clock. A pulse that spans a single falling edge restarts the
-search twice and ends in the mode that the pin returned to.
+The restart edge is the first falling edge after the pin moves, half a clock (25 ns at 20 MHz)
+after a host register launches it on the rising edge. CAL_DONE rises on the eighth falling edge
+counting the restart edge, so the code is final for the new mode 375 ns after such a launch. Until
+the restart edge CAL_DONE keeps its old level, so the host should read it no sooner than the rising
+edge after the launch. Every decision taken after the pin moves is followed by a restart edge, so
+CAL_DONE never rises on a code partly found in the old mode.
 
-Because reset clears the stored mode to the high mode, with MODE_LOW high it follows the pin on
-the third falling edge after RST_N rises. A search started by CAL_EN before that edge is restarted
-once and ends one or two clocks later than usual. The mixer and calibration decks sample CAL_EN on
-the second and the first falling edge after RST_N, so with mode_low = 1 both would see this
-restart. CAL_DONE would then rise at 535 ns in each, which puts the mixer's calibration time near
-435 ns and leaves the calibration deck, whose run ends at 520 ns, stopping with its error. Neither
-deck has been run in the low mode yet.
+The restart needs CLK. With CLK stopped after CAL_DONE, the analog blocks move with the pin while
+CAL_DONE stays high and the DAC keeps the old mode's code, until the first falling edge once CLK
+runs again. After a mode change the host must therefore keep CLK running until CAL_DONE rises
+again. The logic testbench stops CLK at either level, and no whole-circuit run stops it.
+
+A pulse on the pin that spans no falling edge is never seen by cal_sar, although the analog blocks
+follow it, and a decision taken during it can leave the code off. A host register in the CLK domain
+holds each level for at least one clock, which avoids this. A pulse that spans a single falling
+edge restarts the search twice and ends in the mode that the pin returned to.
+
+Reset clears the stored mode to the high mode, but in IDLE it only follows the pin, so a
+calibration started on the first falling edge after RST_N rises with MODE_LOW high runs once,
+with no restart. The mixer and calibration decks sample CAL_EN on the second and the first falling
+edge after RST_N, and with mode_low = 1 CAL_DONE would rise on the same edge as in the high mode.
+Neither deck has been run in the low mode yet.
 
 The figures of cal_sar come from Icarus and from the stock OpenROAD flow, not from ngspice. A
 self-checking testbench runs cal_sar against a model of the offset loop with an imposed offset and a
 DAC step for each mode (0.86 mV high and 1.6 mV low, TRIM[6] the sign), a comparator offset and a
 decision 3 ns after the rising edge. The model follows MODE_LOW at once, as the analog blocks do.
 It sweeps the offset from -80 to 80 mV in 0.37 mV steps in the high mode and from -118 to 118 mV
-in 0.59 mV steps in the low mode, at comparator offsets of 0, 1.7 and -2.3 mV. It adds 54.4, 100
-and 200 mV each way beyond the 54.2 mV full scale of the high mode, and 101.5, 150 and 250 mV
-beyond the 100.8 mV of the low mode. It also covers a reset in either phase of CLK during a search,
-CAL_EN held high, raised again and pulsed, a CAL_EN pulse that no falling edge samples, CMP_EN
-moving only while CLK is low, and CAL_DONE on the eighth falling edge.
+in 0.59 mV steps in the low mode, at comparator offsets of 0, 1.7 and -2.3 mV. Each search of the
+low-mode sweep starts on the second falling edge after a reset with MODE_LOW high. The bench adds
+54.4, 100 and 200 mV each way beyond the 54.2 mV full scale of the high mode, and 101.5, 150 and
+250 mV beyond the 100.8 mV of the low mode. It also covers a reset in either phase of CLK during a
+search, CAL_EN held high, raised again and pulsed, a CAL_EN pulse that no falling edge samples,
+CMP_EN moving only while CLK is low, and CAL_DONE on the eighth falling edge.
 
-The mode cases are listed below. Each is checked by a monitor that models the synchroniser and the
+The mode cases are listed below. Each is checked by a monitor that models the stored mode and the
 search on every falling edge. It expects TRIM at zero, CAL_DONE low and CMP_EN high on the restart
-edge, the sign and the MSB on the next, and CAL_DONE with seven decisions on the eighth. The code
-must match the reference search for the mode in which its decisions were taken, and at the end of
-each case for the mode that the pin is left in.
+edge, which is the first falling edge where the sampled pin differs from the stored mode, then the
+sign and the MSB on the next, and CAL_DONE with seven decisions on the eighth. The code must match
+the reference search for the mode in which its decisions were taken, and at the end of each case
+for the mode that the pin is left in.
 
-- MODE_LOW moved in reset, then released high, and with CAL_EN already high as RST_N rises.
+- MODE_LOW moved in reset, then released high.
+- A search started on each of the first four falling edges after reset, in either mode, with no
+  restart. For the first edge CAL_EN is already high when RST_N rises.
 - MODE_LOW moved in IDLE before any CAL_EN, in either phase and over one edge, where nothing may start.
 - A change with the code final, high to low and back.
 - A change seen on each of the eight falling edges of a search and on the two after CAL_DONE, in
-  both directions, with the pin moved in either phase of CLK.
+  both directions, with the pin moved in either phase of CLK. A change seen on the start edge
+  starts the search in the new mode with no restart.
+- CLK stopped after CAL_DONE, high and then low, with MODE_LOW moved while it is stopped, where the
+  code and CAL_DONE must hold until the first falling edge once CLK runs again.
 - Back and forth within one clock, inside the high phase and over one falling edge, during a search
   and with the code final, from either mode.
 - A reset during a search in the low mode, then a search in the high mode.
@@ -202,25 +216,27 @@ counts every unknown or floating output bit once RST_N has fallen. Both run on t
 flow's routed netlist with the kit's cell models at unit delay. The count of calibrations is the
 number of searches that reached CAL_DONE with every decision in one mode and had their code checked.
 
-The flow routes cal_sar on sky130hd at 20 MHz into 143 cells of 1453.9 um2 (fillers and well taps
-left out) on a 60 by 60 um die. MODE_LOW carries the input delays of CAL_EN in the constraints,
-although it is asynchronous, so that its path to the first stage is timed. Slack is read in
-OpenSTA from the routed database with a 5% derate, one Liberty corner at a time: ss at -40 C and
-1.60 V, and ff at -40 C and 1.95 V. Both corners use the flow's own extraction, which has one set of
-rules. The kit has no fast library above 1.95 V, so hold at the 1.98 V top of the supply range is
-not timed.
+The flow routes cal_sar on sky130hd at 20 MHz into 140 cells of 1402.6 um2 (fillers and well taps
+left out) on a 60 by 60 um die. MODE_LOW carries the input delays of CAL_EN in the constraints, and
+like CAL_EN it reaches the state registers. Slack is read in OpenSTA from the routed database with a
+5% derate, one Liberty corner at a time: ss at -40 C and 1.60 V, and ff at -40 C and 1.95 V. Both
+corners use the flow's own extraction, which has one set of rules. The kit has no fast library
+above 1.95 V, so hold at the 1.98 V top of the supply range is not timed.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| logic_bench | logic.failures, RTL and routed netlist | 0 | 0 in 2599 calibrations on each | runs/logic.txt |
-| logic_reset | logic.reset_unknowns, RTL and routed netlist | 0 | 0 in 128 and 131 samples | runs/logic.txt |
+| logic_bench | logic.failures, RTL and routed netlist | 0 | 0 in 2614 calibrations on each | runs/logic.txt |
+| logic_reset | logic.reset_unknowns, RTL and routed netlist | 0 | 0 in 126 and 131 samples | runs/logic.txt |
 | flow_violations | flow.violations: routing DRC, KLayout DRC of the GDS, antenna, slew, capacitance, fanout and unconstrained paths | 0 | 0 | runs/flow.txt |
-| flow_setup_slack | flow.setup_slack_ns, worse of the two corners | at least 0 ns | 2.373, slow, TRIM[6] to its output budget | runs/flow.txt |
-| flow_hold_slack | flow.hold_slack_ns, worse of the two corners | at least 0 ns | 0.204, fast, between registers | runs/flow.txt |
+| flow_setup_slack | flow.setup_slack_ns, worse of the two corners | at least 0 ns | 2.393, slow, TRIM[6] to its output budget | runs/flow.txt |
+| flow_hold_slack | flow.hold_slack_ns, worse of the two corners | at least 0 ns | 0.190, fast, between registers | runs/flow.txt |
 
-The logic bench took 95 s and the flow bench 85 s, each with one flow run on two cores. The block
-bench of cal_sar in d_cosim adds a run in which MODE_LOW rises after CAL_DONE. The restart comes
-115.2 ns after the pin and the new search takes 350 ns at every corner (runs/block_cal_sar_cosim_*.txt).
+The logic bench took 70 s and the flow bench 83 s, each with one flow run on two cores and each
+beside another run of the logic bench. The block bench of cal_sar in d_cosim has a run with MODE_LOW
+high from the start, in which CAL_EN is sampled on the second falling edge after reset and the
+comparator fires seven times, and a run in which MODE_LOW rises after CAL_DONE, 10 ns after a rising
+edge. The restart comes 15.2 ns after the pin, on the next falling edge, and the new search takes
+350 ns at every corner (runs/block_cal_sar_cosim_*.txt).
 
 ## Using it
 

@@ -36,6 +36,7 @@ CAL_EN and is then held.
 | CLK | digital input | calibration clock, 20 MHz |
 | RST_N | digital input | asynchronous reset, active low, which clears the trim code to zero and CAL_DONE low |
 | CAL_EN | digital input | a high level, sampled on a falling CLK edge, starts one calibration |
+| MODE_LOW | digital input | high for the low-current gain mode, sampled on the falling CLK edge with the setup and hold of CAL_EN. The analog blocks follow it at once. A change once a calibration has started restarts it on the first falling edge that samples the new level, so CLK must run until CAL_DONE rises again |
 | CAL_DONE | digital output | high when the trim code is final |
 | IFP, IFN | analog output | DC-coupled differential IF |
 
@@ -181,40 +182,45 @@ transistor LO sweep bench at 20 MHz IF (runs/lo_sweep_tt.txt).
 ## Calibration logic
 
 MODE_LOW moves the analog blocks to the low-current mode at once, and the trim DAC's step with
-them, so the trim code must be searched again in the new mode. cal_sar reads the pin through two
-flip-flops on the falling CLK edge and a stored mode, all cleared by RST_N, and sees a change on the
-third falling edge after the pin moves, or on the fourth when the pin moves at a falling edge.
+them, so the trim code must be searched again in the new mode. The host drives MODE_LOW from the
+CLK domain as it drives CAL_EN, and cal_sar samples it on the falling CLK edge with the same setup
+and hold and no synchroniser. A stored mode, cleared by RST_N, takes the sampled level on every
+falling edge, and cal_sar acts on the first falling edge where the pin differs from it.
 
-| state when MODE_LOW moves | what cal_sar does on the edge that sees it |
+| state when MODE_LOW moves | what cal_sar does on the next falling edge |
 |---|---|
 | reset (RST_N low) | nothing |
 | IDLE, before CAL_EN | the stored mode follows the pin, and no search starts |
 | searching | the search restarts with TRIM at zero and CMP_EN high, sign bit first |
 | CAL_DONE high | CAL_DONE falls, and the search restarts as above |
 
-A restarted search takes the same eight falling edges as a first one, counting the restart edge,
-so with CLK running at 20 MHz the code is final for the new mode 450 to 550 ns after the pin moves,
-and no action from the host is needed. CAL_DONE keeps its old level until the restart edge, so it
-should be read no sooner than four clocks after the pin moves. The pin should be held at each level
-for at least one clock, because a pulse that spans no falling edge moves the analog blocks without
-being seen by cal_sar. With MODE_LOW high when RST_N rises, the stored mode takes its level on the
-third falling edge after RST_N, and a calibration started before that edge is restarted once and
-ends one or two clocks later.
+A restarted search takes the same eight falling edges as a first one, counting the restart edge.
+With the pin launched by a host register on the rising CLK edge at 20 MHz, the restart edge comes
+25 ns later and the code is final for the new mode 375 ns after the launch. CAL_DONE keeps its old
+level until the restart edge, so it should be read no sooner than the rising edge after the launch.
+The restart needs CLK running, as the start-up procedure describes. A pulse on the pin that spans
+no falling edge moves the analog blocks without being seen by cal_sar, so the pin must be held at
+each level for at least one clock. Because a difference in IDLE only updates the stored mode, a
+calibration started on any falling edge after RST_N rises, with MODE_LOW at either level, runs
+once and restarts only if the pin moves after it has started.
 
 cal_sar is synthesised and routed by the stock OpenROAD flow on sky130hd at 20 MHz. Slack is read
-one Liberty corner at a time with a 5% derate, and its self-checking testbench and reset test run
-on the RTL and on the routed netlist with the kit's cell models (runs/logic.txt, runs/flow.txt).
-The testbench sweeps the offset in both modes and moves MODE_LOW in reset, in IDLE, on each falling
-edge of a search, after CAL_DONE and back and forth within one clock, and the reset test drives
-MODE_LOW at both levels.
+one Liberty corner at a time with a 5% derate, and its self-checking testbench and reset test run on
+the RTL and on the routed netlist with the kit's cell models (runs/logic.txt, runs/flow.txt). The
+testbench sweeps the offset in both modes, starts a search on each of the first four falling edges
+after reset in either mode, and moves MODE_LOW in reset, in IDLE, on each falling edge of a search,
+after CAL_DONE with CLK running and stopped, and back and forth within one clock. The reset test
+drives MODE_LOW at both levels. In the d_cosim block bench the restart comes 15.2 ns after the pin
+at every corner, on the first falling edge, and the new search takes 350 ns
+(runs/block_cal_sar_cosim_*.txt).
 
 | parameter | value | limit |
 |---|---|---|
-| cells, area (fillers and taps left out) | 143, 1453.9 um2 on a 60 by 60 um die | |
-| setup slack, worse of ss -40 C 1.60 V and ff -40 C 1.95 V | 2.373 ns | at least 0 |
-| hold slack, worse of the two | 0.204 ns | at least 0 |
+| cells, area (fillers and taps left out) | 140, 1402.6 um2 on a 60 by 60 um die | |
+| setup slack, worse of ss -40 C 1.60 V and ff -40 C 1.95 V | 2.393 ns | at least 0 |
+| hold slack, worse of the two | 0.190 ns | at least 0 |
 | routing, DRC and electrical violations | 0 | 0 |
-| testbench failures, RTL and routed netlist | 0 in 2599 calibrations each | 0 |
+| testbench failures, RTL and routed netlist | 0 in 2614 calibrations each | 0 |
 | unknown or floating outputs after RST_N | 0 | 0 |
 
 The kit has no fast library above 1.95 V, so hold at 1.98 V is not timed.
@@ -234,8 +240,10 @@ mixer bench starts from a solved operating point.
    raise its pin above the supply.
 3. Start the LO at 285 mV per side and CLK at 20 MHz. The bench starts both at time zero, 100 ns
    before CAL_EN, and shorter lead times were not simulated.
-4. Release RST_N. The bench releases it at 40 ns, after the first CLK cycle. While RST_N is low the
-   trim code is zero, CAL_DONE is low and CMP_EN is low, so the comparator stays in precharge.
+4. Set MODE_LOW to the wanted mode and release RST_N. The bench releases it at 40 ns, after the
+   first CLK cycle, with MODE_LOW low. While RST_N is low the trim code is zero, CAL_DONE is low
+   and CMP_EN is low, so the comparator stays in precharge. MODE_LOW may be at either level when
+   RST_N rises and when CAL_EN is sampled, and the calibration then runs once in that mode.
 5. Raise CAL_EN and keep it high. It is sampled on the falling CLK edge, where cal_sar also moves
    the code, so it must change away from that edge (the bench raises it 35 ns before the falling
    edge that samples it). The comparator fires on each rising edge and cal_sar takes each
@@ -247,18 +255,26 @@ mixer bench starts from a solved operating point.
    (runs/ci_wignull_values.csv, row calibration_time, extracted core), well inside the 500 ns of
    the calibration time row.
 
-After CAL_DONE the code is held whatever CAL_EN does. CMP_EN is cleared on the edge that sets
-CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so the StrongARM stays in precharge
-and CLK may keep running. The if_kick row measures the IF with CLK running from 500 to 600 ns and
-finds at most 0.071 mV (runs/ci_wignull_values.csv, row if_kick). CLK may also be stopped after CAL_DONE, although a
-stopped clock was not simulated.
+After CAL_DONE the code is held whatever CAL_EN does, as long as MODE_LOW keeps its level. CMP_EN
+is cleared on the edge that sets CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so
+the StrongARM stays in precharge and CLK may keep running. The if_kick row measures the IF with CLK
+running from 500 to 600 ns and finds at most 0.071 mV (runs/ci_wignull_values.csv, row if_kick).
+CLK may also be stopped after CAL_DONE. The logic testbench stops it at either level, but no
+whole-circuit run does.
 
-To calibrate again, RST_N must be pulsed low, which clears the code to zero, and CAL_EN must be
-high on a falling CLK edge after RST_N is released. Note that CAL_EN is a level, so a CAL_EN still
-high when RST_N rises starts a calibration on the first falling edge. No whole-circuit run covers a
-second calibration. An offset beyond the trim range leaves the code at full scale in the right
-direction and still raises CAL_DONE (runs/calibration_out_of_range_tt.txt stops at codes 63 and -63
-with 44.1 and 44.5 mV left for 103.5 and 103.9 mV before trim, extracted core).
+To change the gain mode, MODE_LOW is moved from a host register in the CLK domain, as CAL_EN is.
+The analog blocks follow the pin at once, but cal_sar restarts the calibration only on the first
+falling CLK edge that samples the new level. With CLK stopped after CAL_DONE, CAL_DONE stays high
+and the DAC keeps the old mode's code until the first falling edge once CLK runs again. The host
+must therefore run CLK after a mode change and keep it running until CAL_DONE rises again, 375 ns
+after a pin launched on the rising edge at 20 MHz. No whole-circuit run covers a mode change.
+
+To calibrate again in the same mode, RST_N must be pulsed low, which clears the code to zero, and
+CAL_EN must be high on a falling CLK edge after RST_N is released. Note that CAL_EN is a level, so a
+CAL_EN still high when RST_N rises starts a calibration on the first falling edge. No whole-circuit
+run covers a second calibration. An offset beyond the trim range leaves the code at full scale in
+the right direction and still raises CAL_DONE (runs/calibration_out_of_range_tt.txt stops at codes
+63 and -63 with 44.1 and 44.5 mV left for 103.5 and 103.9 mV before trim, extracted core).
 
 ## Plots
 
