@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending core-signoff extracted-vs-schematic model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
+.PHONY: all venv mixer mode-change test pytest signoff pending core-signoff extracted-vs-schematic model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -145,6 +145,16 @@ lo-rejection-attempts: all
 	for patch in $(LO_REJECTION_ATTEMPTS); do \
 	  tools/attempt $$patch $(RUNS)/lo_rejection_$$(basename $$patch .patch).txt; \
 	done
+
+# MODE CHANGE
+# the whole circuit at tt calibrating in the high mode, then changing to the low-current mode,
+# whose calibration the change starts
+
+MODE_CHANGE_CONFIG := signoff/recorded/mode_change.toml
+
+mode-change: all
+	mkdir -p $(RUNS)
+	tools/record $(RUNS)/mode_change_tt.txt signoff sim $(MODE_CHANGE_CONFIG) mode_change --corner tt --out build/signoff/mode_change
 
 # CALIBRATION FROM EITHER PIN, AND BEYOND THE TRIM RANGE
 # the calibration bench at every corner with its IFN row, and at tt with about 100 mV imposed

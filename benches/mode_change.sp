@@ -35,7 +35,7 @@ XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TR
 
 * The mixer deck's solver settings, for the same steps.
 .options reltol=1e-4 klu
-.save v(ifp) v(ifn) v(cal_done) v(mode_low) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(vdd) v(ifp) v(ifn) v(cal_done) v(mode_low) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .tran 10p 860n 0 10p
 
 .control
