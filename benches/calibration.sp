@@ -12,11 +12,12 @@ RRFP RFP 0 50
 RRFN RFN 0 50
 
 * IMPOSED IMBALANCE
-* imposed_mv is the IF offset (IFP - IFN) to impose, drawn as a current through the core's 380 ohm
-* load of IFN when positive and of IFP when negative. Sized at that load, 30 mV imposes 31.1 mV at tt,
-* and the offset follows the resistor corner.
+* imposed_mv is the IF offset (IFP - IFN) to impose, drawn as a current from IFN when positive and
+* from IFP when negative. The current passes the core's 380 ohm load and the IF filter's 400 ohm in
+* series, so it is sized at their sum. 30 mV imposes 30.7 mV at tt, and the offset follows the
+* resistor corner.
 .param imposed_mv = 0
-.param load_ohm = 380
+.param load_ohm = 780
 IPULLP IFP 0 {max(-imposed_mv, 0)*1m/load_ohm}
 IPULLN IFN 0 {max(imposed_mv, 0)*1m/load_ohm}
 

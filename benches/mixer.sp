@@ -11,8 +11,9 @@ XCLK CLK clock_drive period=50n delay=10n
 XRF RFP RFN rf_drive dbm=-30 freq=2.401g delay=600n
 
 * IMPOSED IMBALANCE
-* 21 kohm from IFP to ground draws about 77 uA through the 380 ohm load, about 29 mV at tt
-RIMBALANCE IFP 0 21k
+* 42 kohm from IFP to ground draws about 37 uA through the 380 ohm load and the IF filter's 400 ohm
+* in series, about 29 mV at tt
+RIMBALANCE IFP 0 42k
 
 * RESET AND ENABLE
 * CAL_EN rises between clock edges, 35 ns ahead of the falling edge that samples it

@@ -12,7 +12,7 @@ import numpy as np
 from wignull import corners, netlist, noise
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("wignull", "gilbert_core", "tail_mirror", "input_bias", "trim_dac", "sense_amp")
+CELLS = ("wignull", "gilbert_core", "tail_mirror", "input_bias", "trim_dac", "if_filter", "sense_amp")
 LO_HZ = 2.4e9
 IF_HZ = 1e6
 PHASES = 32
@@ -52,6 +52,7 @@ GROUP_RULES = (
     (r"^xdut\.xbias\.xmtail", "tail"),
     (r"^(xdut\.xbias\.|xiref\.)", "bias legs and reference"),
     (r"^xdut\.xtrim\.", "trim DAC"),
+    (r"^xdut\.xfilter\.", "IF filter"),
     (r"^xdut\.xsense\.", "sense amplifier"),
     (r".", "testbench"),
 )

@@ -13,8 +13,9 @@
 
 XBIAS VDD VSS IREF TAIL VBP IBDAC GMDP GMDN tail_mirror
 XINPUT VDD VSS VBP RFP RFN LOP LON RFFP RFFN LOFP LOFN input_bias
-XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN gilbert_core
-XTRIM VDD VSS IFP IFN IBDAC TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
+XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN LOADP LOADN gilbert_core
+XTRIM VDD VSS LOADP LOADN IBDAC TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
+XFILTER VSS LOADP LOADN IFP IFN if_filter
 XSENSE VDD VSS IFP IFN CLK CMP_EN CMP sense_amp
 
 RGRFP RFFP RFGP {gate_ohm_rf}
@@ -25,7 +26,9 @@ RGLON LOFN LOGN {gate_ohm_lo}
 * WIRE LOADS (estimated)
 * block-to-block routes; pins carry their own pad loads in the testbench
 CWTAIL TAIL VSS 20f
-CWIFP IFP VSS 30f
+CWLOADP LOADP VSS 30f  $ core to the trim DAC and the filter
+CWLOADN LOADN VSS 30f
+CWIFP IFP VSS 30f  $ filter to the sense amplifier and the pins
 CWIFN IFN VSS 30f
 CWRFFP RFFP VSS 10f
 CWRFFN RFFN VSS 10f

@@ -5,6 +5,7 @@ sense amplifier block bench
 .include $ROOT/circuits/input_bias.spice
 .include $ROOT/circuits/gilbert_core.spice
 .include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/if_filter.spice
 .include $ROOT/benches/include/sources.spice
 
 .param ripple=0

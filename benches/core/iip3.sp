@@ -5,6 +5,7 @@ Wignull two-tone IIP3 around the drawn Gilbert core: 2.420 and 2.430 GHz at -25 
 .include $ROOT/circuits/tail_mirror.spice
 .include $ROOT/circuits/input_bias.spice
 .include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/if_filter.spice
 .include $ROOT/circuits/sense_amp.spice
 .include $ROOT/benches/include/sources.spice
 .include $ROOT/benches/include/harness.spice
