@@ -163,3 +163,63 @@ def test_lo_sweep_refuses_a_deck_that_runs_longer(sweep):
 
     assert result.returncode != 0
     assert "stops at ['900 ns']" in result.stderr
+
+
+# TWO-TONE TONES
+
+def two_tone_record(path, tone_hz, gains_db, im3_v):
+    """IF record of two tones at tone_hz and tone_hz + 10 MHz with the given gains, and IM3 products beside them."""
+    time = np.arange(0, 130e-9 + 1e-15, 5e-12)
+    port = 0.5 * np.sqrt(0.8 * 10 ** (-25 / 10))
+    upper_hz = tone_hz + 10e6
+    rf = port * (np.cos(2 * np.pi * (LO + tone_hz) * time) + np.cos(2 * np.pi * (LO + upper_hz) * time))
+    if_diff = port * (10 ** (gains_db[0] / 20) * np.cos(2 * np.pi * tone_hz * time)
+                      + 10 ** (gains_db[1] / 20) * np.cos(2 * np.pi * upper_hz * time))
+    if_diff += im3_v * (np.cos(2 * np.pi * (tone_hz - 10e6) * time) + np.cos(2 * np.pi * (upper_hz + 10e6) * time))
+    lo = 0.285 * np.sin(2 * np.pi * LO * time)
+    columns = np.column_stack((time, 1.5 + if_diff / 2, 1.5 - if_diff / 2, lo, rf / 2, -rf / 2))
+    np.savetxt(path, columns, fmt="%.12e", header="time v(ifp) v(ifn) v(lop) v(rfp) v(rfn)", comments="")
+
+
+@pytest.fixture
+def two_tone(tmp_path):
+    (tmp_path / "run.sp").write_text((ROOT / "benches" / "iip3.sp").read_text())
+    return tmp_path
+
+
+def test_two_tone_reads_the_deck_tones_by_default(two_tone):
+    two_tone_record(two_tone / "iip3.txt", 20e6, (9.8, 8.5), 1e-4)
+
+    result = run_post("iip3", two_tone)
+
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["gain_db"] == pytest.approx(9.8, abs=0.01)
+    assert found["gain_upper_db"] == pytest.approx(8.5, abs=0.01)
+    assert {"iip3_im3_10mhz_dbm", "iip3_im3_40mhz_dbm"} <= set(found)
+
+
+def test_two_tone_follows_moved_tones(two_tone, monkeypatch):
+    two_tone_record(two_tone / "iip3.txt", 30e6, (8.5, 7.2), 1e-4)
+    monkeypatch.setenv("SIGNOFF_TONE_MHZ", "30.0")
+
+    found = figures(run_post("iip3", two_tone).stdout)
+
+    assert found["gain_db"] == pytest.approx(8.5, abs=0.01)
+    assert found["gain_upper_db"] == pytest.approx(7.2, abs=0.01)
+    assert {"iip3_im3_20mhz_dbm", "iip3_im3_50mhz_dbm"} <= set(found)
+
+
+@pytest.mark.parametrize("tone", ["25", "10"])
+def test_two_tone_refuses_tones_off_the_window_bins(two_tone, monkeypatch, tone):
+    two_tone_record(two_tone / "iip3.txt", 20e6, (9.8, 8.5), 1e-4)
+    monkeypatch.setenv("SIGNOFF_TONE_MHZ", tone)
+
+    assert run_post("iip3", two_tone).returncode != 0
+
+
+def test_two_tone_refuses_a_deck_without_its_tone(two_tone):
+    two_tone_record(two_tone / "iip3.txt", 20e6, (9.8, 8.5), 1e-4)
+    (two_tone / "run.sp").write_text("title\n.end\n")
+
+    assert run_post("iip3", two_tone).returncode != 0

@@ -12,7 +12,10 @@ Wignull two-tone IIP3 around the drawn Gilbert core: 2.420 and 2.430 GHz at -25 
 .include $ROOT/benches/include/code_zero.spice
 
 XLO LOP LON lo_drive amp={lo_amp}
-XRF RFP RFN rf_two_tone dbm=-25 freq1=2.42g freq2=2.43g
+* TONES
+* tone_mhz is the lower tone's IF, a multiple of 10 MHz; the upper tone is 10 MHz above it
+.param tone_mhz = 20
+XRF RFP RFN rf_two_tone dbm=-25 freq1={2.4e9+tone_mhz*1e6} freq2={2.41e9+tone_mhz*1e6}
 RCLK CLK 0 50
 
 .tran 5p 130n 0 5p

@@ -1,5 +1,6 @@
 """Two-tone IIP3 from the IF spectrum of benches/iip3.sp."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,30 +10,49 @@ INPUT_DBM = -25.0
 LO_HZ = 2.4e9
 WINDOW_S = (30e-9, 130e-9)  # whole cycles of every tone, 10 MHz bins
 POINTS = 20000  # 200 GHz resampling, far above the LO harmonics at the IF
+SPACING_MHZ = 10  # between the tones, and the bin of the window
+
+
+def tone_mhz(folder):
+    """IF of the lower tone: `--at tone_mhz=...`, else the deck's own .param."""
+    if os.environ.get("SIGNOFF_TONE_MHZ"):
+        value = float(os.environ["SIGNOFF_TONE_MHZ"])
+    else:
+        match = re.search(r"^\.param\s+tone_mhz\s*=\s*(\S+)", (folder / "run.sp").read_text(), re.M | re.I)
+        if not match:
+            raise ValueError(f"no .param tone_mhz in {folder / 'run.sp'}")
+        value = float(match.group(1))
+    if value <= SPACING_MHZ or value % SPACING_MHZ:
+        raise ValueError(f"tone_mhz = {value:g} puts a tone or an IM3 product off the window's {SPACING_MHZ} MHz bins")
+    return round(value)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    low_mhz = tone_mhz(folder)
+    high_mhz = low_mhz + SPACING_MHZ
     record = wrdata.read(folder / "iip3.txt", ("v(ifp)", "v(ifn)", "v(lop)", "v(rfp)", "v(rfn)"))
     time = record["time"]
     frequencies, spectrum = measure.coherent_spectrum(time, record["v(ifp)"] - record["v(ifn)"], *WINDOW_S, POINTS)
 
-    # 20 and 30 MHz fundamentals; 2*f1 - f2 lands at 10 MHz and 2*f2 - f1 at 40 MHz
-    fundamental_low = measure.tone(frequencies, spectrum, 20e6)
-    fundamental_high = measure.tone(frequencies, spectrum, 30e6)
-    im3_low = measure.tone(frequencies, spectrum, 10e6)
-    im3_high = measure.tone(frequencies, spectrum, 40e6)
+    # 2*f1 - f2 lands one spacing below the lower tone and 2*f2 - f1 one above the upper
+    fundamental_low = measure.tone(frequencies, spectrum, low_mhz * 1e6)
+    fundamental_high = measure.tone(frequencies, spectrum, high_mhz * 1e6)
+    im3_low = measure.tone(frequencies, spectrum, (low_mhz - SPACING_MHZ) * 1e6)
+    im3_high = measure.tone(frequencies, spectrum, (high_mhz + SPACING_MHZ) * 1e6)
     low, high, worst = measure.iip3_dbm(INPUT_DBM, fundamental_low, fundamental_high, im3_low, im3_high)
     lo_pin, _, _ = measure.sine_fit(time, record["v(lop)"], LO_HZ, *WINDOW_S)
 
-    # small-signal gain of the lower tone, IF differential over RF differential at the pins
+    # small-signal gain of each tone, IF differential over RF differential at the pins
     _, rf_spectrum = measure.coherent_spectrum(time, record["v(rfp)"] - record["v(rfn)"], *WINDOW_S, POINTS)
-    rf_low = measure.tone(frequencies, rf_spectrum, 2.42e9)
+    rf_low = measure.tone(frequencies, rf_spectrum, LO_HZ + low_mhz * 1e6)
+    rf_high = measure.tone(frequencies, rf_spectrum, LO_HZ + high_mhz * 1e6)
 
-    print(f"iip3_im3_10mhz_dbm = {low:.2f}")
-    print(f"iip3_im3_40mhz_dbm = {high:.2f}")
+    print(f"iip3_im3_{low_mhz - SPACING_MHZ}mhz_dbm = {low:.2f}")
+    print(f"iip3_im3_{high_mhz + SPACING_MHZ}mhz_dbm = {high:.2f}")
     print(f"iip3_dbm = {worst:.2f}")
     print(f"gain_db = {measure.gain_db(fundamental_low, rf_low):.3f}")
+    print(f"gain_upper_db = {measure.gain_db(fundamental_high, rf_high):.3f}")
     print(f"lo_pin_mv = {lo_pin * 1e3:.1f}")
     return 0
 
