@@ -20,10 +20,10 @@ SWEEP_V = 0.025 * np.arange(1, 9)  # differential gate offsets for the gm pair's
 OUTPUT_HZ = (1e6, LO_HZ)  # gm pair output admittance: conductance low, the rest at the LO
 DC_BLOCK_F = 20e-12  # under 4 ohm at the LO against the kilohms it blocks
 SWITCH_IF_HZ = 20e6  # IF of the quad's switching transient
-SWITCH_S = (10e-9, 60e-9)  # its window, one IF period after the LO has settled
+SWITCH_S = (30e-9, 80e-9)  # its window, one IF period once the LO and the IF filter have settled
 SWITCH_RF_DBM = -30  # RF level that sets the quad's injected current
 FLICKER_V = 2e-3  # DC step on one switch gate
-FLICKER_S = ((10e-9, 20e-9), (25e-9, 35e-9))  # windows at +step and -step
+FLICKER_S = ((30e-9, 40e-9), (70e-9, 80e-9))  # windows at +step and -step
 DAC_PHASES = range(0, PHASES, 4)
 TRIM_PINS = ("TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
 ARRAY = 60  # devices of each kind in the mismatch run
@@ -124,6 +124,15 @@ def split_core(text):
 # TOP LEVEL OF THE BLOCKS
 # The block decks take the wignull subcircuit's own lines, gate resistors and wire loads included,
 # with the core replaced and some nodes moved, so they stay wired as the whole circuit is.
+
+def load_nets(text):
+    """The nets on the core's IF outputs in the wignull subcircuit, where its loads meet the IF filter."""
+    for line in top_lines(text, "gilbert_core").splitlines():
+        words = line.split()
+        if words and words[0].upper() == "XCORE":
+            return tuple(words[-3:-1])
+    raise BenchError("no XCORE in the wignull subcircuit")
+
 
 def top_lines(text, core, moved=None, extra=(), drop=()):
     match = re.search(r"^\.subckt wignull [^\n]*$(.*?)^\.ends", text, re.M | re.S | re.I)
@@ -239,7 +248,7 @@ CIFN IFN 0 1p
 """
 
 
-def quad_frozen_deck(models, blocks, top, point, gm, swings, codes, vdd):
+def quad_frozen_deck(models, blocks, top, loads, point, gm, swings, codes, vdd):
     lines = f"""IGMP GMDP 0 dc {gm['current']:.9g}
 IGMN GMDN 0 dc {gm['current']:.9g}
 
@@ -252,8 +261,12 @@ VFRZP NFRZP xinput.locm dc 0
 LFRZP NFRZP LOGP {frozen.FEED_HENRY}
 VFRZN NFRZN xinput.locm dc 0
 LFRZN NFRZN LOGN {frozen.FEED_HENRY}
-IZP 0 IFP dc 0 ac 0
-IZN 0 IFN dc 0 ac 0
+
+* IF LOAD
+* The current goes in at the load nodes and the IF is read at the pins, so the IF filter's
+* transfer is part of the load, as it is for the quad's own current.
+IZP 0 {loads[0]} dc 0 ac 0
+IZN 0 {loads[1]} dc 0 ac 0
 """
     control = []
     for index, swing in enumerate(swings):
@@ -303,10 +316,13 @@ def switch_sources(gm, current):
 
 
 def flicker_step():
-    """SW1's gate offset: +FLICKER_V, then -FLICKER_V, stepped between the two windows."""
-    (_, first), (second, _) = FLICKER_S
-    middle = (first + second) / 2
-    return f"pwl(0 {FLICKER_V:g} {middle * 1e9:g}n {FLICKER_V:g} {middle * 1e9 + 0.1:g}n {-FLICKER_V:g})"
+    """SW1's gate offset: +FLICKER_V, then -FLICKER_V, stepped as the first window closes.
+
+    The IF filter settles a step with a time constant of about 5 ns, so the second window opens
+    30 ns after it, within 0.1% of the settled level.
+    """
+    (_, first), _ = FLICKER_S
+    return f"pwl(0 {FLICKER_V:g} {first * 1e9:g}n {FLICKER_V:g} {first * 1e9 + 0.1:g}n {-FLICKER_V:g})"
 
 
 def sense_deck(models, common_mode):
@@ -317,8 +333,8 @@ VDD VDD 0 {{vdd}}
 * half a millivolt apart, so the latch leaves its balance point
 VINP NINP 0 dc {common_mode + 0.25e-3:.9g}
 VINN NINN 0 dc {common_mode - 0.25e-3:.9g}
-RINP NINP INP 380
-RINN NINN INN 380
+RINP NINP INP 780  $ the core's load and the IF filter's series resistor
+RINN NINN INN 780
 CINP INP 0 1p
 CINN INN 0 1p
 VEN CMP_EN 0 dc {{vdd}}
@@ -638,7 +654,8 @@ def main():
     # QUAD BLOCK, LO FROZEN
     top = top_lines(wignull, "gilbert_core_quad", extra=("LOGPSW1",))
     codes = [(0, 0)] + [(0, 1 << bit) for bit in range(model.SAR_BITS)] + [(1, 1 << (model.SAR_BITS - 1))]
-    quad_log = run(quad_frozen_deck(models, blocks, top, point, gm, swings, codes, vdd), folder, "quad_frozen")
+    quad_log = run(quad_frozen_deck(models, blocks, top, load_nets(wignull), point, gm, swings, codes, vdd), folder,
+                   "quad_frozen")
     quad = noise.sections(quad_log)
     levels = over_phases(quad, "frozen", "level", "the frozen quad run")
     stepped = over_phases(quad, "frozen", "stepped", "the frozen quad run")
@@ -763,7 +780,7 @@ def main():
                          ("gm drain impedance in the switching run, differential", f"{drain_ohm:.1f} ohm"),
                          ("quad transimpedance at 20 MHz IF", f"{switch_ohm:.1f} ohm"),
                          ("switching efficiency with the RF loss", f"{eta:.4f}"),
-                         ("IF load, differential half, at 1 and 20 MHz", f"{load_if:.1f} and {load_switch:.1f} ohm"),
+                         ("IF load, load nodes to pins, differential half, at 1 and 20 MHz", f"{load_if:.1f} and {load_switch:.1f} ohm"),
                          ("gm pair and bleed currents", f"{1e3 * gm['current']:.3f} and {1e3 * bleed:.3f} mA"),
                          ("one switch gate to IF, frozen and LO running", f"{frozen_transfer:.4f} and {dynamic_transfer:.4f}"),
                          ("switch flicker transfer over the frozen estimate", f"{flicker_gain:.3f}"),

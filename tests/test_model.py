@@ -282,7 +282,7 @@ def write_record(folder, name, deck, columns):
 
 
 def switching_columns(if_amplitude, drain_amplitude):
-    time = np.linspace(0, 60e-9, 12001)
+    time = np.linspace(0, 80e-9, 16001)
     rf = 2.42e9
     return {"time": time, "v(ifp)": 1.6 + if_amplitude / 2 * np.cos(2 * np.pi * 20e6 * time),
             "v(ifn)": 1.6 - if_amplitude / 2 * np.cos(2 * np.pi * 20e6 * time),
@@ -316,12 +316,14 @@ def test_transimpedance_of_a_known_switching_record(tmp_path):
 
 
 def test_flicker_transfer_of_known_steps(tmp_path):
-    # +2 mV, then -2 mV on the gate move the IF by -1.5 and +1.5 mV: -0.75 V/V, in either order
+    # +2 mV, then -2 mV on the gate move the IF by -1.5 and +1.5 mV: -0.75 V/V, in either order, with
+    # settling before each window that the windows leave out
     bench = bench_module()
-    time = np.linspace(0, 35e-9, 7001)
+    time = np.linspace(0, 80e-9, 16001)
     lo = 3e-3 * np.sin(2 * np.pi * 4.8e9 * time)
     for plus, minus in ((-1.5e-3, 1.5e-3), (1.5e-3, -1.5e-3)):
-        level = np.where(time < 22.5e-9, plus, minus) + np.where(time < 5e-9, 0.01, 0.0)
+        level = np.where(time < 40.05e-9, plus, minus) + np.where(time < 25e-9, 0.01, 0.0) + np.where(
+            (time > 40.05e-9) & (time < 65e-9), 0.01, 0.0)
         record = write_record(tmp_path, "flicker", BLOCK_DECK, {"time": time, "v(ifp)": 1.6 + level / 2 + lo,
                                                                  "v(ifn)": 1.6 - level / 2 + lo})
 
@@ -400,6 +402,27 @@ RGRFP RFFP RFGP {gate_ohm_rf}
                                   "XCORE VDD VSS RFGP TAIL DP IFP X gilbert_core_gm", "RGRFP RFFP RFGP {gate_ohm_rf}"]
 
 
+def test_the_if_load_goes_in_at_the_core_outputs_and_is_read_at_the_pins():
+    bench = bench_module()
+    text = """.subckt wignull VDD VSS IFP IFN
+XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN LOADP LOADN gilbert_core
+XFILTER VSS LOADP LOADN IFP IFN if_filter
+.ends wignull
+"""
+    gm = {"current": 1.6e-3, "common": (1e-6, 4500.0, 140e-15), "bridge": (6e-4, 7800.0, -9e-15)}
+    point = {"tail": 0.3, "drain": 0.6}
+
+    loads = bench.load_nets(text)
+    deck = bench.quad_frozen_deck("* models", "* blocks", bench.top_lines(text, "gilbert_core_quad"), loads, point, gm,
+                                  list(0.2 * np.sin(2 * np.pi * np.arange(32) / 32)), [(0, 0)], 1.8)
+
+    assert loads == ("LOADP", "LOADN")
+    assert "IZP 0 LOADP dc 0 ac 0" in deck and "IZN 0 LOADN dc 0 ac 0" in deck
+    assert "mag(v(ifp,ifn))" in deck
+    with pytest.raises(bench.BenchError):
+        bench.load_nets(".subckt wignull A\nXBIAS A tail_mirror\n.ends wignull\n")
+
+
 def test_noise_elements_fold_into_kit_devices_but_not_plain_resistors():
     import sys
     sys.path.insert(0, str(BENCHES))
@@ -413,3 +436,6 @@ def test_noise_elements_fold_into_kit_devices_but_not_plain_resistors():
     assert noise_estimate.device_class("xdut.rgrfp", {}) == "rf"
     assert noise_estimate.device_class("xdut.rglon", {}) == "switch"
     assert noise_estimate.device_group("xdut.rglop", {}) == "gate resistance (estimate)"
+    assert noise_estimate.device_of("xdut.xfilter.xrsp.rbody") == "xdut.xfilter.xrsp"
+    assert noise_estimate.device_group("xdut.xfilter.xrsp", {}) == "IF filter"
+    assert noise_estimate.device_class("xdut.xfilter.xrsp", {}) == "after"

@@ -30,7 +30,7 @@ def switching_efficiency(transimpedance, load):
     """eta: the quad's IF volts per amp of differential RF current over an ideal commutator's (2/pi) R.
 
     transimpedance: differential IF amplitude over the differential RF current fed to the quad's
-    sources; load: the IF load, differential half, at the same IF.
+    sources; load: the IF load, differential half, at the same IF, from the load nodes to the pins.
     """
     return _positive(transimpedance, "transimpedance") / (2 / math.pi * _positive(load, "load"))
 
@@ -40,7 +40,7 @@ def conversion_gain(port_to_gate, gm, eta, load):
 
     H: RF port to gm gates; gm: the pair's differential transconductance with its drains held;
     eta: the quad's switching efficiency, RF loss at its sources included; |Z_IF|: the IF load,
-    differential half, at the IF.
+    differential half, at the IF, from the load nodes to the pins.
     """
     for value, name in ((port_to_gate, "port_to_gate"), (gm, "gm"), (eta, "eta"), (load, "load")):
         _positive(value, name)
