@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer test pytest signoff pending core-signoff extracted-vs-schematic model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
+.PHONY: all venv mixer test pytest signoff pending core-signoff extracted-vs-schematic if-filter-compare model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -291,6 +291,14 @@ core-signoff: all
 extracted-vs-schematic: all
 	mkdir -p $(RUNS)
 	python3 tools/compare_core.py $(RUNS)/extracted_vs_schematic.txt
+
+# WITH AND WITHOUT THE IF FILTER
+# two-tone gain at 20, 30 and 40 MHz, IIP3, LO rejection, the model's gain and noise figure and the
+# frozen-LO estimate at tt, on the tree and on a copy with the filter taken out, three at a time
+
+if-filter-compare: all
+	mkdir -p $(RUNS)
+	python3 tools/compare_if_filter.py $(RUNS)/if_filter_compare_tt.txt
 
 # OPERATING POINTS
 # every core and bias transistor with its headroom over Vdsat, at the three corners
