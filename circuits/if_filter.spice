@@ -12,7 +12,8 @@ XC1P LOADP LOADN sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.27 pF, two make 2.5 p
 XC1N LOADN LOADP sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * SERIES RESISTORS
-* 2 x 4kT x 400 ohm at the pins is about 0.25 dB of noise figure, weighed against 1 pF more MIM
+* 400 ohm adds about 0.25 dB to the noise figure at tt. Half of it would need about 1.7 pF more
+* MIM for the same rejection.
 XRSP LOADP IFP VSS sky130_fd_pr__res_high_po w=2.85 l=2.25  $ about 400 ohm at the kit's 2.85 um width
 XRSN LOADN IFN VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
 XRDUMMYP VSS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=2.25  $ flank the pair
