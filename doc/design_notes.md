@@ -597,3 +597,90 @@ configurations; the LO sweeps recorded after it showed the fast_hot knee above 2
 moved to 285 mV (LO amplitude note above). The second, of 0e83422, took 17 min 49 s and 93 CPU
 minutes and passed both configurations, and its figures are those in the README
 (runs/ci_wignull_values.csv, runs/ci_gilbert_core_values.csv, runs/ci_faults.txt).
+
+## LO rejection met with a second IF pole
+
+The ten seeded feedthrough samples at tt left 19.86 dB at worst against the 50 dB stretch row.
+The LO at the IF is the gm pair's offset current chopped by the quad, so we filter it instead of
+balancing it. A second-order low-pass (circuits/if_filter.spice) now sits between the core's load
+nodes and the IF pins:
+
+- 2.5 pF across the load nodes, two 1.27 pF cap_mim_m3_1 units with their plates swapped
+- 400 ohm of res_high_po (2.85 by 2.25 um) in series to each pin, flanked by two dummies
+- 1 pF across the pins, two 0.5 pF units, beside the 1 pF pin loads of the datasheet
+
+The core's outputs and the trim DAC sit on the load nodes (LOADP, LOADN), and the sense amplifier
+reads the pins. At DC the filter carries no current, so the gain at 1 MHz, the trim range and the
+IF level are as before. For a given rejection at 2.4 GHz the product of the series resistance and
+the two capacitances is what counts, while the loss at 20 to 40 MHz grows with the load times the
+total capacitance plus the series resistance times the second capacitance. The first capacitor
+costs no noise, so it is the larger one. Halving the series resistors would take about 1.7 pF more
+MIM for the same rejection, by a hand model of the loads, the node capacitance and the filter
+(not kept). We aimed at about 37 dB so that the worst sample lands above 55 dB.
+
+| figure at tt | without the filter | with the filter | run, core |
+|---|---|---|---|
+| lo_rejection, worst of 10 samples | 19.86 dB | 57.59 dB | runs/ci_wignull_values.csv, runs/feedthrough_samples_tt.txt, extracted |
+| lo_rejection, best of 10 samples | 47.54 dB | 85.29 dB | the same |
+| LO rejection without mismatch | 67.05 dB | 104.62 dB | runs/if_filter_compare_tt.txt, extracted |
+| two-tone gain at 20 MHz | 11.08 dB | 9.84 dB | runs/if_filter_compare_tt.txt, extracted |
+| two-tone gain at 30 MHz | 10.92 dB | 8.54 dB | the same |
+| two-tone gain at 40 MHz | 10.72 dB | 7.21 dB | the same, tones moved to 30 and 40 MHz |
+| IIP3, two-tone | -4.38 dBm | -4.82 dBm | the same |
+| model noise figure, SSB | 16.51 dB | 16.74 dB | the same, model, extracted |
+| frozen-LO noise estimate | 15.53 dB | 15.81 dB | the same, schematic |
+
+Every sample gains 37.5 to 37.8 dB. The 40 MHz gain comes from the two-tone bench with tone_mhz
+at 30, which puts the tones at 30 and 40 MHz. The series resistors make 5.3% of the model's output
+noise at tt. The 0.44 dB of IIP3 comes from the IM3 product at 10 MHz, which the filter passes
+better than the tone at 20 MHz. The model's IIP3 is taken at the gm gates and sees no filter, so
+it now reads 0.46 dB above the two-tone bench at tt (runs/model_tt.txt, runs/iip3_tt.txt).
+
+The MIM units hold about 1.74e3 um2 of capacitor, and with the resistors the block needs about
+2.2e3 um2 by hand, more than the core. The filter is not drawn.
+
+### Benches and model with the filter
+
+- The imposed imbalance of the mixer and calibration benches passes the filter's resistor as well
+  as the load. The mixer's resistor on IFP went from 21 to 42 kohm (-29.56 mV before trim at tt,
+  runs/make_mixer_tt.txt) and the calibration deck sizes its current at 780 ohm (30.71 mV at tt for
+  imposed_mv = 30, runs/calibration_ifn_tt.txt).
+- The model's IF load is a current into the load nodes read at the pins, so the filter's transfer
+  is part of both the load and the quad's transimpedance and cancels from eta.
+- The filter settles a step with a time constant of about 5 ns. With the old windows the quad's
+  step run read 1.09 for the switches' flicker transfer instead of 1.41, and the model's noise
+  figure came out 0.5 dB low (working run, not kept). The switching window now starts at 30 ns and
+  the flicker step's second window opens 30 ns after the step. Without the filter the longer
+  windows move the model's noise figure from 16.47 to 16.51 dB (runs/if_filter_compare_tt.txt).
+
+### Calibration and the kick after it
+
+The filter's time constant of about 5 ns is well inside the 25 ns between a code step and the
+next decision. Calibration still ends 385.2 ns after CAL_EN at every
+corner, with 0.46, 0.18 and 0.66 mV left at tt, slow_cold and fast_hot (runs/make_mixer_tt.txt,
+runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt, extracted core). Over the ten seeded samples
+the residual reaches 3.42 mV, against 2.98 mV before (runs/calibration_samples_tt.txt).
+
+The if_kick row reads the settling of the last code step from 500 ns, 15 ns after it, and the
+filter's tail now adds to the DAC's own. The row reads 0.080, 0.078 and 0.018 mV at tt, slow_cold
+and fast_hot, against 0.059, 0.005 and 0.071 mV in the CI run of 0e83422. The last step of a
+search is one LSB or none, and both figures near 0.08 mV follow a step of about one LSB in the
+IF, so we expect about 20% margin on the 0.1 mV row. No run with mismatch has read this row.
+
+### Lower-current mode
+
+The block bench (benches/blocks/if_filter.sp) drives the filter from 380 and 680 ohm loads with
+215 fF a side at the load nodes, read from the whole circuit at tt with the filter off and the LO
+frozen (working deck, not kept). Behind 680 ohm the two-tone gain loses about twice as much. The rejection that the filter adds is nearly the
+same, and the IF over the LO rises with the load, since the LO at the IF is set by the capacitance.
+The low mode's switched branch will add its own capacitance, which the bench leaves out.
+
+| at tt, against the loads alone | 380 ohm | 680 ohm |
+|---|---|---|
+| two-tone gain change at 20, 30, 40 MHz | -1.20, -2.29, -3.40 dB | -2.44, -4.14, -5.60 dB |
+| rejection added at 2.4 GHz | 37.4 dB | 37.1 dB |
+| IF at 10 MHz over the LO, same current | 54.6 dB | 59.2 dB |
+
+At slow_cold the high capacitors add rejection and loss (39.9 dB, -1.50 dB at 20 MHz behind 380
+ohm), and at fast_hot the low ones take them away (34.7 dB, -0.94 dB), with the node capacitance
+of tt at every corner (runs/block_if_filter_*.txt).
