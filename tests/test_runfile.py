@@ -133,7 +133,8 @@ def test_garbled_noise_table(tmp_path, old, new, message):
 def test_noise_table_of_the_recorded_run():
     groups = runfile.noise_groups(ROOT / "runs" / "noise_tt.txt")
 
-    assert ("gm pair", 50.6, 0.0) in groups
+    assert ("gm pair", 47.4, 0.0) in groups
+    assert ("IF filter", 6.3, 0.0) in groups
     assert sum(white + flicker for _, white, flicker in groups) == pytest.approx(100, abs=0.5)
 
 
