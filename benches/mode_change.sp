@@ -20,7 +20,7 @@ RRFN RFN 0 50
 
 * IMPOSED IMBALANCE
 * the mixer bench's resistor, so each mode starts from its own offset
-RIMBALANCE IFP 0 21k
+RIMBALANCE IFP 0 42k
 
 * RESET, ENABLE AND MODE
 * As in the mixer bench, CAL_EN is sampled at 45 ns and CAL_DONE rises at 395 ns. The mode pin
