@@ -34,7 +34,7 @@ XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TR
 * At the default reltol and a 5 ps step the step collapsed to 1e-23 s on a clock edge once the comparator
 * regenerated next to the logic bridges, so this deck runs at reltol=1e-4.
 .options reltol=1e-4
-.tran 10p 430n 0 10p
+.tran 10p 420n 0 10p
 
 .control
 run
@@ -42,14 +42,14 @@ let if_diff = v(ifp) - v(ifn)
 let half = 0.5*v(vdd)[0]
 
 * OFFSETS
-* 96 LO cycles before the first decision at 70 ns, and 48 LO cycles from 15 ns after CAL_DONE.
+* 96 LO cycles before the first decision at 70 ns, and 24 LO cycles from 15 ns after CAL_DONE.
 * The offset still creeps by about 0.03 mV over the 100 ns after the last step.
 let offset_before = 1e3
 let offset_after = 1e3
 let t_done = -1
 let lo_pin_pp = -1
 meas tran offset_before avg if_diff from=20n to=60n
-meas tran offset_after avg if_diff from=410n to=430n
+meas tran offset_after avg if_diff from=410n to=420n
 meas tran t_done when v(cal_done)=$&half rise=1
 meas tran lo_pin_pp pp v(lop) from=20n to=60n
 if (t_done < 0) | (t_done > 410n) | (abs(offset_before) > 1) | (abs(offset_after) > 1) | (lo_pin_pp <= 0)

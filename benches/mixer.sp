@@ -31,7 +31,7 @@ XSAR VDD 0 CLK RST_N CAL_EN CMP CAL_DONE CMP_EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TR
 * reads; neither changes a printed figure at tt.
 .options reltol=1e-4 klu
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(cal_en) v(cal_done)
-.tran 10p 1010n 0 10p
+.tran 10p 980n 0 10p
 
 .control
 set wr_singlescale

@@ -14,7 +14,7 @@ RF_ON_S = 460e-9
 BEFORE_S = (20e-9, 60e-9)
 AFTER_S = (415e-9, 460e-9)
 QUIET_S = (410e-9, 460e-9)  # one CLK period
-GAIN_S = (510e-9, 1010e-9)  # half an IF period
+GAIN_S = (480e-9, 980e-9)  # half an IF period, from 20 ns after the RF starts
 SETTLED_V = 12e-3
 
 
