@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer mode-change test pytest signoff pending core-signoff extracted-vs-schematic if-filter-compare model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
+.PHONY: all venv mixer mode-change low-mode-corners test pytest signoff pending core-signoff extracted-vs-schematic if-filter-compare model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -100,8 +100,6 @@ outer-corners: all
 # the whole mixer at the two extreme corners, the ten seeded LO feedthrough and iip3 samples,
 # and the ten seeded calibration samples at tt with each sample's offsets before and after trim
 
-CAL_SAMPLES := build/signoff/wignull.sim.calibration/spec/calibration
-
 mixer-corners: all
 	mkdir -p $(RUNS)
 	for corner in slow_cold fast_hot; do \
@@ -109,16 +107,36 @@ mixer-corners: all
 	    --out build/signoff/mixer_$$corner; \
 	done
 
+# LOW-CURRENT MODE
+# the low mode's whole-circuit and short benches at every corner, each into runs/low_BENCH_CORNER.txt
+
+LOW_MODE_BENCHES := mixer iip3 trim_range startup
+
+low-mode-corners: all
+	mkdir -p $(RUNS)
+	for corner in $(CORNERS); do \
+	  for bench in $(LOW_MODE_BENCHES); do \
+	    tools/record $(RUNS)/low_$${bench}_$$corner.txt signoff sim signoff/wignull.toml $$bench --corner $$corner \
+	      --samples 0 --at mode_low=1 --out build/signoff/low_$${bench}_$$corner; \
+	  done; \
+	done
+
 feedthrough-samples: all
 	mkdir -p $(RUNS)
 	tools/record $(RUNS)/feedthrough_samples_tt.txt signoff sim signoff/wignull.toml feedthrough --corner tt
+	tools/record $(RUNS)/feedthrough_samples_low_tt.txt signoff sim signoff/wignull.toml feedthrough --corner tt \
+	  --at mode_low=1 --out build/signoff/feedthrough_low
 
 calibration-samples: all
 	mkdir -p $(RUNS)
-	tools/record $(RUNS)/calibration_samples_tt.txt signoff sim signoff/wignull.toml calibration --corner tt
-	for log in $(CAL_SAMPLES)/tt_sample_*/run.log; do \
-	  echo "$$(basename $$(dirname $$log)): $$(grep -h '_mv = ' $$log | tr -s ' \n' ' ')"; \
-	done | sort -V >> $(RUNS)/calibration_samples_tt.txt
+	for mode in 0 1; do \
+	  record=$(RUNS)/calibration_samples_$$( [ $$mode = 1 ] && echo low_ )tt.txt; \
+	  tools/record $$record signoff sim signoff/wignull.toml calibration --corner tt --at mode_low=$$mode \
+	    --out build/signoff/cal_samples_$$mode; \
+	  for log in build/signoff/cal_samples_$$mode/spec/calibration/*sample_*/run.log; do \
+	    echo "$$(basename $$(dirname $$log)): $$(grep -h '_mv = ' $$log | tr -s ' \n' ' ')"; \
+	  done | sort -V >> $$record; \
+	done
 
 # the iip3_mismatch row lives in its own configuration below signoff/, which CI does not run
 IIP3_SAMPLES_CONFIG := signoff/recorded/iip3_samples.toml

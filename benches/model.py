@@ -126,12 +126,21 @@ def split_core(text):
 # The block decks take the wignull subcircuit's own lines, gate resistors and wire loads included,
 # with the core replaced and some nodes moved, so they stay wired as the whole circuit is.
 
-def load_nets(text):
-    """The nets on the core's IF outputs in the wignull subcircuit, where its loads meet the IF filter."""
+def load_nets(text, ports):
+    """The nets on the core's IF outputs in the wignull subcircuit, where its loads meet the IF filter.
+
+    ports: the gilbert_core subcircuit's ports, whose IFP and IFN give the places on the XCORE line.
+    """
+    names = [port.upper() for port in ports]
+    if "IFP" not in names or "IFN" not in names:
+        raise BenchError(f"the core's ports {' '.join(ports)} have no IFP and IFN")
     for line in top_lines(text, "gilbert_core").splitlines():
         words = line.split()
         if words and words[0].upper() == "XCORE":
-            return tuple(words[-3:-1])
+            nodes = words[1:-1]
+            if len(nodes) != len(names):
+                raise BenchError(f"XCORE has {len(nodes)} nodes for the core's {len(names)} ports")
+            return nodes[names.index("IFP")], nodes[names.index("IFN")]
     raise BenchError("no XCORE in the wignull subcircuit")
 
 
@@ -673,7 +682,8 @@ def main():
     # QUAD BLOCK, LO FROZEN
     top = top_lines(wignull, "gilbert_core_quad", extra=("LOGPSW1",))
     codes = [(0, 0)] + [(0, 1 << bit) for bit in range(model.SAR_BITS)] + [(1, 1 << (model.SAR_BITS - 1))]
-    quad_log = run(quad_frozen_deck(models, blocks, top, load_nets(wignull), point, gm, swings, codes, vdd), folder,
+    core_ports = core_devices(text)[0]
+    quad_log = run(quad_frozen_deck(models, blocks, top, load_nets(wignull, core_ports), point, gm, swings, codes, vdd), folder,
                    "quad_frozen")
     quad = noise.sections(quad_log)
     levels = over_phases(quad, "frozen", "level", "the frozen quad run")

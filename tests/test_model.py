@@ -423,7 +423,8 @@ XFILTER VSS LOADP LOADN IFP IFN if_filter
     gm = {"current": 1.6e-3, "common": (1e-6, 4500.0, 140e-15), "bridge": (6e-4, 7800.0, -9e-15)}
     point = {"tail": 0.3, "drain": 0.6}
 
-    loads = bench.load_nets(text)
+    ports = "VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN".split()
+    loads = bench.load_nets(text, ports)
     deck = bench.quad_frozen_deck("* models", "* blocks", bench.top_lines(text, "gilbert_core_quad"), loads, point, gm,
                                   list(0.2 * np.sin(2 * np.pi * np.arange(32) / 32)), [(0, 0)], 1.8)
 
@@ -431,7 +432,22 @@ XFILTER VSS LOADP LOADN IFP IFN if_filter
     assert "IZP 0 LOADP dc 0 ac 0" in deck and "IZN 0 LOADN dc 0 ac 0" in deck
     assert "mag(v(ifp,ifn))" in deck
     with pytest.raises(bench.BenchError):
-        bench.load_nets(".subckt wignull A\nXBIAS A tail_mirror\n.ends wignull\n")
+        bench.load_nets(".subckt wignull A\nXBIAS A tail_mirror\n.ends wignull\n", ports)
+    with pytest.raises(bench.BenchError):
+        bench.load_nets(text, ports[:-2])
+
+
+def test_the_if_load_nets_follow_the_core_ports_not_the_line_end():
+    bench = bench_module()
+    text = """.subckt wignull VDD VSS IFP IFN
+XCORE VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN LOADP LOADN LSWP LSWN gilbert_core
+.ends wignull
+"""
+    ports = "VDD VSS RFGP RFGN LOGP LOGN TAIL GMDP GMDN IFP IFN LSWP LSWN".split()
+    assert bench.load_nets(text, ports) == ("LOADP", "LOADN")
+    assert bench.load_nets(text, [port.lower() for port in ports]) == ("LOADP", "LOADN")
+    swapped = ports[:9] + ["IFN", "IFP"] + ports[11:]
+    assert bench.load_nets(text, swapped) == ("LOADN", "LOADP")
 
 
 def test_noise_elements_fold_into_kit_devices_but_not_plain_resistors():
