@@ -277,7 +277,7 @@ noise: all
 	PYTHONPATH=$(CURDIR) tools/record $(RUNS)/noise_tt.txt python3 benches/noise_estimate.py --corner tt --out build/noise/tt
 
 # MODEL RECORDS
-# the model at each corner with its tables, and at tt over supply, temperature and LO amplitude;
+# the model at each corner in both modes with its tables, and at tt over supply, temperature and LO amplitude;
 # every run also converts on the whole mixer with the core extracted, so each line holds both gains
 
 MODEL_OUT := build/signoff/model_record
@@ -286,9 +286,12 @@ MODEL_LO_AMPS := 0.1,0.15,0.2,0.25,0.3,0.4,0.55,0.7
 model-corners: all
 	mkdir -p $(RUNS)
 	for corner in $(CORNERS); do \
-	  tools/record $(RUNS)/model_$$corner.txt signoff sim signoff/wignull.toml model --corner $$corner --samples 0 \
-	    --out $(MODEL_OUT)_$$corner; \
-	  cat $(MODEL_OUT)_$$corner/spec/model/$$corner/command.log >> $(RUNS)/model_$$corner.txt; \
+	  for mode in 0 1; do \
+	    record=$(RUNS)/model_$$( [ $$mode = 1 ] && echo low_ )$$corner.txt; \
+	    tools/record $$record signoff sim signoff/wignull.toml model --corner $$corner --samples 0 --at mode_low=$$mode \
+	      --out $(MODEL_OUT)_$${mode}_$$corner; \
+	    cat $(MODEL_OUT)_$${mode}_$$corner/spec/model/$${corner}_mode_low_$$mode.0/command.log >> $$record; \
+	  done; \
 	done
 
 model-conditions: all
@@ -326,7 +329,8 @@ extracted-vs-schematic: all
 
 if-filter-compare: all
 	mkdir -p $(RUNS)
-	python3 tools/compare_if_filter.py $(RUNS)/if_filter_compare_tt.txt
+	python3 tools/compare_if_filter.py $(RUNS)/if_filter_compare_tt.txt 0
+	python3 tools/compare_if_filter.py $(RUNS)/if_filter_compare_low_tt.txt 1
 
 # OPERATING POINTS
 # every core and bias transistor with its headroom over Vdsat, at the three corners in each mode
@@ -350,7 +354,8 @@ CROSSINGS_CONFIG := signoff/crossings/crossings.toml
 crossings: all
 	mkdir -p $(RUNS)
 	for corner in $(CROSSINGS); do \
-	  tools/record $(RUNS)/crossing_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner $(CROSSING_BENCHES); \
+	  tools/record $(RUNS)/crossing_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner 0 $(CROSSING_BENCHES); \
+	  tools/record $(RUNS)/crossing_low_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner 1 $(CROSSING_BENCHES); \
 	done
 
 # DATASHEET PLOTS

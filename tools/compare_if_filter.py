@@ -1,7 +1,8 @@
 """Two-tone gain, IIP3, LO rejection, model gain and noise figure at tt with and without the IF filter.
 
-Writes the table to the file named as its argument (runs/if_filter_compare_tt.txt), with every
-command and what it printed. The runs without the filter use a copy of the tree with
+Writes the table to the file named as its first argument (runs/if_filter_compare_tt.txt), with
+every command and what it printed, in the gain mode that the second argument gives (0 for the
+high mode, 1 for the low-current mode). The runs without the filter use a copy of the tree with
 runs/if_filter_bypassed.patch applied. Three simulations run at a time.
 """
 import os
@@ -20,15 +21,17 @@ VIEWS = ("without", "with")
 CONFIG = "signoff/wignull.toml"
 
 
-def commands(view):
-    out = f"build/signoff/if_filter_{view}"
+def commands(view, mode):
+    out = f"build/signoff/if_filter_{view}_{mode}"
     sim = ["signoff", "sim", CONFIG]
+    at = ["--at", f"mode_low={mode}"]
     return [
-        ("iip3_20", sim + ["iip3", "--corner", "tt", "--samples", "0", "-j", "1", "--at", "tone_mhz=20", "--out", f"{out}_iip3_20"]),
-        ("iip3_30", sim + ["iip3", "--corner", "tt", "--samples", "0", "-j", "1", "--at", "tone_mhz=30", "--out", f"{out}_iip3_30"]),
-        ("feedthrough", sim + ["feedthrough", "--corner", "tt", "--samples", "0", "-j", "1", "--out", f"{out}_feedthrough"]),
-        ("model", sim + ["model", "--corner", "tt", "--samples", "0", "-j", "1", "--out", f"{out}_model"]),
-        ("noise", ["python3", "benches/noise_estimate.py", "--corner", "tt", "--out", f"build/noise/if_filter_{view}"]),
+        ("iip3_20", sim + ["iip3", "--corner", "tt", "--samples", "0", "-j", "1", "--at", "tone_mhz=20", *at, "--out", f"{out}_iip3_20"]),
+        ("iip3_30", sim + ["iip3", "--corner", "tt", "--samples", "0", "-j", "1", "--at", "tone_mhz=30", *at, "--out", f"{out}_iip3_30"]),
+        ("feedthrough", sim + ["feedthrough", "--corner", "tt", "--samples", "0", "-j", "1", *at, "--out", f"{out}_feedthrough"]),
+        ("model", sim + ["model", "--corner", "tt", "--samples", "0", "-j", "1", *at, "--out", f"{out}_model"]),
+        ("noise", ["python3", "benches/noise_estimate.py", "--corner", "tt", "--mode-low", str(mode), "--out",
+                   f"build/noise/if_filter_{view}_{mode}"]),
     ]
 
 
@@ -77,13 +80,18 @@ ROWS = (
 
 
 def main():
+    if len(sys.argv) != 3 or sys.argv[2] not in ("0", "1"):
+        print("usage: compare_if_filter.py RECORD MODE_LOW (0 or 1)", file=sys.stderr)
+        return 2
     target = Path(sys.argv[1]).resolve()
+    mode = int(sys.argv[2])
     bypassed_copy()
-    jobs = [(view, name, command) for view in VIEWS for name, command in commands(view)]
+    jobs = [(view, name, command) for view in VIEWS for name, command in commands(view, mode)]
     with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(simulate, jobs))
 
-    lines = ["# Wignull at tt with and without the IF filter, Gilbert core extracted unless the row says otherwise", ""]
+    title = "low-current mode" if mode else "high mode"
+    lines = [f"# Wignull at tt, {title}, with and without the IF filter, Gilbert core extracted unless the row says otherwise", ""]
     failed = False
     values = {}
     for view, name, command, result, figures, seconds in results:

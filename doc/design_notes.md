@@ -684,3 +684,74 @@ The low mode's switched branch will add its own capacitance, which the bench lea
 At slow_cold the high capacitors add rejection and loss (39.9 dB, -1.50 dB at 20 MHz behind 380
 ohm), and at fast_hot the low ones take them away (34.7 dB, -0.94 dB), with the node capacitance
 of tt at every corner (runs/block_if_filter_*.txt).
+
+## Low-current mode
+
+The low-current mode keeps the gm pair's devices and runs them at 0.75 mA each instead of 1.65 mA.
+The tail is split into two cascoded rows of 30 and 36 units, and MODE_LOW turns the second off by
+taking its cascode gate to ground. The bleed into each gm drain is split the same way, 7 and 16
+diode units, and the second group's gate goes to VDD. The quad keeps 0.4 mA a side against 0.5 mA
+in the high mode. The core's load is two drawn res_high_po pairs: the first, about 700 ohm, alone
+in the low mode, and the second, about 900 ohm, beside it in the high mode through the pfet
+switches of the load_switch block, for about 400 ohm. At 0.75 mA the gm pair has 0.57 of its
+high-mode gm, so the larger load keeps the gain.
+
+We chose the currents from static variants of the circuit at tt, on the schematic, before the
+switches were drawn in (working decks, not kept). With the tail at 30 units and the load scaled
+for the gain, the quad current set the balance between linearity and noise:
+
+| quad current a side | two-tone IIP3 | frozen-LO noise figure |
+|---|---|---|
+| 0.5 mA (high mode, for reference) | -4.75 dBm | 15.53 dB |
+| 0.3 mA | -5.51 dBm | 17.34 dB |
+| 0.4 mA | -4.64 dBm | 17.47 dB |
+| 0.5 mA | -4.23 dBm | 17.67 dB |
+
+The switches' flicker reaches the IF in proportion to their current times the load, so keeping
+the quad at 0.5 mA behind the larger load costs noise, while IIP3 follows the quad current over the
+gm current. We took 0.4 mA. Splitting the gm pair into two halves on their own tails would have
+kept the pair's overdrive, but it halves gm where the shared devices keep 0.57 of it. Scaling the
+high mode's noise shares by hand put the split pair about 0.5 dB worse in noise figure.
+
+Because the quad keeps most of its current, the load drop grows from 0.19 to 0.28 V at tt
+(runs/op_low_tt.txt), so the trim DAC gains headroom and its range grows with the load, 87.6 to
+111.0 mV against 46.4 to 63.2 mV in the high mode. Its step grows too, 1.66 mV against 0.94 mV,
+which the 12 mV residual row leaves room for (runs/ci_wignull_values.csv, trim_range_low).
+
+The load switch in series with the second pair is 27 ohm at tt, 34 at slow_cold and 23 at
+fast_hot, which moves the high-mode load by under 0.5%. The high mode's figures stayed where they
+were: at tt the mixer bench read 11.307 dB and 0.056 mV after the change against 11.313 dB and
+0.052 mV before it, and the supply 3.622 mA.
+
+## Model read the IF load at the switched loads' ports
+
+With the switched loads, the core gained two ports after IFP and IFN, LSWP and LSWN. The model
+took the core's IF nets as the last two nodes of its instance line, so it fed its IF load current
+into LSWP and LSWN, which the load switch holds near VDD in the high mode. It printed an IF load of
+11.9 ohm, and since the quad's transimpedance was read the same way the gain chain still agreed
+with the transistors within 0.106 dB, but the load mismatch term of the offset fell to 0.02 mV
+(working run, not kept). The model now finds the IF nets by the core's IFP and IFN ports, and a
+test holds it to a core whose line ends in other ports.
+
+The same change showed that the model's load mismatch counted one resistor. With two pairs in
+parallel each kind now has its own copies at its own drop, and their errors add by current.
+The model's offset sigma before trim at tt is now 1.07 mV (runs/model_tt.txt).
+
+## Calibration restarted after reset in the low mode
+
+cal_sar first took MODE_LOW through a two-stage synchroniser cleared by reset. With MODE_LOW high
+at reset, the synchronised mode reached the stored one only on the third falling edge, so a
+calibration started by CAL_EN on the first edge after reset restarted there, and CAL_DONE came at
+about 535 ns in the calibration deck, past its window. MODE_LOW is now sampled on the falling edge
+as CAL_EN is, since the host already drives CAL_EN from the CLK domain, and a calibration started
+on any edge after reset does not restart (runs/logic.txt).
+
+## IF settling after the last code step in the low mode
+
+The if_kick row reads the IF over the CLK period from 15 ns after CAL_DONE. In the high mode it
+reads at most 0.066 mV (runs/ci_wignull_values.csv). In the low mode the same window in the mixer
+bench reads 0.19 mV at tt, with no row on it. The LO-cycle averages show a tail that falls from
+0.40 mV 17 ns after CAL_DONE to 0.24 mV 60 ns after it, not a clock kick: the last step of a
+search is up to one LSB, 1.7 mV in the low mode, and the trim DAC's gates settle with a time
+constant of tens of nanoseconds (Trim DAC slow to settle after a large code step). Faster DAC
+settling is the lever, and comes with the trim DAC's own redesign.
