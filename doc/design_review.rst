@@ -238,9 +238,15 @@ run on another machine.
      - The reason given for leaving the LO rejection row open was wrong: the gain row is at 1 MHz
        IF, and a 30 MHz pole does not slow a 25 ns calibration step.
      - medium
-     - The pending reason now gives the measured figure and leaves the second IF pole, the lever
-       the analysis missed, to the work that builds it with the low-current mode.
-     - signoff/pending, row stretch_lo_rejection; the stretch row printed in every CI run
+     - Closed. A second-order low-pass (circuits/if_filter.spice: 2.5 pF across the load nodes,
+       400 ohm to each pin, 1 pF across the pins) takes the LO at the IF down by 38.3 dB at tt
+       without mismatch and costs 1.25, 2.38 and 3.51 dB of two-tone gain at 20, 30 and 40 MHz,
+       0.45 dB of IIP3 and 0.23 dB of model noise figure. The worst of the ten seeded samples
+       rose from 19.86 to 59.41 dB, and the stretch row is met and off the pending list.
+     - row lo_rejection in CI on a clean clone of d0a55e0 (runs/ci_wignull_values.csv, 59.41 to
+       78.11 dB); runs/feedthrough_samples_tt.txt and runs/feedthrough_samples_low_tt.txt (62.86
+       dB worst in the low mode); runs/if_filter_compare_tt.txt; doc/design_notes.md, LO
+       rejection met with a second IF pole
 
    * - R14
      - CI and the main command time out on a slower machine: with eight benches side by side at

@@ -14,7 +14,7 @@ from wignull.runfile import RunFile, RunFileError
 USAGE = "usage: plot_calibration.py runs/RUN.txt MIXER_TXT OUTPUT_PNG CORNER"
 
 LO_HZ = 2.4e9
-BEFORE_S = (60e-9, 100e-9)  # the mixer post script's window for the offset before trim
+BEFORE_S = (20e-9, 60e-9)  # the mixer post script's window for the offset before trim
 RESIDUAL_MV = 12
 AGREE_MV = 0.01
 RF_ON_SHARE = 0.05

@@ -10,27 +10,45 @@ The switch gates are biased near threshold from a replica stack, and the LO runs
 the gain plateau rather than at peak gain. The LO sweep fixes that amplitude at 285 mV peak per
 side at the LO pins, and every bench uses it.
 
+A logic pin, MODE_LOW, selects a low-current mode for strong signals. It turns off part of the
+tail and of the bleed into the gm drains and takes half of the load away, so the gain, the IF
+level and the calibration stay as in the high mode at half the supply current. A second-order
+low-pass between the load nodes and the IF pins takes the LO that reaches the IF down by about
+37 dB.
+
+| | high mode (MODE_LOW low) | low-current mode (MODE_LOW high) |
+|---|---|---|
+| tail, gm pair | 3.3 mA, 1.65 mA a device | 1.5 mA, 0.75 mA a device |
+| bleed into each gm drain | 1.15 mA | 0.35 mA |
+| quad, each side | 0.5 mA | 0.4 mA |
+| load, each side | about 400 ohm, both drawn pairs | about 700 ohm, the first pair alone |
+| supply current at tt | 3.62 mA | 1.85 mA |
+
 ## Block diagram
 
 ```
  RFP/RFN ──> input_bias (100 ohm termination, MIM couplers, RF CM replica) ──> gm pair gates
  LOP/LON ──> input_bias (MIM couplers, LO CM replica) ─────────────────────> quad gates
- IREF ─────> tail_mirror ──> 3.3 mA tail, 1.15 mA bleed per gm drain, replica legs, 25 uA DAC reference
-             gilbert_core (gm pair, quad, RL) ──> IFP/IFN
+ IREF ─────> tail_mirror ──> tail and bleed per gm drain in two groups, replica legs, 25 uA DAC reference
+             gilbert_core (gm pair, quad, two load pairs) ──> LOADP/LOADN ──> if_filter ──> IFP/IFN
+ LSWP/LSWN <── load_switch (pfets from VDD to the second load pair)
+ MODE_LOW ─> tail_mirror (second tail row and bleed group), load_switch, cal_sar
  IFP/IFN ──> sense_amp (RC filter, StrongARM, SR latch) ──> CMP ──> cal_sar ──> TRIM[6:0]
- TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells) ──> IFP/IFN
+ TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells) ──> LOADP/LOADN
  CLK ──────> sense_amp clock buffer and cal_sar
  cal_sar ──> CMP_EN ──> sense_amp clock gate
 ```
 
 | block | file | contents |
 |---|---|---|
-| Gilbert core | circuits/gilbert_core.spice, layout/gilbert_core.py | gm pair 180/0.18 in 32 fingers at 1.65 mA each, quad 120/0.3 in 20 fingers, two 380 ohm res_high_po loads; drawn common-centroid with dummies and a guard ring, every gate finger fed from both ends |
-| tail mirror | circuits/tail_mirror.spice | 50 uA reference, cascoded nfet mirror to a 3.3 mA tail, bleed sources, bias legs |
+| Gilbert core | circuits/gilbert_core.spice, layout/gilbert_core.py | gm pair 180/0.18 in 32 fingers, quad 120/0.3 in 20 fingers, two pairs of res_high_po loads (about 700 ohm from VDD, and about 900 ohm from the load switch); drawn common-centroid with dummies and a guard ring, every gate finger fed from both ends |
+| tail mirror | circuits/tail_mirror.spice | 50 uA reference, cascoded nfet mirror to a tail in two rows of 30 and 36 units, bleed sources in two groups of 7 and 16 units, the second row and group switched off by MODE_LOW, bias legs |
+| load switch | circuits/load_switch.spice | two 120/0.15 pfets from VDD to the second load pair, on in the high mode, with their gate buffer |
+| IF filter | circuits/if_filter.spice | 2.5 pF MIM across the load nodes, 400 ohm res_high_po to each pin with dummies, 1 pF MIM across the pins |
 | input bias | circuits/input_bias.spice | 100 ohm res_generic_po termination, cap_mim_m3_1 couplers, res_high_po gate feeds, RF and LO common-mode replicas |
 | trim DAC | circuits/trim_dac.spice | sign plus 6 binary pfet cells of 2.5 uA units (155 uA full scale), bit drivers |
 | sense amplifier | circuits/sense_amp.spice | 1.5 kohm and 1 pF filter per side, StrongARM, NAND SR latch, clock buffer gated by CMP_EN |
-| top level | circuits/wignull.spice | the five blocks wired to the pins, and the drawn gates' resistance as an estimate |
+| top level | circuits/wignull.spice | the blocks wired to the pins, and the drawn gates' resistance as an estimate |
 | calibration logic | rtl/cal_sar.sv | SAR search, sign first, then six magnitude bits |
 
 The kit's MOS models have no gate resistance and the core's extraction is capacitance only, so
@@ -66,74 +84,114 @@ does.
 ## Results
 
 Every whole-circuit figure below comes from ngspice with the SKY130 models, with the Gilbert core
-extracted from its drawn layout (capacitance only, Magic) and the other four blocks as schematics,
-with the drawn gates' resistance in series at the core's gates. Rows labelled model come from the
-Python model (wignull/model.py), whose parameters come from block runs with the core extracted at
-the same corner. The rows of CI come from its run on a clean clone of 0e83422
-(runs/ci_wignull_values.csv and runs/ci_gilbert_core_values.csv hold every run's figure,
-runs/ci_wignull_table.md the worst of each row). signoff marks them "met on the schematic"
-because the run holds schematic blocks; each run's own files list the blocks taken from their
-schematics. The noise figure is bound at tt only, and runs/model_fast_hot.txt ends with exit
-status 1 because `signoff sim` judges that row at the corner it is asked for.
+extracted from its drawn layout (capacitance only, Magic) and the other blocks as schematics with
+estimated wire loads, and the drawn gates' resistance in series at the core's gates. Rows labelled
+model come from the Python model (wignull/model.py), whose parameters come from block runs with
+the core extracted at the same corner and in the same mode. The rows of CI come from its run on a
+clean clone of d0a55e0 (runs/ci_wignull_values.csv and runs/ci_gilbert_core_values.csv hold every
+run's figure, runs/ci_wignull_table.md the worst of each row). signoff marks them "met on the
+schematic" because the run holds schematic blocks; each run's own files list the blocks taken from
+their schematics. The noise figure is bound at tt only, and runs/model_fast_hot.txt and
+runs/model_low_fast_hot.txt end with exit status 1 because `signoff sim` judges that row at the
+corner it is asked for.
+
+### High mode
 
 | row | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| conversion_gain | mixer.gain_db | 6 to 14 dB | 11.31 | 13.11 | 8.89 | ci_wignull_values.csv |
-| function_typical, function_corners | mixer.offset_after_mv, from about -29 mV imposed on IFP | at most 12 mV | 0.05 | 0.79 | 0.72 | ci_wignull_values.csv |
+| conversion_gain | mixer.gain_db | 6 to 14 dB | 11.30 | 13.11 | 8.84 | ci_wignull_values.csv |
+| function_typical, function_corners | mixer.offset_after_mv, from about -29 mV imposed on IFP | at most 12 mV | 0.45 | 0.15 | 0.67 | ci_wignull_values.csv |
 | calibration_time | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | ci_wignull_values.csv |
-| if_kick (own row) | mixer.if_kick_mv, after CAL_DONE with CLK running | at most 0.1 mV | 0.059 | 0.005 | 0.071 | ci_wignull_values.csv |
-| residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 2.98 | | | ci_wignull_values.csv |
-| residual_offset_ifn (own row) | calibration.offset_after_mv, current drawn from IFN (imposed_mv = 30) | at most 12 mV | 0.50 | 0.65 | 0.80 | ci_wignull_values.csv |
-| iip3 | iip3.iip3_dbm | at least -8 dBm | -4.38 | -5.15 | -3.45 | ci_wignull_values.csv |
-| iip3_mismatch (own row, outside CI) | iip3.iip3_dbm, worst of 10 seeded samples, in signoff/recorded/iip3_samples.toml | at least -8 dBm | -4.74 | | | iip3_samples_tt.txt |
-| iip3_extracted (gilbert_core) | iip3.iip3_dbm | at least -8 dBm | -4.38 | -5.15 | -3.45 | ci_gilbert_core_values.csv, gilbert_core_signoff.txt |
+| if_kick (own row) | mixer.if_kick_mv, after CAL_DONE with CLK running | at most 0.1 mV | 0.057 | 0.066 | 0.009 | ci_wignull_values.csv |
+| residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 2.51 | | | ci_wignull_values.csv |
+| residual_offset_ifn (own row) | calibration.offset_after_mv, current drawn from IFN (imposed_mv = 30) | at most 12 mV | 0.13 | 0.21 | 0.68 | ci_wignull_values.csv |
+| iip3 | iip3.iip3_dbm | at least -8 dBm | -4.83 | -5.74 | -3.78 | ci_wignull_values.csv |
+| iip3_mismatch (own row, outside CI) | iip3.iip3_dbm, worst of 10 seeded samples, in signoff/recorded/iip3_samples.toml | at least -8 dBm | -5.01 | | | iip3_samples_tt.txt |
+| iip3_extracted (gilbert_core) | iip3.iip3_dbm | at least -8 dBm | -4.83 | -5.74 | -3.78 | ci_gilbert_core_values.csv, gilbert_core_signoff.txt |
 | bias_startup | startup.tail_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | ci_wignull_values.csv |
 | supply_current | supply.idd_ma | at most 5 mA at tt | 3.62 | | | ci_wignull_values.csv |
-| lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples | at least 50 dB | 19.86, missed | | | ci_wignull_values.csv |
-| trim_range (own row) | trim_range.range_mv | at least 40 mV | 56.0 | 63.3 | 46.5 | ci_wignull_values.csv |
-| lo_plateau (own row) | lo_sweep.plateau_gap_db at 285 mV, tt in CI | at most 1 dB | 0.67 | 0.46 | 0.81 | ci_wignull_values.csv, lo_sweep_*.txt |
+| lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples | at least 50 dB | 59.41, met | | | ci_wignull_values.csv |
+| trim_range (own row) | trim_range.range_mv | at least 40 mV | 55.8 | 63.2 | 46.4 | ci_wignull_values.csv |
+| lo_plateau (own row) | lo_sweep.plateau_gap_db at 285 mV, tt in CI | at most 1 dB | 0.66 | 0.44 | 0.81 | ci_wignull_values.csv, lo_sweep_*.txt |
 | lo_knee_inside (own row) | lo_sweep.knee_steps_inside, tt in CI | at least 1 | 4 | 4 | 5 | ci_wignull_values.csv, lo_sweep_*.txt |
-| noise_figure | model.nf_ssb_db, .noise estimate, model | at most 18 dB at tt | 16.47 | 14.91 | 18.31 | ci_wignull_values.csv, model_*.txt |
-| model_gain | model.gain_error_db, model against the whole mixer in the same command | at most 0.5 dB | 0.128 | 0.138 | 0.096 | ci_wignull_values.csv |
+| noise_figure | model.nf_ssb_db, .noise estimate, model | at most 18 dB at tt | 16.74 | 15.17 | 18.63 | ci_wignull_values.csv, model_*.txt |
+| model_gain | model.gain_error_db, model against the whole mixer in the same command | at most 0.5 dB | 0.106 | 0.099 | 0.087 | ci_wignull_values.csv |
 | cal_yield (own row) | model.cal_yield_pct, 10,000 mismatch draws, model | at least 99 % | 100 | 100 | 100 | ci_wignull_values.csv |
-| model gain | model.gain_db at 1 MHz IF, model | 11.33 | 13.09 | 9.00 | model_*.txt |
-| model IIP3 | model.iip3_dbm, model | -4.36 | -4.96 | -3.81 | model_*.txt |
-| model offset before trim | model.offset_sigma_mv, sigma, model | 1.52 | 1.77 | 1.28 | model_*.txt |
+| model gain | model.gain_db at 1 MHz IF, model | | 11.35 | 13.14 | 9.01 | model_*.txt |
+| model IIP3 | model.iip3_dbm at the gm gates, model | | -4.36 | -4.96 | -3.81 | model_*.txt |
+| model offset before trim | model.offset_sigma_mv, sigma, model | | 1.07 | 1.24 | 0.91 | model_*.txt |
 
-The drawn Gilbert core is 55.87 by 34.95 um, 1953 um2 (runs/gilbert_core_signoff.txt, which
-passes DRC in KLayout and Magic, LVS in netgen, extraction, iip3_extracted at the three corners
-with its per-corner table, and catches the layout fault). From schematic to extracted core the
-whole mixer loses 0.46, 0.39 and 0.54 dB of gain at tt, slow_cold and fast_hot, IIP3 rises by
-0.33 to 0.38 dB, and the LO rejection without mismatch falls to 67.1, 69.0 and 64.6 dB
-(runs/extracted_vs_schematic.txt, two-tone and feedthrough benches, no mismatch). The planted
-faults are caught as runs/ci_faults.txt lists them.
+### Low-current mode
 
-The knee of the LO sweep is at 236.4, 236.2 and 284.5 mV per side at tt, slow_cold and fast_hot,
-and the LO runs at 285 mV, the worst corner's knee (runs/lo_sweep_*.txt); doc/lo_sweep.png shows
-the tt sweep and marks the chosen amplitude. Over the ten seeded samples at tt the offset before
-trim ranges from -1.67 to 2.98 mV with no imposed imbalance, and after trim from 0.66 to 2.98 mV
-in magnitude (runs/calibration_samples_tt.txt). Where the offset before trim is smaller than the
-comparator's own offset, the search settles on the comparator's offset instead, so some samples
-end above where they began, all inside the 12 mV row. IIP3 spreads from -4.74 to -3.92 dBm
-(sigma 0.26 dB) and gain from 10.92 to 11.35 dB (sigma 0.14 dB) (runs/iip3_samples_tt.txt).
-Calibration with imposed_mv at -100 and 100 (103.5 and 103.9 mV of offset before trim, past the
-trim range) stops at codes 63 and -63 with 44.1 and 44.5 mV left, and does not wrap; that run
-misses the residual row on purpose (runs/calibration_out_of_range_tt.txt). The block benches of
-the sense amplifier and of cal_sar make no wrong decision at the three corners (runs/block_*.txt).
-At the crossings of the specification's ranges every row holds, with the core extracted in the
-whole mixer runs (runs/crossing_*.txt, table in doc/design_notes.md). The residual offset row runs
-at tt only, as the specification asks.
+Each row is the project's own, on the same bench as its high-mode row with MODE_LOW high
+(`at = {mode_low = 1}` in signoff/wignull.toml); the supply bench runs both modes in one deck.
 
-Run times at tt on one ngspice thread, each bench alone with its extraction and post script on
-the redrawn core, are the last lines of the files in runs/bench_times/: mixer 224 s, calibration
-126 s, iip3 63 s, supply 44 s, feedthrough 57 s, trim_range 52 s, startup 4 s, lo_sweep 165 s,
-model 216 s, logic 71 s and flow 76 s, and 58 s for the iip3 bench of the core configuration. The
-trim_range rerun of the planted trim_sign_swapped fault takes 53 s at slow_cold, and the mixer
-226 s at slow_cold and 218 s at fast_hot (runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt).
-Every time-out in signoff/wignull.toml and signoff/gilbert_core.toml is at least four times its
-bench's run alone, because CI runs eight benches side by side at about half speed. The machine's
-own speed varies by about a third from hour to hour (doc/design_notes.md, Mixer deck over 6
-minutes on the extracted core).
+| row | figure | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|---|
+| supply_current_low | supply.idd_low_ma | at most 2 mA at tt | 1.85 | | | ci_wignull_values.csv |
+| supply_ratio_low | supply.low_over_high | at most 0.55 at tt | 0.512 | | | ci_wignull_values.csv |
+| conversion_gain_low | mixer.gain_db | 6 to 14 dB | 11.33 | 13.25 | 8.75 | ci_wignull_values.csv, low_mixer_*.txt |
+| function_low | mixer.offset_after_mv, from about -38 mV imposed on IFP | at most 12 mV | 0.27 | 1.05 | 0.31 | ci_wignull_values.csv |
+| calibration_time_low | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | ci_wignull_values.csv |
+| iip3_low | iip3.iip3_dbm | at least -8 dBm | -4.64 | -5.52 | -3.30 | ci_wignull_values.csv, low_iip3_*.txt |
+| residual_offset_low | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 2.52 | | | ci_wignull_values.csv, calibration_samples_low_tt.txt |
+| bias_startup_low | startup.tail_ratio, mode pin rising with the supply | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | ci_wignull_values.csv |
+| trim_range_low | trim_range.range_mv | at least 40 mV | 100.7 | 111.0 | 87.6 | ci_wignull_values.csv |
+| noise_figure_low | model.nf_ssb_db, model | at most 20 dB at tt | 19.22 | 17.48 | 21.33 | ci_wignull_values.csv, model_low_*.txt |
+| model_gain_low | model.gain_error_db | at most 0.5 dB | 0.020 | 0.051 | 0.015 | ci_wignull_values.csv |
+| cal_yield_low | model.cal_yield_pct, model | at least 99 % | 100 | 100 | 100 | ci_wignull_values.csv |
+| lo_rejection, low mode (recorded) | feedthrough.lo_rejection_db, worst of 10 seeded samples | | 62.86 | | | feedthrough_samples_low_tt.txt |
+| if_kick, low mode (pending) | mixer.if_kick_mv | 0.1 mV in the high mode | 0.188 | 0.281 | 0.045 | low_mixer_*.txt, signoff/pending |
+
+The figure of merit CG + IIP3 - NF(SSB) - 10 log10(P / 1 mW) at tt, with P the supply current at
+1.8 V (the LO's own power comes from the bench), is -18.41 dB in the high mode (11.30 + (-4.83) -
+16.74 - 8.14) and -17.76 dB in the low mode (11.33 + (-4.64) - 19.22 - 5.23). Conversion gain is
+conversion_gain and conversion_gain_low, IIP3 is iip3 and iip3_low, the supply current is
+supply_current and supply_current_low, all from ci_wignull_values.csv with the core extracted, and
+the noise figure is the model's at tt (runs/model_tt.txt, runs/model_low_tt.txt).
+
+A whole-circuit run at tt calibrates in the high mode, then raises MODE_LOW 35 ns after CAL_DONE
+(runs/mode_change_tt.txt, make mode-change). CAL_DONE falls 15.2 ns after the pin, on the falling
+edge that samples it, and rises again 365.2 ns after the pin with 0.31 mV left, from the 0.42 mV
+that the high mode's calibration had left.
+
+The drawn Gilbert core is 55.87 by 43.81 um, 2448 um2 with the second load pair
+(runs/gilbert_core_signoff.txt, which passes DRC in KLayout and Magic, LVS in netgen, extraction,
+iip3_extracted at the three corners with its per-corner table, and catches the layout fault).
+From schematic to extracted core the whole mixer loses 0.45, 0.38 and 0.54 dB of two-tone gain at
+tt, slow_cold and fast_hot, IIP3 rises by 0.38 to 0.39 dB, and the LO rejection without mismatch
+falls from 110.6 to 119.8 dB to 107.0 to 112.4 dB (runs/extracted_vs_schematic.txt, two-tone and
+feedthrough benches, high mode, no mismatch). The planted faults are caught as runs/ci_faults.txt
+lists them.
+
+The IF filter takes the LO at the IF down by 38.3 dB at tt in the high mode and costs
+0.23 dB of model noise figure; its two-tone gain at 20, 30 and 40 MHz and its cost in each
+mode are in runs/if_filter_compare_tt.txt and runs/if_filter_compare_low_tt.txt and in
+doc/design_notes.md (LO rejection met with a second IF pole). Over the ten seeded samples at tt
+the LO rejection spreads from 59.41 to 78.11 dB in the high mode and from 62.86 to 81.69 dB in the
+low mode (runs/feedthrough_samples_tt.txt, runs/feedthrough_samples_low_tt.txt).
+
+The knee of the LO sweep is at 236.3, 236.2 and 284.5 mV per side at tt, slow_cold and
+fast_hot, and the LO runs at 285 mV, the worst corner's knee (runs/lo_sweep_*.txt); doc/lo_sweep.png
+shows the tt sweep and marks the chosen amplitude. Over the ten seeded samples at tt the offset
+before trim ranges from -1.33 to 1.39 mV in the high mode and from -3.23 to 2.08 mV in the low
+mode with no imposed imbalance, and after trim from 0.39 to 2.51 and from 0.05 to 2.52 mV in
+magnitude (runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt). Where the
+offset before trim is smaller than the comparator's own offset, the search settles on the
+comparator's offset instead, so some samples end above where they began, all inside the 12 mV
+row. IIP3 spreads from -5.01 to -4.50 dBm (sigma 0.17 dB) and two-tone gain from 9.60 to 10.03 dB
+(sigma 0.12 dB) (runs/iip3_samples_tt.txt). Calibration with imposed_mv at -100 and 100 (101.5
+and 101.9 mV of offset before trim, past the trim range) stops at codes 63 and -63 with 43.1 and
+43.4 mV left, and does not wrap; that run misses the residual row on purpose
+(runs/calibration_out_of_range_tt.txt). The block benches of the sense amplifier and of cal_sar make
+no wrong decision at the three corners, and the IF filter's block bench runs there too
+(runs/block_*.txt). At the crossings of the
+specification's ranges every row holds in both modes, with the core extracted in the whole mixer
+runs, but for the low mode's IF settling after CAL_DONE, which the if_kick row reads at 0.116 to
+0.254 mV where it was forced on the low mode (runs/crossing_*.txt, runs/crossing_low_*.txt, table
+in doc/design_notes.md). The residual offset rows run at tt only, as the specification asks.
+
+BENCH_TIMES
 
 ### Calibration logic
 
@@ -276,24 +334,27 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make lo-sweep-plots` | doc/lo_sweep.png (tt) and doc/lo_sweep_corners.png (three corners) from the sweep runs and tables in runs/ |
 | `make outer-corners` | iip3, trim_range and startup at slow_cold and fast_hot |
 | `make mixer-corners` | the whole mixer at slow_cold and fast_hot |
-| `make feedthrough-samples` | the ten seeded LO feedthrough samples at tt |
+| `make low-mode-corners` | the mixer, iip3, trim_range and startup benches in the low-current mode at every corner, into runs/low_BENCH_CORNER.txt |
+| `make mode-change` | the whole circuit at tt calibrating in the high mode, then changing to the low-current mode and calibrating again (signoff/recorded/mode_change.toml) |
+| `make feedthrough-samples` | the ten seeded LO feedthrough samples at tt in each mode |
 | `make iip3-samples` | the iip3_mismatch row of signoff/recorded/iip3_samples.toml, the ten seeded two-tone samples at tt, with the spread of IIP3 and gain |
-| `make calibration-samples` | the ten seeded calibration samples at tt, with each sample's offsets before and after trim |
+| `make calibration-samples` | the ten seeded calibration samples at tt in each mode, with each sample's offsets before and after trim |
 | `make calibration-corners` | calibration at every corner, with the imbalance on IFP and on IFN |
 | `make calibration-out-of-range` | calibration at tt with imposed_mv at -100 and 100, past full scale |
 | `make lo-rejection-attempts` | the feedthrough samples on the schematic, and on each design patch in attempts/lo_rejection |
 | `make noise` | the frozen-LO noise figure estimate at tt, on the schematic |
-| `make model-corners` | the model at every corner, with its parameter and noise tables |
+| `make model-corners` | the model at every corner in each mode, with its parameter and noise tables |
 | `make model-conditions` | the model at tt over supply (1.62 and 1.98 V) and temperature (-20 and 85 C) |
 | `make model-lo-sweep` | the model at tt over the LO amplitude against the whole mixer, and doc/model_lo_sweep_tt.png |
-| `make op-table` | Vds minus Vdsat and gm/gds of every core and bias device at every corner |
-| `make crossings` | the short benches, the block benches and the operating points at each crossing of the ranges |
+| `make op-table` | Vds minus Vdsat and gm/gds of every core and bias device at every corner in each mode |
+| `make crossings` | the short benches and the operating points at each crossing of the ranges in each mode, and the block benches |
 | `make bench-times` | one nominal run of each bench at tt, one after another, the core configuration's iip3, and the trim_sign_swapped rerun of trim_range at slow_cold, each with its run time in runs/bench_times/ |
 | `make core-signoff` | the core's own configuration whole, with its per-corner table, into runs/gilbert_core_signoff.txt |
 | `make extracted-vs-schematic` | gain, IIP3 and LO rejection without mismatch at every corner with the core as schematic and as extraction |
+| `make if-filter-compare` | two-tone gain at 20, 30 and 40 MHz, IIP3, LO rejection, the model and the frozen-LO estimate at tt with and without the IF filter, in each mode |
 | `make ci-tables RUN=build/signoff` | the row tables, every run's figure and the planted faults' catches of a finished `signoff run`, into runs/ci_*.md, runs/ci_*_values.csv and runs/ci_faults.txt |
 | `make ci-cost RUN=build/signoff` | the runs, simulated time and run time of every bench of a finished `signoff run`, into runs/ci_cost_after.txt |
-| `make window-checks` | each bench whose run was shortened, with its longer deck back, printing each figure over the old window beside the new one: the mixer at tt, calibration, trim_range, iip3 and startup at every corner (runs/window_*.txt) |
+| `make window-checks` | each bench whose run was shortened, with its longer deck back, printing each figure over the old window beside the new one: the mixer at tt in each mode, calibration, trim_range, iip3 and startup at every corner (runs/window_*.txt) |
 | `make blocks` | each block bench in benches/blocks at every corner |
 | `make logic` | the cal_sar testbench and reset test on the RTL and the routed netlist |
 | `make flow` | the OpenROAD flow on cal_sar with the slack of its slow and fast corners |
@@ -333,10 +394,47 @@ ns into its run, the flicker step runs 35 ns and the sense amplifier 10 ns, 0.69
 place of 1.21 us.
 
 The CI run on a clean clone of c02c3f1 with an empty HOME (`bash .ci/run` on 8 cores, other work
-idle) took 16 min 24 s of wall time and 87 CPU minutes (5136 s user, 91 s system), and ended
-SIGNOFF PASS for both configurations (runs/ci_cost_after.txt). It made 53 runs with 16.69 us of
-transient with the LO running, 34% less than the baseline's 25.31 us, and 60 us of start-up ramp,
-50% less than 120 us. The run times summed to 5089 s against 6337 s.
+idle) took 16 min 24 s of wall time and 87 CPU minutes, and made 53 runs with 16.69 us of
+transient with the LO running and 60 us of start-up ramp.
+
+The low-current mode spends what that cut saved. Its rows run the mixer, iip3, trim_range,
+startup and model benches at every corner and ten more calibration samples at tt, the supply
+bench runs both modes, and one more fault reruns the supply row. To stay within the baseline's
+25.31 us, the decks that the low mode doubles were shortened again, each checked by a longer run
+that prints both windows (`make window-checks`):
+
+- calibration starts from a reset edge, with CAL_EN sampled on the first falling edge, reads the
+  offset after trim over 24 LO cycles from 15 ns after CAL_DONE and stops at 420 ns in place of
+  520 ns; the residual read 0.126 mV over the new window and 0.160 mV 75 ns later at tt with
+  imposed_mv = 30 (runs/window_calibration_tt.txt);
+- the mixer starts the same way, reads the kick over one CLK period and the gain from 20 ns after
+  the RF starts, and stops at 980 ns in place of 1150 ns; the gain read 11.297 and 11.284 dB over
+  the new window and 150 ns later at tt in the high mode, 11.334 and 11.305 dB in the low mode
+  (runs/window_mixer_tt.txt);
+- the trim range runs each code for 30 ns in place of 40 ns (runs/window_trim_range_*.txt);
+- the supply bench averages each mode over one clock period from 30 to 80 ns;
+- the model's whole-mixer comparison reads from 40 ns in place of 80 ns, while its quad
+  transients grew by 45 ns each to let the IF filter settle.
+
+| bench | runs before | LO running before (us) | runs now | LO running now (us) |
+|---|---|---|---|---|
+| calibration | 13 | 6.76 | 23 | 9.66 |
+| feedthrough | 10 | 1.30 | 10 | 1.30 |
+| iip3, both configurations | 6 | 0.78 | 9 | 1.17 |
+| lo_sweep | 1 | 0.84 | 1 | 0.84 |
+| mixer | 3 | 3.45 | 6 | 5.88 |
+| model | 4 | 2.74 | 7 | 4.97 |
+| supply | 1 | 0.10 | 2 | 0.32 |
+| trim_range | 6 | 0.72 | 9 | 0.81 |
+| startup (start-up ramp) | 6 | 60 | 9 | 90 |
+| total with the LO running | 53 | 16.69 | 79 | 24.95 |
+
+The CI run on a clean clone of d0a55e0 with an empty HOME (`bash .ci/run` on 8 cores, other work
+idle) took 28 min 58 s of wall time and 138 CPU minutes (8152 s user, 120 s system), and ended
+SIGNOFF PASS for both configurations with the stretch row met (runs/ci_cost_after.txt). It made
+79 runs with 24.95 us of transient with the LO running, against 25.31 us for the baseline, and
+90 us of start-up ramp against 120 us. The run times summed to 8215 s against 6337 s for the
+baseline. CI_SECOND
 
 ## Layout of the repository
 

@@ -11,15 +11,25 @@ differential IF, and the calibration logic (cal_sar) runs a successive-approxima
 sign-plus-6-bit pfet current DAC into the load nodes. The code is final within eight clocks of
 CAL_EN and is then held.
 
+A logic pin, MODE_LOW, selects a low-current mode for strong signals, which keeps the gain and the
+calibration of the high mode at half its supply current. It turns off the second of two tail rows
+and of two bleed groups, and the second of two load pairs, so the gm pair runs at 0.75 mA a device
+behind about 700 ohm where the high mode runs it at 1.65 mA behind about 400 ohm. A second-order
+low-pass between the load nodes and the IF pins takes the LO that reaches the IF down by about
+38 dB and leaves the gain at 1 MHz alone.
+
 ## Block diagram
 
 ```
  RFP/RFN ──> input_bias (100 ohm termination, MIM couplers, RF CM replica) ──> gm pair
  LOP/LON ──> input_bias (MIM couplers, LO CM replica) ─────────────────────> switching quad
- IREF ─────> tail_mirror ──> 3.3 mA tail, bleed into the gm drains, bias legs, DAC reference
-             gilbert_core (gm pair, quad, loads) ──> IFP/IFN
+ IREF ─────> tail_mirror ──> tail and bleed in two groups each, bias legs, DAC reference
+             gilbert_core (gm pair, quad, two load pairs) ──> LOADP/LOADN
+ LOADP/LOADN ──> if_filter (2.5 pF, 400 ohm a side, 1 pF) ──> IFP/IFN
+ load_switch ──> second load pair, on in the high mode
+ MODE_LOW ──> tail_mirror, load_switch and cal_sar
  IFP/IFN ──> sense_amp (RC filter, StrongARM, SR latch) ──> CMP ──> cal_sar ──> TRIM[6:0]
- TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells, 2.5 uA unit) ──> IFP/IFN
+ TRIM[6:0] ──> trim_dac (sign-steered binary pfet cells, 2.5 uA unit) ──> LOADP/LOADN
  CLK ──────> sense_amp clock gate and cal_sar
  cal_sar ──> CMP_EN ──> sense_amp clock gate
  cal_sar ──> CAL_DONE
@@ -53,70 +63,83 @@ sign and TRIM[5:0] the magnitude.
 | LO frequency | | 2.4 | | GHz | sine |
 | LO amplitude at the pins | | 285 | | mV | peak per side, from 50 ohm per side |
 | CLK frequency | | 20 | | MHz | 200 ps edges from 50 ohm |
+| logic inputs (RST_N, CAL_EN, MODE_LOW) | 0 | | VDD | V | from 100 ohm in the benches |
 | IF load | | 1 | | pF | per side, to VSS |
 | RF source | | 100 | | ohm | differential |
 
 The benches drive the LO so that 285 mV peak lands at the pins, about 222 mV at the gates. The
-feedthrough samples measured 286.1 to 286.3 mV per side at the pins (runs/feedthrough_samples_tt.txt,
-lo_pin_mv), and the calibration deck, which reads half the peak-to-peak swing, 290.1 to 290.3 mV
-(runs/calibration_samples_tt.txt).
+feedthrough samples measured 286.1 to 286.4 mV per side at the pins in the two modes
+(runs/feedthrough_samples_tt.txt, runs/feedthrough_samples_low_tt.txt, lo_pin_mv), and the
+calibration deck, which reads half the peak-to-peak swing, 289.9 to 290.3 mV
+(runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt).
 
 ## Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high resistors and capacitors) and
-fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Typ is the tt figure, and min and max
-are taken over the three corners. Rows over seeded mismatch samples give the extremes of the ten
-samples at tt and leave typ empty.
+fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Each mode's cell gives min / typ / max
+over the three corners, typ being the tt figure; rows over seeded mismatch samples give the
+extremes of the ten samples at tt.
 
 Every figure comes from ngspice with the SKY130 models. In the source column, "extracted core"
 means a whole-circuit run with the Gilbert core taken from its drawn layout (Magic extraction,
-capacitance only) and the tail mirror, input bias, trim DAC and sense amplifier as schematics with
-estimated wire loads, since only the core is drawn, with the drawn gates' resistance as series
-resistors at the core's gates. In the mixer and calibration benches cal_sar runs as its RTL
-through d_cosim, and the other benches drive the trim code directly. The rows that CI runs come
-from its run on a clean clone of 0e83422, whose every figure is in runs/ci_wignull_values.csv. Each run file
-lists the blocks that were taken from schematics in its last lines. Limits are the
-specification's, and rows marked project are the project's own.
+capacitance only) and the tail mirror, input bias, load switch, trim DAC, IF filter and sense
+amplifier as schematics with estimated wire loads, since only the core is drawn, with the drawn
+gates' resistance as series resistors at the core's gates. In the mixer and calibration benches
+cal_sar runs as its RTL through d_cosim, and the other benches drive the trim code directly. The
+rows that CI runs come from its run on a clean clone of d0a55e0, whose every figure is in
+runs/ci_wignull_values.csv under the row named in the runs column (the low mode's rows end in
+_low). Limits are the specification's for the high mode; rows marked project, and every low-mode
+limit, are the project's own.
 
-| parameter | conditions | min | typ | max | unit | limit | source | runs |
-|---|---|---|---|---|---|---|---|---|
-| conversion gain | 1 MHz IF, -30 dBm at 2.401 GHz, after calibration, differential IF over differential RF port voltage | 8.89 | 11.31 | 13.11 | dB | 6 to 14 | extracted core | runs/ci_wignull_values.csv (conversion_gain) |
-| input IP3 | 2.420 and 2.430 GHz at -25 dBm each, worse of IM3 at 10 and 40 MHz | -5.15 | -4.38 | -3.45 | dBm | at least -8 | extracted core | runs/ci_wignull_values.csv (iip3), runs/ci_gilbert_core_values.csv |
-| input IP3 after mismatch | as above, 10 seeded samples at tt | -4.74 | | -3.92 | dBm | at least -8 (project) | extracted core | runs/iip3_samples_tt.txt |
-| IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.67 | | 2.98 | mV | printed | extracted core | runs/calibration_samples_tt.txt |
-| residual IF offset | magnitude after calibration, comparator offset included, 10 seeded samples at tt, RF source at zero, LO running | 0.66 | | 2.98 | mV | at most 12 | extracted core | runs/ci_wignull_values.csv (residual_offset), runs/calibration_samples_tt.txt |
-| residual IF offset, imbalance on IFP | magnitude after calibration, about 29 mV before it from 21 kohm between IFP and ground | 0.05 | 0.05 | 0.79 | mV | at most 12 | extracted core | runs/ci_wignull_values.csv (function_corners) |
-| residual IF offset, imbalance on IFN | magnitude after calibration, 27.7 to 34.7 mV before it from current drawn from IFN (imposed_mv = 30) | 0.50 | 0.50 | 0.80 | mV | at most 12 (project) | extracted core | runs/ci_wignull_values.csv (residual_offset_ifn), runs/calibration_ifn_*.txt |
-| calibration time | CAL_EN to the later of CAL_DONE and the LO-cycle average of the IF settling within 12 mV for good, CLK 20 MHz | 385.2 | 385.2 | 385.2 | ns | at most 500 | extracted core | runs/ci_wignull_values.csv (calibration_time) |
-| IF kick after CAL_DONE | largest LO-cycle average of the differential IF away from its median, 500 to 600 ns, CLK running | 0.005 | 0.059 | 0.071 | mV | at most 0.1 (project) | extracted core | runs/ci_wignull_values.csv (if_kick) |
-| trim range | smaller of the IF offset shifts at plus and minus full-scale code, each code from its own operating point | 46.5 | 56.0 | 63.3 | mV | at least 40 (project) | extracted core | runs/ci_wignull_values.csv (trim_range) |
-| supply current | LO running, RF source at zero, tt only | | 3.62 | | mA | at most 5 | extracted core | runs/ci_wignull_values.csv (supply_current) |
-| bias start-up | tail current 9 to 10 us after a 1 us supply ramp from zero, over its operating-point value | 1.000 | 1.000 | 1.000 | | 0.95 to 1.05 | extracted core | runs/ci_wignull_values.csv (bias_startup) |
-| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 20 MHz IF | 236.2 | 236.4 | 284.5 | mV | | extracted core | runs/lo_sweep_tt.txt, runs/lo_sweep_slow_cold.txt, runs/lo_sweep_fast_hot.txt |
-| gain below the plateau at 285 mV | highest gain of the sweep less the gain at 285 mV per side | 0.46 | 0.67 | 0.81 | dB | at most 1 (project) | extracted core | runs/lo_sweep_*.txt |
-| knee inside the sweep | steps between the knee and the sweep's ends | 4 | 4 | 5 | | at least 1 (project) | extracted core | runs/lo_sweep_*.txt |
-| LO rejection without mismatch | IF tone at -30 dBm input over the LO at the IF output | 64.63 | 67.05 | 69.00 | dB | | extracted core | runs/extracted_vs_schematic.txt |
-| LO rejection after mismatch | as above, 10 seeded samples at tt | 19.86 | | 47.54 | dB | at least 50 (stretch), missed | extracted core | runs/ci_wignull_values.csv (lo_rejection) |
-| noise figure, SSB | 1 MHz IF, .noise estimate with the switches' flicker at its transfer with the LO running (limit at tt only) | 14.91 | 16.47 | 18.31 | dB | at most 18 at tt | model, core extracted | runs/ci_wignull_values.csv (noise_figure), runs/model_*.txt |
-| model gain error | model gain at 1 MHz IF less the whole mixer's in the same command | 0.096 | 0.128 | 0.138 | dB | at most 0.5 | model against extracted core | runs/ci_wignull_values.csv (model_gain) |
-| IF offset sigma before trim | loads, quad and gm pair | 1.28 | 1.52 | 1.77 | mV | printed | model, core extracted | runs/model_*.txt |
-| calibration yield | 10,000 draws of offset, comparator offset and DAC steps through the SAR search | 100 | 100 | 100 | % | at least 99 (project) | model, core extracted | runs/ci_wignull_values.csv (cal_yield) |
+| parameter | conditions | high mode | low-current mode | unit | limit | source | runs |
+|---|---|---|---|---|---|---|---|
+| supply current | LO running, RF source at zero, CLK running, tt only | 3.62 | 1.85 | mA | at most 5; low mode at most 2 and 0.55 of the high mode (project) | extracted core | ci_wignull_values.csv (supply_current, supply_current_low, supply_ratio_low: 0.512) |
+| conversion gain | 1 MHz IF, -30 dBm at 2.401 GHz, after calibration, differential IF over differential RF port voltage | 8.84 / 11.30 / 13.11 | 8.75 / 11.33 / 13.25 | dB | 6 to 14 | extracted core | ci_wignull_values.csv (conversion_gain) |
+| input IP3 | 2.420 and 2.430 GHz at -25 dBm each, worse of IM3 at 10 and 40 MHz | -5.74 / -4.83 / -3.78 | -5.52 / -4.64 / -3.30 | dBm | at least -8 | extracted core | ci_wignull_values.csv (iip3), ci_gilbert_core_values.csv |
+| input IP3 after mismatch | as above, 10 seeded samples at tt | -5.01 to -4.50 | | dBm | at least -8 (project) | extracted core | runs/iip3_samples_tt.txt |
+| two-tone gain | lower tone at 20 MHz IF, upper at 30 MHz, and the upper at 40 MHz with the tones moved, tt | 9.83, 8.53, 7.19 | 8.41, 6.36, 4.51 | dB | | extracted core | runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt |
+| noise figure, SSB | 1 MHz IF, .noise estimate with the switches' flicker at its transfer with the LO running (limit at tt only) | 15.17 / 16.74 / 18.63 | 17.48 / 19.22 / 21.33 | dB | at most 18 at tt; low mode at most 20 at tt (project) | model, core extracted | ci_wignull_values.csv (noise_figure), runs/model_*.txt |
+| IF offset imposed on IFP | before calibration, from 42 kohm between IFP and ground | -29.7 / -29.5 / -28.3 | -38.8 / -38.1 / -36.0 | mV | | extracted core | runs/mixer_*.txt, runs/make_mixer_tt.txt, runs/low_mixer_*.txt |
+| residual IF offset, imbalance on IFP | magnitude after calibration | 0.15 / 0.45 / 0.67 | 0.27 / 0.27 / 1.05 | mV | at most 12 | extracted core | ci_wignull_values.csv (function_corners, function_low) |
+| residual IF offset, imbalance on IFN | magnitude after calibration, current drawn from IFN (imposed_mv = 30) | 0.13 / 0.13 / 0.68 | | mV | at most 12 (project) | extracted core | ci_wignull_values.csv (residual_offset_ifn) |
+| IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.33 to 1.39 | -3.23 to 2.08 | mV | printed | extracted core | runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt |
+| residual IF offset after mismatch | magnitude after calibration, comparator offset included, 10 seeded samples at tt | 0.39 to 2.51 | 0.05 to 2.52 | mV | at most 12 | extracted core | ci_wignull_values.csv (residual_offset) |
+| calibration time | CAL_EN to the later of CAL_DONE and the LO-cycle average of the IF settling within 12 mV for good, CLK 20 MHz | 385.2 at each corner | 385.2 at each corner | ns | at most 500 | extracted core | ci_wignull_values.csv (calibration_time) |
+| IF disturbance after CAL_DONE | largest LO-cycle average of the differential IF away from its median over the CLK period from 15 ns after CAL_DONE, CLK running | 0.009 / 0.057 / 0.066 | 0.045 / 0.188 / 0.281 | mV | at most 0.1 (project, high mode); low mode pending | extracted core | ci_wignull_values.csv (if_kick), runs/low_mixer_*.txt |
+| trim range | smaller of the IF offset shifts at plus and minus full-scale code, each code from its own operating point | 46.4 / 55.8 / 63.2 | 87.6 / 100.7 / 111.0 | mV | at least 40 (project) | extracted core | ci_wignull_values.csv (trim_range) |
+| trim DAC step | LSB at the IF | 0.83 / 0.94 / 1.04 | 1.48 / 1.66 / 1.82 | mV | | model, core extracted | runs/model_*.txt |
+| bias start-up | tail current 9 to 10 us after a 1 us supply ramp from zero, over its operating-point value | 1.000 at each corner | 1.000 at each corner | | 0.95 to 1.05 | extracted core | ci_wignull_values.csv (bias_startup) |
+| LO rejection after mismatch | IF tone at -30 dBm input over the LO at the IF output, 10 seeded samples at tt | 59.41 to 78.11 | 62.86 to 81.69 | dB | at least 50 (stretch), met | extracted core | ci_wignull_values.csv (lo_rejection), runs/feedthrough_samples_low_tt.txt |
+| LO rejection without mismatch | as above | 106.95 / 112.38 / 112.38 | | dB | | extracted core | runs/extracted_vs_schematic.txt |
+| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 20 MHz IF | 236.2 / 236.3 / 284.5 | | mV | | extracted core | runs/lo_sweep_*.txt |
+| gain below the plateau at 285 mV | highest gain of the sweep less the gain at 285 mV per side | 0.44 / 0.66 / 0.81 | | dB | at most 1 (project) | extracted core | runs/lo_sweep_*.txt |
+| knee inside the sweep | steps between the knee and the sweep's ends | 4 / 4 / 5 | | | at least 1 (project) | extracted core | runs/lo_sweep_*.txt |
+| model gain error | model gain at 1 MHz IF less the whole mixer's in the same command | 0.087 / 0.106 / 0.099 | 0.015 / 0.020 / 0.051 | dB | at most 0.5 | model against extracted core | ci_wignull_values.csv (model_gain) |
+| IF offset sigma before trim | loads, quad and gm pair | 0.91 / 1.07 / 1.24 | 1.58 / 1.82 / 2.05 | mV | printed | model, core extracted | runs/model_*.txt |
+| calibration yield | 10,000 draws of offset, comparator offset and DAC steps through the SAR search | 100 at each corner | 100 at each corner | % | at least 99 (project) | model, core extracted | ci_wignull_values.csv (cal_yield) |
+| figure of merit | CG + IIP3 - NF(SSB) - 10 log10(P / 1 mW) at tt, P = 1.8 V times the supply current | -18.41 | -17.76 | dB | | model for NF, extracted core for the rest | the gain, IIP3, noise figure and supply current rows above |
+
+The figure of merit adds 11.30 dB of gain, -4.83 dBm of IIP3, less 16.74 dB of noise figure and
+8.14 dB for 6.52 mW in the high mode, and 11.33 dB, -4.64 dBm, less 19.22 dB and 5.23 dB for 3.34 mW
+in the low mode. The LO's own drive power comes from the bench and is not counted.
 
 ## Model
 
 The Python model (wignull/model.py, run by benches/model.py as the model bench) takes its
-parameters from block runs at the same corner with the core extracted. The extraction is split by
+parameters from block runs at the same corner and in the same mode with the core extracted, the
+mode pin of every block run set as the bench's mode_low asks. The extraction is split by
 the gate nets of its devices into the gm pair and the quad with its loads. Its conversion gain is
 
     Gc = H gm (2/pi) eta |Z_IF|
 
 where H is the RF port to gm gate ratio at 2.401 GHz and gm the pair's short-circuit differential
 transconductance, both from an AC run of the input network, the gate resistors and the gm pair
-with its drains held. Eta is the quad's switching efficiency, RF loss included: a 60 ns transient
-of the quad with its loads, the IF network and the real LO feed, its sources fed by ideal DC
+with its drains held. Eta is the quad's switching efficiency, RF loss included: an 80 ns transient
+of the quad with its loads, the IF filter and the real LO feed, its sources fed by ideal DC
 currents at the gm pair's level and an ideal RF current at 2.42 GHz, beside the pair's output
 admittance (common mode to ground and differential between the drains, each exact at 1 MHz and at
-the LO). |Z_IF| is the IF load at 1 MHz from an AC run of the same quad with the LO frozen. No
+the LO). |Z_IF| is the IF load at 1 MHz from an AC run of the same quad with the LO frozen, a
+current into the load nodes read at the pins, so the filter's transfer is part of it. No
 whole-mixer run is read for a parameter; the one whole-mixer run in the bench, 500 ns at 1 MHz IF
 and code zero, is the comparison that gain_error_db prints.
 
@@ -125,10 +148,12 @@ first and third-order terms from DC sweeps at 32 frozen LO phases of the whole c
 the available power of the 100 ohm source. The noise figure is a .noise estimate over 32 frozen
 phases, an estimate because ngspice has no periodic noise analysis. Two corrections come from the
 quad block: the switches' flicker is scaled by the square of their transfer with the LO running
-over the frozen one (a 35 ns transient with a DC step on one switch gate), and the noise that
+over the frozen one (an 80 ns transient with a DC step on one switch gate), and the noise that
 passes the quad as the signal does is scaled, with the signal, to the block-run gain.
 
-The offset before trim adds the load resistor mismatch (I RL sqrt(2) sigma_R), each switch's
+The offset before trim adds the load resistor mismatch (RL sqrt(2) times the power sum of
+I sigma_R over the load resistors that conduct, one kind in the low mode and two in the high
+mode), each switch's
 threshold error through that same transfer with the LO running, and the gm pair's imbalance,
 which is chopped to the LO and reaches DC only through a switch pair's imbalance. Each sigma comes
 from 60 copies of the drawn device at its operating point with the kit's mismatch on. The
@@ -138,43 +163,52 @@ sizing divides by about five at the input, is left out. The calibration yield ru
 of the cal_sar search on 10,000 draws of that offset, the comparator's offset and each DAC cell's
 error, against the 12 mV residual limit.
 
-| parameter at tt | value |
-|---|---|
-| H, RF port to gm gates | 0.861 |
-| gm | 23.57 mS |
-| eta with the RF loss | 0.697 |
-| IF load at 1 MHz, differential half | 398.9 ohm |
-| gm pair, bleed and switch pair current | 1.622, 1.136, 0.486 mA |
-| one switch gate to IF, frozen and LO running | 0.476 and 0.646 V/V |
-| gm pair IIP3 at the gates | 231.8 mV peak |
-| offset sigma from loads, quad, gm pair | 1.251, 0.921, 0.026 mV |
-| comparator pair bias while integrating | Vgs 0.923, Vds 0.840 V |
-| comparator offset sigma | 1.277 mV |
-| DAC LSB | 0.942 mV |
+| parameter at tt | high mode | low-current mode |
+|---|---|---|
+| H, RF port to gm gates | 0.861 | 0.864 |
+| gm | 23.64 mS | 13.34 mS |
+| eta with the RF loss | 0.715 | 0.730 |
+| IF load at 1 MHz, load nodes to pins, differential half | 398.4 ohm | 699.3 ohm |
+| gm pair and bleed current | 1.622, 1.135 mA | 0.738, 0.345 mA |
+| one switch gate to IF, frozen and LO running | 0.434 and 0.610 V/V | 0.539 and 0.960 V/V |
+| gm pair IIP3 at the gates | 232.5 mV peak | 217.5 mV peak |
+| offset sigma from loads, quad, gm pair | 0.621, 0.869, 0.017 mV | 1.194, 1.370, 0.022 mV |
+| comparator pair bias while integrating | Vgs 0.923, Vds 0.840 V | Vgs 0.907, Vds 0.905 V |
+| comparator offset sigma | 1.334 mV | 1.275 mV |
+| DAC LSB | 0.942 mV | 1.663 mV |
 
-At the three corners the model gives 11.33, 13.09 and 9.00 dB of gain at tt, slow_cold and
-fast_hot against 11.46, 13.23 and 9.10 dB from the whole mixer at code zero in the same command,
-and IIP3 of -4.36, -4.96 and -3.81 dBm against -4.38, -5.15 and -3.45 dBm from the two-tone bench
-(runs/model_tt.txt, runs/model_slow_cold.txt, runs/model_fast_hot.txt,
+At tt, slow_cold and fast_hot the model gives 11.35, 13.14 and 9.01 dB of gain in the high mode
+against 11.46, 13.24 and 9.10 dB from the whole mixer at code zero in the same command, and 11.47,
+13.41 and 8.90 dB in the low mode against 11.45, 13.36 and 8.88 dB. Its IIP3 at the gm gates is
+-4.36, -4.96 and -3.81 dBm in the high mode and -4.97, -5.61 and -4.24 dBm in the low mode, against
+-4.83, -5.74 and -3.78 and -4.64, -5.52 and -3.30 dBm from the two-tone bench, which sees the IF
+filter's loss at 20 MHz as the gates do not (runs/model_*.txt, runs/model_low_*.txt,
 runs/ci_wignull_values.csv). The worst IF offset left after calibration over the 10,000 draws is
-4.26 mV at tt. The switches' flicker transfer with the LO running is 1.38 times the frozen one at
-tt, and the RF path's gain 0.29 dB above the frozen phases'.
+4.95 mV in the high mode and 4.40 mV in the low mode at tt. The switches' flicker transfer with the
+LO running is 1.41 times the frozen one in the high mode and 1.78 times in the low mode at tt.
 
 Over supply and temperature at the tt process the model and the whole mixer in the same command
-agree within 0.14 dB (runs/model_supply_tt.txt, runs/model_temperature_tt.txt):
+agree within 0.12 dB in either mode (runs/model_supply_tt.txt, runs/model_temperature_tt.txt,
+runs/model_tt.txt, runs/model_low_tt.txt):
 
-| condition at tt | model gain (dB) | transistor gain (dB) | model IIP3 (dBm) | noise figure (dB) |
-|---|---|---|---|---|
-| 1.62 V, 27 C | 11.29 | 11.41 | -4.37 | 16.50 |
-| 1.8 V, 27 C | 11.33 | 11.46 | -4.36 | 16.47 |
-| 1.98 V, 27 C | 11.34 | 11.48 | -4.36 | 16.45 |
-| 1.8 V, -20 C | 12.17 | 12.31 | -4.10 | 15.41 |
-| 1.8 V, 85 C | 10.36 | 10.48 | -4.55 | 17.66 |
+| condition at tt | mode | model gain (dB) | transistor gain (dB) | model IIP3 (dBm) | noise figure (dB) |
+|---|---|---|---|---|---|
+| 1.62 V, 27 C | high | 11.33 | 11.43 | -4.37 | 16.78 |
+| 1.8 V, 27 C | high | 11.35 | 11.46 | -4.36 | 16.74 |
+| 1.98 V, 27 C | high | 11.36 | 11.47 | -4.36 | 16.72 |
+| 1.8 V, -20 C | high | 12.19 | 12.30 | -4.10 | 15.66 |
+| 1.8 V, 85 C | high | 10.40 | 10.49 | -4.55 | 17.96 |
+| 1.62 V, 27 C | low | 11.42 | 11.39 | -4.88 | 19.24 |
+| 1.8 V, 27 C | low | 11.47 | 11.45 | -4.97 | 19.22 |
+| 1.98 V, 27 C | low | 11.50 | 11.49 | -5.05 | 19.22 |
+| 1.8 V, -20 C | low | 12.41 | 12.41 | -4.90 | 18.05 |
+| 1.8 V, 85 C | low | 10.35 | 10.31 | -4.86 | 20.59 |
 
-Over the LO amplitude at tt the model follows the whole mixer within 0.11 to 0.23 dB from 100 to
-700 mV per side, reading low by more as the amplitude rises (runs/model_lo_sweep_tt.txt). The noise
-figure rises to 18.71 dB at 150 mV and 21.60 dB at 100 mV as the switches spend longer in
-transition, so that record ends with exit status 1 on the noise row there. The plot adds the
+Over the LO amplitude at tt the model follows the whole mixer within 0.08 to 0.21 dB from 100 to
+700 mV per side in the high mode, reading low by more as the amplitude rises, and within 0.001 to
+0.047 dB in the low mode (runs/model_lo_sweep_tt.txt). The noise figure rises to 18.95 dB at
+150 mV and 21.81 dB at 100 mV in the high mode as the switches spend longer in transition, so that
+record ends with exit status 1 on the noise rows there. The plot shows the high mode and adds the
 transistor LO sweep bench at 20 MHz IF (runs/lo_sweep_tt.txt).
 
 ![Model against transistors over LO amplitude](model_lo_sweep_tt.png)
@@ -234,14 +268,16 @@ mixer bench starts from a solved operating point.
 1. Apply VDD with RST_N held low. The bias loop has a zero-current state, and its start-up path
    takes it out of that state. The startup bench ramps VDD from zero in 1 us with no operating
    point solved first and finds the tail at its operating value from 9 to 10 us at every corner
-   (runs/ci_wignull_values.csv, row bias_startup). Earlier instants were not measured, so
+   in either mode, with the mode pin rising with the supply in the low mode
+   (runs/ci_wignull_values.csv, rows bias_startup and bias_startup_low). Earlier instants were not measured, so
    calibration should not start until 10 us after the ramp starts.
 2. Apply IREF (50 uA) together with VDD. The startup bench feeds it from a source that cannot
    raise its pin above the supply.
-3. Start the LO at 285 mV per side and CLK at 20 MHz. The bench starts both at time zero, 100 ns
-   before CAL_EN, and shorter lead times were not simulated.
-4. Set MODE_LOW to the wanted mode and release RST_N. The bench releases it at 40 ns, after the
-   first CLK cycle, with MODE_LOW low. While RST_N is low the trim code is zero, CAL_DONE is low
+3. Start the LO at 285 mV per side and CLK at 20 MHz. The bench starts both at time zero, 10 ns
+   before CAL_EN rises and 45 ns before the edge that samples it, and the IF offset settles within
+   20 ns of the LO's start. Shorter lead times were not simulated.
+4. Set MODE_LOW to the wanted mode and release RST_N. The bench pulses RST_N low from 2 to 6 ns,
+   with MODE_LOW low or high from time zero. While RST_N is low the trim code is zero, CAL_DONE is low
    and CMP_EN is low, so the comparator stays in precharge. MODE_LOW may be at either level when
    RST_N rises and when CAL_EN is sampled, and the calibration then runs once in that mode.
 5. Raise CAL_EN and keep it high. It is sampled on the falling CLK edge, where cal_sar also moves
@@ -258,7 +294,10 @@ mixer bench starts from a solved operating point.
 After CAL_DONE the code is held whatever CAL_EN does, as long as MODE_LOW keeps its level. CMP_EN
 is cleared on the edge that sets CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so
 the StrongARM stays in precharge and CLK may keep running. The if_kick row measures the IF with CLK
-running from 500 to 600 ns and finds at most 0.071 mV (runs/ci_wignull_values.csv, row if_kick).
+running over the clock period from 15 ns after CAL_DONE and finds at most 0.066 mV in the high mode
+(runs/ci_wignull_values.csv, row if_kick). In the low mode the same window reads up to 0.281 mV,
+the trim DAC still settling after the last step of the search rather than a clock kick
+(runs/low_mixer_*.txt); this is listed as not met.
 CLK may also be stopped after CAL_DONE. The logic testbench stops it at either level, but no
 whole-circuit run does.
 
@@ -267,14 +306,18 @@ The analog blocks follow the pin at once, but cal_sar restarts the calibration o
 falling CLK edge that samples the new level. With CLK stopped after CAL_DONE, CAL_DONE stays high
 and the DAC keeps the old mode's code until the first falling edge once CLK runs again. The host
 must therefore run CLK after a mode change and keep it running until CAL_DONE rises again, 375 ns
-after a pin launched on the rising edge at 20 MHz. No whole-circuit run covers a mode change.
+after a pin launched on the rising edge at 20 MHz. A whole-circuit run at tt calibrates in the high
+mode and raises MODE_LOW 35 ns after CAL_DONE: CAL_DONE falls 15.2 ns after the pin and rises
+again 365.2 ns after it, with 0.31 mV left in the low mode (runs/mode_change_tt.txt, extracted
+core).
 
 To calibrate again in the same mode, RST_N must be pulsed low, which clears the code to zero, and
 CAL_EN must be high on a falling CLK edge after RST_N is released. Note that CAL_EN is a level, so a
 CAL_EN still high when RST_N rises starts a calibration on the first falling edge. No whole-circuit
 run covers a second calibration. An offset beyond the trim range leaves the code at full scale in
 the right direction and still raises CAL_DONE (runs/calibration_out_of_range_tt.txt stops at codes
-63 and -63 with 44.1 and 44.5 mV left for 103.5 and 103.9 mV before trim, extracted core).
+63 and -63 with 43.1 and 43.4 mV left for 101.5 and 101.9 mV before trim, high mode, extracted
+core).
 
 ## Plots
 
@@ -305,32 +348,48 @@ model's .noise estimate at tt with the core extracted (runs/model_tt.txt), with 
 flicker at its transfer with the LO running and the RF path at the block-run gain. This is an
 estimate from .noise, because ngspice has no periodic noise analysis.
 
+## IF filter
+
+The IF filter (circuits/if_filter.spice) is a second-order low-pass between the core's load nodes
+and the IF pins: 2.5 pF of MIM across the load nodes, 400 ohm of res_high_po in series to each pin
+with dummies beside them, and 1 pF across the pins, which works with the 1 pF pin loads of the
+operating conditions. The trim DAC feeds the load nodes and the sense amplifier reads the pins.
+It carries no DC current, so the gain at 1 MHz, the trim range and the IF level are those of the
+loads alone. At tt in the high mode it takes the LO at the IF down by 38.3 dB without mismatch and
+costs 1.25, 2.38 and 3.51 dB of two-tone gain at 20, 30 and 40 MHz, 0.45 dB of IIP3 and 0.23 dB of
+model noise figure; behind the low mode's load it adds 32.9 dB and costs 2.49, 4.20 and 5.64 dB,
+0.48 dB and 0.08 dB (runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt, extracted
+core). It is not drawn, and its capacitors and resistors take about 2.2e3 um2 by hand.
+
 ## Gilbert core layout
 
-The Gilbert core (gm pair, switching quad, loads, dummies and guard ring) is drawn by a klayout.db
-script. The gm pair is one row of two-finger units, 32 fingers a device, and the quad two mirrored
-rows of 20 fingers a switch, each pair common-centroid, with every gate finger fed from poly bars
-at both ends and every switch with one finger at a diffusion edge. The gm drains and the IF drains
-are li strips tied to met3 straps over their own strips only, which leaves about 49 fF of wiring
-on each gm drain. The core measures 55.87 by 34.95 um, 1953 um2. Its own sign-off configuration
-passes DRC in KLayout and Magic, LVS, extraction, the iip3_extracted row at each corner and its
-layout fault (runs/gilbert_core_signoff.txt). The other four blocks are not drawn, so the area of
-the whole IP is not known yet.
+The Gilbert core (gm pair, switching quad, two load pairs, dummies and guard ring) is drawn by a
+klayout.db script. The gm pair is one row of two-finger units, 32 fingers a device, and the quad
+two mirrored rows of 20 fingers a switch, each pair common-centroid, with every gate finger fed
+from poly bars at both ends and every switch with one finger at a diffusion edge. The gm drains and
+the IF drains are li strips tied to met3 straps over their own strips only, which leaves about
+49 fF of wiring on each gm drain. The load row holds, in order, a dummy, the switched load of IFP,
+the loads of IFP and IFN, the switched load of IFN and a dummy, all 5.73 um wide, so each pair
+is mirrored about the core's centre line; the switched loads' upper ends are the core's LSWP and
+LSWN ports. The core measures 55.87 by 43.81 um, 2448 um2. Its own sign-off configuration passes
+DRC in KLayout and Magic, LVS, extraction, the iip3_extracted row at each corner and its layout
+fault (runs/gilbert_core_signoff.txt). The tail mirror, input bias, load switch, trim DAC, IF
+filter and sense amplifier are not drawn, so the area of the whole IP is not known yet.
 
 ![Gilbert core layout](gilbert_core_layout.png)
 
-From schematic to extracted core the whole mixer loses 0.39 to 0.54 dB of gain, IIP3 rises by 0.33
-to 0.38 dB, and the LO rejection without mismatch falls by 10.4 to 14.0 dB, to 64.6 to 69.0 dB
-(runs/extracted_vs_schematic.txt, two-tone and feedthrough benches without mismatch).
+From schematic to extracted core the whole mixer loses 0.38 to 0.54 dB of two-tone gain, IIP3
+rises by 0.38 to 0.39 dB, and the LO rejection without mismatch falls by 2.6 to 7.4 dB, to 107.0
+to 112.4 dB (runs/extracted_vs_schematic.txt, two-tone and feedthrough benches without mismatch,
+high mode).
 
 ## Not met yet
 
-The pending list of the sign-off configuration holds every row not yet met and every part not yet
-built:
+The pending list of the sign-off configuration holds every figure not yet met and every part not
+yet built:
 
-- The lower-current gain mode is not built.
-- The stretch row lo_rejection (at least 50 dB after mismatch) is missed: 19.86 dB worst and 47.54 dB best of ten seeded samples at tt with the core
-  extracted (runs/ci_wignull_values.csv). The LO reaches
-  the IF as the gm pair's DC offset chopped by the quad. Three recorded design attempts on the
-  schematic of an earlier core reached 36.5, 27.0 and 47.5 dB (runs/lo_rejection_*.txt). A
-  second-order low-pass at the IF is the lever not yet built, and comes with the low-current mode.
+- In the low-current mode the IF settles by up to 0.281 mV (0.254 mV at the crossings) over the
+  clock period from 15 ns after CAL_DONE, against the 0.1 mV that the if_kick row holds the high
+  mode to. It is the trim DAC's slow settling after a last code step of up to one 1.7 mV LSB.
+- The trim DAC and the sense amplifier are not drawn yet, so their locked rows trim_range_drawn
+  and sign_drawn are not run.

@@ -381,27 +381,38 @@ so the quad carries 0.34 to 0.53 mA a side.
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges
-(`make crossings`, corners in signoff/crossings/crossings.toml), with the whole mixer for the core
-and the input bias, both block benches and the operating-point table. Every row holds at every
-crossing. The figures below come with the Gilbert core extracted and the other blocks as
-schematics; the block benches (wrong decisions) and the operating points (op flags and the tail
-cascode column) are schematic runs. One
-file a crossing, runs/crossing_NAME.txt; the seven ran at the same time, one thread each.
+(`make crossings`, corners in signoff/crossings/crossings.toml), in each mode: the whole mixer for
+the core, the input bias, the load switch and the IF filter, the short benches and the
+operating-point table, and in the high mode the block benches. Every row holds at every crossing in
+both modes but one: the if_kick row, which belongs to the high mode, read 0.116 to 0.254 mV at
+four crossings where the crossing runs put it on the low mode too, the settling that the note on
+the low mode's IF settling describes (signoff/pending, if_kick_low). The figures below come with
+the Gilbert core extracted and the other blocks as schematics; the block benches (wrong
+decisions) and the operating points (op flags and the first tail row's cascode) are schematic
+runs. One file a crossing and mode, runs/crossing_NAME.txt and runs/crossing_low_NAME.txt, run
+four at a time, one thread each.
 
-| crossing | conditions | gain (dB) | IIP3 (dBm) | trim range (mV) | supply (mA) | tail ratio | offset after (mV) | calibration (ns) | wrong decisions | op flags | tail cascode Vds-Vdsat (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | 13.186 | -5.50 | 63.84 | 3.630 | 1 | 0.113 | 385.2 | 0 | 0 | 216 |
-| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | 11.761 | -4.40 | 54.34 | 3.622 | 1 | 0.600 | 385.2 | 0 | 0 | 156 |
-| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | 8.888 | -3.09 | 46.81 | 3.613 | 1 | 0.331 | 385.2 | 0 | 0 | 64 |
-| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | 10.058 | -3.63 | 44.30 | 3.618 | 1 | 0.659 | 385.2 | 0 | 0 | 101 |
-| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | 12.035 | -4.96 | 67.25 | 3.627 | 1 | 0.652 | 385.2 | 0 | 0 | 188 |
-| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | 12.174 | -4.98 | 55.33 | 3.617 | 1 | 0.132 | 385.2 | 0 | 0 | 167 |
-| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | 10.326 | -3.75 | 57.18 | 3.628 | 1 | 0.054 | 385.2 | 0 | 0 | 109 |
+| crossing | conditions | mode | gain (dB) | IIP3 (dBm) | trim range (mV) | supply (mA) | tail ratio | offset after (mV) | calibration (ns) | IF after CAL_DONE (mV) | wrong decisions | op flags | tail cascode Vds-Vdsat (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | high | 13.160 | -6.10 | 63.49 | 3.630 | 1 | 0.596 | 385.2 | 0.057 | 0 | 0 | 216 |
+| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | low | 13.377 | -5.58 | 112.57 | 1.856 | 1 | 0.356 | 385.2 | 0.254 |  | 0 | 252 |
+| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | high | 11.762 | -4.83 | 54.35 | 3.623 | 1 | 0.067 | 385.2 | 0.013 | 0 | 0 | 156 |
+| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | low | 11.967 | -5.05 | 97.13 | 1.850 | 1 | 0.473 | 385.2 | 0.047 |  | 0 | 191 |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | high | 8.875 | -3.39 | 46.81 | 3.611 | 1 | 0.014 | 385.2 | 0.023 | 0 | 0 | 64 |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | low | 8.691 | -3.21 | 86.81 | 1.850 | 1 | 0.849 | 385.2 | 0.025 |  | 0 | 108 |
+| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | high | 10.050 | -3.91 | 44.38 | 3.619 | 1 | 0.337 | 385.2 | 0.025 | 0 | 0 | 101 |
+| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | low | 10.345 | -4.26 | 81.38 | 1.849 | 1 | 0.137 | 385.2 | 0.093 |  | 0 | 137 |
+| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | high | 12.023 | -5.59 | 67.04 | 3.627 | 1 | 0.050 | 385.2 | 0.074 | 0 | 0 | 188 |
+| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | low | 11.740 | -4.07 | 119.77 | 1.858 | 1 | 1.248 | 385.2 | 0.116 |  | 0 | 233 |
+| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | high | 12.147 | -5.40 | 55.05 | 3.616 | 1 | 0.567 | 385.2 | 0.058 | 0 | 0 | 167 |
+| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | low | 12.289 | -5.34 | 98.72 | 1.850 | 1 | 0.017 | 385.2 | 0.179 |  | 0 | 204 |
+| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | high | 10.326 | -4.25 | 57.16 | 3.627 | 1 | 0.285 | 385.2 | 0.056 | 0 | 0 | 109 |
+| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | low | 10.188 | -3.75 | 103.64 | 1.856 | 1 | 0.663 | 385.2 | 0.201 |  | 0 | 154 |
 
-The trim range is thinnest with slow transistors and low resistors (44.3 mV against the 40 mV
-row), since the loads are lowest there and the DAC current does not follow them. These figures are
-from the redrawn core with the LO at 285 mV; the crossings of the first drawn core are in the
-history of runs/crossing_*.txt.
+The trim range is thinnest with slow transistors and low resistors in the high mode (44.4 mV
+against the 40 mV row), since the loads are lowest there and the DAC current does not follow them;
+the low mode's larger load nearly doubles it. Gain is highest with slow transistors, cold and high
+resistors, 13.38 dB in the low mode against the 14 dB row.
 
 ## Model gain low from the frozen LO phases
 
@@ -618,23 +629,25 @@ costs no noise, so it is the larger one. Halving the series resistors would take
 MIM for the same rejection, by a hand model of the loads, the node capacitance and the filter
 (not kept). We aimed at about 37 dB so that the worst sample lands above 55 dB.
 
-| figure at tt | without the filter | with the filter | run, core |
+| figure at tt, high mode | without the filter | with the filter | run, core |
 |---|---|---|---|
-| lo_rejection, worst of 10 samples | 19.86 dB | 57.59 dB | runs/ci_wignull_values.csv, runs/feedthrough_samples_tt.txt, extracted |
-| lo_rejection, best of 10 samples | 47.54 dB | 85.29 dB | the same |
-| LO rejection without mismatch | 67.05 dB | 104.62 dB | runs/if_filter_compare_tt.txt, extracted |
-| two-tone gain at 20 MHz | 11.08 dB | 9.84 dB | runs/if_filter_compare_tt.txt, extracted |
-| two-tone gain at 30 MHz | 10.92 dB | 8.54 dB | the same |
-| two-tone gain at 40 MHz | 10.72 dB | 7.21 dB | the same, tones moved to 30 and 40 MHz |
-| IIP3, two-tone | -4.38 dBm | -4.82 dBm | the same |
+| lo_rejection, worst of 10 samples | 19.86 dB | 59.41 dB | runs/ci_wignull_values.csv of 0e83422 and of d0a55e0, extracted |
+| lo_rejection, best of 10 samples | 47.54 dB | 78.11 dB | the same |
+| LO rejection without mismatch | 74.10 dB | 112.38 dB | runs/if_filter_compare_tt.txt, extracted |
+| two-tone gain at 20 MHz | 11.08 dB | 9.83 dB | the same |
+| two-tone gain at 30 MHz | 10.91 dB | 8.53 dB | the same |
+| two-tone gain at 40 MHz | 10.71 dB | 7.19 dB | the same, tones moved to 30 and 40 MHz |
+| IIP3, two-tone | -4.38 dBm | -4.83 dBm | the same |
 | model noise figure, SSB | 16.51 dB | 16.74 dB | the same, model, extracted |
 | frozen-LO noise estimate | 15.53 dB | 15.81 dB | the same, schematic |
 
-Every sample gains 37.5 to 37.8 dB. The 40 MHz gain comes from the two-tone bench with tone_mhz
-at 30, which puts the tones at 30 and 40 MHz. The series resistors make 5.3% of the model's output
-noise at tt. The 0.44 dB of IIP3 comes from the IM3 product at 10 MHz, which the filter passes
-better than the tone at 20 MHz. The model's IIP3 is taken at the gm gates and sees no filter, so
-it now reads 0.46 dB above the two-tone bench at tt (runs/model_tt.txt, runs/iip3_tt.txt).
+The worst sample's 19.86 dB comes from the CI run before the filter and the low mode's second load
+pair; without mismatch the filter adds 38.3 dB on the present core. The 40 MHz gain comes from the
+two-tone bench with tone_mhz at 30, which puts the tones at 30 and 40 MHz. The series resistors
+make 5.3% of the model's output noise at tt. The 0.45 dB of IIP3 comes from the IM3 product at
+10 MHz, which the filter passes better than the tone at 20 MHz. The model's IIP3 is taken at the gm
+gates and sees no filter, so it reads 0.47 dB above the two-tone bench at tt (runs/model_tt.txt,
+runs/ci_wignull_values.csv). The low mode's comparison is in runs/if_filter_compare_low_tt.txt.
 
 The MIM units hold about 1.74e3 um2 of capacitor, and with the resistors the block needs about
 2.2e3 um2 by hand, more than the core. The filter is not drawn.
@@ -642,8 +655,8 @@ The MIM units hold about 1.74e3 um2 of capacitor, and with the resistors the blo
 ### Benches and model with the filter
 
 - The imposed imbalance of the mixer and calibration benches passes the filter's resistor as well
-  as the load. The mixer's resistor on IFP went from 21 to 42 kohm (-29.56 mV before trim at tt,
-  runs/make_mixer_tt.txt) and the calibration deck sizes its current at 780 ohm (30.71 mV at tt for
+  as the load. The mixer's resistor on IFP went from 21 to 42 kohm (-29.55 mV before trim at tt,
+  runs/window_mixer_tt.txt) and the calibration deck sizes its current at 780 ohm (30.70 mV at tt for
   imposed_mv = 30, runs/calibration_ifn_tt.txt).
 - The model's IF load is a current into the load nodes read at the pins, so the filter's transfer
   is part of both the load and the quad's transimpedance and cancels from eta.
@@ -657,15 +670,15 @@ The MIM units hold about 1.74e3 um2 of capacitor, and with the resistors the blo
 
 The filter's time constant of about 5 ns is well inside the 25 ns between a code step and the
 next decision. Calibration still ends 385.2 ns after CAL_EN at every
-corner, with 0.46, 0.18 and 0.66 mV left at tt, slow_cold and fast_hot (runs/make_mixer_tt.txt,
-runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt, extracted core). Over the ten seeded samples
-the residual reaches 3.42 mV, against 2.98 mV before (runs/calibration_samples_tt.txt).
+corner, with 0.45, 0.15 and 0.67 mV left at tt, slow_cold and fast_hot in the high mode
+(runs/ci_wignull_values.csv, extracted core). Over the ten seeded samples the residual reaches
+2.51 mV, against 2.98 mV before (runs/calibration_samples_tt.txt).
 
-The if_kick row reads the settling of the last code step from 500 ns, 15 ns after it, and the
-filter's tail now adds to the DAC's own. The row reads 0.080, 0.078 and 0.018 mV at tt, slow_cold
-and fast_hot, against 0.059, 0.005 and 0.071 mV in the CI run of 0e83422. The last step of a
-search is one LSB or none, and both figures near 0.08 mV follow a step of about one LSB in the
-IF, so we expect about 20% margin on the 0.1 mV row. No run with mismatch has read this row.
+The if_kick row reads the IF over the CLK period from 15 ns after CAL_DONE, where the settling of
+the last code step still shows, and the filter's tail adds to the DAC's own. In CI it read 0.057,
+0.066 and 0.009 mV at tt, slow_cold and fast_hot in the high mode (runs/ci_wignull_values.csv),
+against 0.059, 0.005 and 0.071 mV before the filter. The low mode reads more, as the note on its
+IF settling below describes.
 
 ### Lower-current mode
 
@@ -684,6 +697,12 @@ The low mode's switched branch will add its own capacitance, which the bench lea
 At slow_cold the high capacitors add rejection and loss (39.9 dB, -1.50 dB at 20 MHz behind 380
 ohm), and at fast_hot the low ones take them away (34.7 dB, -0.94 dB), with the node capacitance
 of tt at every corner (runs/block_if_filter_*.txt).
+
+With the low mode built, the comparison in the whole circuit at tt (runs/if_filter_compare_low_tt.txt,
+core extracted) gives the filter's cost behind the low mode's load: two-tone gain 8.41, 6.36 and
+4.51 dB at 20, 30 and 40 MHz against 10.91, 10.56 and 10.15 dB without it, IIP3 -4.64 against
+-4.16 dBm, LO rejection without mismatch 108.20 against 75.32 dB, and 0.08 dB of model noise
+figure (19.22 against 19.14 dB).
 
 ## Low-current mode
 
