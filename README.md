@@ -191,13 +191,21 @@ runs, but for the low mode's IF settling after CAL_DONE, which the if_kick row r
 0.254 mV where it was forced on the low mode (runs/crossing_*.txt, runs/crossing_low_*.txt, table
 in doc/design_notes.md). The residual offset rows run at tt only, as the specification asks.
 
-BENCH_TIMES
+Run times at tt, each bench alone with its extraction and post script and the two modes side by
+side where the bench has low-mode rows, are the last lines of the files in runs/bench_times/:
+mixer 224 s, calibration 118 s, iip3 67 s, supply 73 s (both modes in one deck), feedthrough 65 s,
+trim_range 43 s, startup 4 s, lo_sweep 188 s, model 358 s, logic 83 s and flow 81 s, and 68 s for
+the iip3 bench of the core configuration. The trim_range rerun of the planted trim_sign_swapped
+fault takes 44 s at slow_cold. Every time-out in signoff/wignull.toml and
+signoff/gilbert_core.toml is at least four times its bench's run alone, because CI runs eight
+benches side by side at about half speed. The machine's own speed varies by about a third from
+hour to hour (doc/design_notes.md, Mixer deck over 6 minutes on the extracted core).
 
 ### Calibration logic
 
 MODE_LOW selects the low-current gain mode. The analog blocks follow the pin at once, and the trim
-DAC's step moves from about 0.86 mV to about 1.6 mV, so a code found in one mode is wrong in the
-other. The host drives MODE_LOW from the CLK domain, as it drives CAL_EN, and cal_sar samples it on
+DAC's step moves from 0.94 to 1.66 mV at tt (runs/model_tt.txt, runs/model_low_tt.txt), so a code
+found in one mode is wrong in the other. The host drives MODE_LOW from the CLK domain, as it drives CAL_EN, and cal_sar samples it on
 the falling CLK edge with the same setup and hold and no synchroniser. A stored mode, cleared by
 RST_N, takes the sampled level on every falling edge. In IDLE a difference only updates the stored
 mode, so nothing starts before CAL_EN, and a search started on any edge after reset runs in the
@@ -232,9 +240,11 @@ edge restarts the search twice and ends in the mode that the pin returned to.
 
 Reset clears the stored mode to the high mode, but in IDLE it only follows the pin, so a
 calibration started on the first falling edge after RST_N rises with MODE_LOW high runs once,
-with no restart. The mixer and calibration decks sample CAL_EN on the second and the first falling
-edge after RST_N, and with mode_low = 1 CAL_DONE would rise on the same edge as in the high mode.
-Neither deck has been run in the low mode yet.
+with no restart. The mixer and calibration decks sample CAL_EN on the first falling edge after a
+reset pulse, and in CI both run in either mode with CAL_DONE 385.2 ns after CAL_EN
+(runs/ci_wignull_values.csv, calibration_time and calibration_time_low). A whole-circuit run at tt
+raises MODE_LOW after a high-mode calibration and finds the second calibration done 365.2 ns after
+the pin (runs/mode_change_tt.txt).
 
 The figures of cal_sar come from Icarus and from the stock OpenROAD flow, not from ngspice. A
 self-checking testbench runs cal_sar against a model of the offset loop with an imposed offset and a
@@ -309,8 +319,10 @@ make mixer
 make test
 ```
 
-`make mixer` took 224 s alone (runs/make_mixer_tt.txt) and 349 s beside twelve other simulations on
-8 cores, about the load of a CI run (runs/make_mixer_busy_tt.txt). It writes build/mixer.toml, which
+`make mixer` runs the mixer at tt in both modes, side by side, and took 214 s alone
+(runs/make_mixer_tt.txt). On the longer deck of an earlier design (1150 ns, high mode only) it took
+349 s beside twelve other simulations on 8 cores, about the load of a CI run
+(runs/make_mixer_busy_tt.txt). It writes build/mixer.toml, which
 includes signoff/wignull.toml and sets its patience, checks it with `signoff validate` and runs
 the mixer bench from it. On a busy machine, for example beside a CI run, `make mixer PATIENCE=3`
 triples the bench's 23-minute time-out. `make test` runs every configuration at the top of

@@ -99,7 +99,7 @@ limit, are the project's own.
 | input IP3 after mismatch | as above, 10 seeded samples at tt | -5.01 to -4.50 | | dBm | at least -8 (project) | extracted core | runs/iip3_samples_tt.txt |
 | two-tone gain | lower tone at 20 MHz IF, upper at 30 MHz, and the upper at 40 MHz with the tones moved, tt | 9.83, 8.53, 7.19 | 8.41, 6.36, 4.51 | dB | | extracted core | runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt |
 | noise figure, SSB | 1 MHz IF, .noise estimate with the switches' flicker at its transfer with the LO running (limit at tt only) | 15.17 / 16.74 / 18.63 | 17.48 / 19.22 / 21.33 | dB | at most 18 at tt; low mode at most 20 at tt (project) | model, core extracted | ci_wignull_values.csv (noise_figure), runs/model_*.txt |
-| IF offset imposed on IFP | before calibration, from 42 kohm between IFP and ground | -29.7 / -29.5 / -28.3 | -38.8 / -38.1 / -36.0 | mV | | extracted core | runs/mixer_*.txt, runs/make_mixer_tt.txt, runs/low_mixer_*.txt |
+| IF offset imposed on IFP | before calibration, from 42 kohm between IFP and ground | -29.7 / -29.5 / -28.3 | -38.8 / -38.1 / -36.0 | mV | | extracted core | runs/mixer_*.txt, runs/window_mixer_tt.txt, runs/low_mixer_*.txt |
 | residual IF offset, imbalance on IFP | magnitude after calibration | 0.15 / 0.45 / 0.67 | 0.27 / 0.27 / 1.05 | mV | at most 12 | extracted core | ci_wignull_values.csv (function_corners, function_low) |
 | residual IF offset, imbalance on IFN | magnitude after calibration, current drawn from IFN (imposed_mv = 30) | 0.13 / 0.13 / 0.68 | | mV | at most 12 (project) | extracted core | ci_wignull_values.csv (residual_offset_ifn) |
 | IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.33 to 1.39 | -3.23 to 2.08 | mV | printed | extracted core | runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt |
