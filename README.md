@@ -446,7 +446,12 @@ idle) took 28 min 58 s of wall time and 138 CPU minutes (8152 s user, 120 s syst
 SIGNOFF PASS for both configurations with the stretch row met (runs/ci_cost_after.txt). It made
 79 runs with 24.95 us of transient with the LO running, against 25.31 us for the baseline, and
 90 us of start-up ramp against 120 us. The run times summed to 8215 s against 6337 s for the
-baseline. CI_SECOND
+baseline. A second
+clean-clone run, of dbbc8ca, which changed only records, docs and time-out comments since, took
+29 min 29 s and 134 CPU minutes (7925 s user, 109 s system), ended SIGNOFF PASS for both
+configurations, caught every planted fault and printed the same figure for every run. Both runs
+sit just under the 30-minute aim on 8 cores; on 2 cores about 135 CPU minutes take more than an
+hour, inside the 120-minute bound only if the machine keeps its speed.
 
 ## Layout of the repository
 

@@ -774,3 +774,13 @@ bench reads 0.19 mV at tt, with no row on it. The LO-cycle averages show a tail 
 search is up to one LSB, 1.7 mV in the low mode, and the trim DAC's gates settle with a time
 constant of tens of nanoseconds (Trim DAC slow to settle after a large code step). Faster DAC
 settling is the lever, and comes with the trim DAC's own redesign.
+
+## CI time with the low-current mode
+
+The low mode's rows doubled the mixer, model and calibration samples in CI. Before the shorter
+decks went in, the transient with the LO running would have come to about 28.4 us by hand against
+the 25.31 us of the baseline; with them the CI runs simulated 24.95 us (runs/ci_cost_after.txt).
+Two clean-clone runs with an empty HOME on 8 cores took 28 min 58 s and 138 CPU minutes (d0a55e0)
+and 29 min 29 s and 134 CPU minutes (dbbc8ca), both SIGNOFF PASS on both configurations with the
+same figures. The 30-minute aim holds with about half a minute to spare, so the next block that
+adds runs to CI must take its time from elsewhere.
