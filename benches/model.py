@@ -682,7 +682,10 @@ def main():
     # QUAD BLOCK, LO FROZEN
     top = top_lines(wignull, "gilbert_core_quad", extra=("LOGPSW1",))
     codes = [(0, 0)] + [(0, 1 << bit) for bit in range(model.SAR_BITS)] + [(1, 1 << (model.SAR_BITS - 1))]
-    core_ports = core_devices(text)[0]
+    subcircuits, _ = netlist.parse(text)
+    if "gilbert_core" not in subcircuits:
+        raise BenchError("no gilbert_core subcircuit in the netlist")
+    core_ports = subcircuits["gilbert_core"].ports
     quad_log = run(quad_frozen_deck(models, blocks, top, load_nets(wignull, core_ports), point, gm, swings, codes, vdd), folder,
                    "quad_frozen")
     quad = noise.sections(quad_log)
@@ -754,7 +757,6 @@ def main():
     comparator = integrating_bias(folder / "sense.txt")
 
     # MISMATCH
-    subcircuits, _ = netlist.parse(text)
     load_resistors = load_kinds(subcircuits, point, vdd)
     array_log = run(mismatch_deck(subcircuits, load_resistors, point, comparator, vdd), folder, "mismatch")
     arrays = noise.sections(array_log)
