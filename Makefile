@@ -347,15 +347,22 @@ op-table: all
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI;
 # the mixer run holds the gain and function rows of the core and the input bias
 
-CROSSINGS := ss_cold_high_supply ss_cold_nominal_passives ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives tt_cold tt_hot
+CROSSINGS := ss_cold_high_supply ss_cold_nominal_passives ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives ff_cold_high_passives tt_cold tt_hot
 CROSSING_BENCHES := startup supply trim_range iip3 mixer
 CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+# the crossing of the highest gain also runs the model bench, whose whole-mixer run converts at
+# trim code zero with no imposed offset
+GAIN_CROSSING := ff_cold_high_passives
 
 crossings: all
 	mkdir -p $(RUNS)
 	for corner in $(CROSSINGS); do \
 	  tools/record $(RUNS)/crossing_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner 0 $(CROSSING_BENCHES); \
 	  tools/record $(RUNS)/crossing_low_$$corner.txt tools/crossing $(CROSSINGS_CONFIG) $$corner 1 $(CROSSING_BENCHES); \
+	done
+	for mode in 0 1; do \
+	  tools/record $(RUNS)/crossing_model_$(GAIN_CROSSING)_mode_low_$$mode.txt signoff sim $(CROSSINGS_CONFIG) model \
+	    --corner $(GAIN_CROSSING) --samples 0 --at mode_low=$$mode --out build/crossings/model_$(GAIN_CROSSING)_$$mode; \
 	done
 
 # DATASHEET PLOTS

@@ -12,7 +12,7 @@ XLO LOP LON lo_drive amp={lo_amp}
 XRF RFP RFN rf_two_tone dbm=-25 freq1={2.4e9+tone_mhz*1e6} freq2={2.41e9+tone_mhz*1e6}
 RCLK CLK 0 50
 
-.tran 5p 130n 0 5p
+.tran 5p 160n 0 5p
 
 .control
 set wr_singlescale

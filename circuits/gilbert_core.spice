@@ -24,12 +24,15 @@ XMSW3 IFN LOGP GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=20 ad=17.4 as=18.
 XMSW4 IFP LOGN GMDN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=20 ad=17.4 as=18.27 pd=125.8 ps=132.09
 
 * LOADS
-* The first pair alone is the low mode's load, about 700 ohm: with the gm pair at 0.57 of its
+* The first pair alone is the low mode's load, about 670 ohm: with the gm pair at 0.57 of its
 * high-mode gm, the gain at tt stays within about 0.2 dB of the high mode's. In the high mode the
 * load switch puts the second pair beside it, with the switch's 27 ohm in series, for about 380 ohm.
-XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=11.15
-XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=11.15
-XRLSP LSWP IFP VSS sky130_fd_pr__res_high_po w=5.73 l=14.66  $ about 900 ohm
-XRLSN LSWN IFN VSS sky130_fd_pr__res_high_po w=5.73 l=14.66
+* The lengths hold the highest gain, the most gm (ff, -20 C) against res_high_po high at 1.98 V,
+* about 0.4 dB under the 14 dB maximum, while the trim range (the IF shift of the full-scale DAC
+* current, which falls with the load) stays over 40 mV at ss, -20 C against res_high_po low.
+XRLP VDD IFP VSS sky130_fd_pr__res_high_po w=5.73 l=10.59
+XRLN VDD IFN VSS sky130_fd_pr__res_high_po w=5.73 l=10.59
+XRLSP LSWP IFP VSS sky130_fd_pr__res_high_po w=5.73 l=13.93  $ about 860 ohm
+XRLSN LSWN IFN VSS sky130_fd_pr__res_high_po w=5.73 l=13.93
 
 .ends gilbert_core

@@ -10,7 +10,7 @@ XGATEP GATE MODE_LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as
 
 * SWITCHES
 * On in the high mode, where each puts the core's second resistor beside its first. About 27 ohm
-* at tt (34 at slow_cold, 23 at fast_hot) in series with 900 ohm moves the high-mode load by under
+* at tt (34 at slow_cold, 23 at fast_hot) in series with 860 ohm moves the high-mode load by under
 * 0.5 % over the corners, and the resistor is sized with it.
 XSWP LSWP GATE VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 XSWN LSWN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54

@@ -169,7 +169,7 @@ def test_lo_sweep_refuses_a_deck_that_runs_longer(sweep):
 
 def two_tone_record(path, tone_hz, gains_db, im3_v):
     """IF record of two tones at tone_hz and tone_hz + 10 MHz with the given gains, and IM3 products beside them."""
-    time = np.arange(0, 130e-9 + 1e-15, 5e-12)
+    time = np.arange(0, 160e-9 + 1e-15, 5e-12)
     port = 0.5 * np.sqrt(0.8 * 10 ** (-25 / 10))
     upper_hz = tone_hz + 10e6
     rf = port * (np.cos(2 * np.pi * (LO + tone_hz) * time) + np.cos(2 * np.pi * (LO + upper_hz) * time))

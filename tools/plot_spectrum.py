@@ -14,7 +14,7 @@ from wignull.runfile import RunFile, RunFileError
 USAGE = "usage: plot_spectrum.py runs/RUN.txt IIP3_TXT OUTPUT_PNG CORNER"
 
 # the window and resampling of the iip3 post script, so the bins are its own
-WINDOW_S = (30e-9, 130e-9)
+WINDOW_S = (60e-9, 160e-9)
 POINTS = 20000
 INPUT_DBM = -25.0
 WANTED_HZ = (20e6, 30e6)

@@ -35,9 +35,14 @@ RRFP NRFP RFP 50
 RRFN NRFN RFN 50
 .ends rf_two_tone
 
-* REFERENCE CURRENT, 1 MOHM AND 1 PF
+* REFERENCE CURRENT, 50 UA INTO THE PIN FROM 1 MOHM AND 1 PF
+* The pin sits at 0.615 to 0.71 V over the corners (runs/op_*.txt), and the 1 Mohm returns
+* V/1Meg of the source's current to VSS, so the source gives 50 uA plus that at 0.66 V:
+* 50 uA into the pin within 0.05 uA, as the datasheet's operating conditions give it.
+.param iref_pin = 50u
+.param iref_pin_v = 0.66
 .subckt iref_source IREF
-IREF 0 IREF 50u
+IREF 0 IREF {iref_pin + iref_pin_v/1Meg}
 RIREF IREF 0 1Meg
 CIREF IREF 0 1p
 .ends iref_source

@@ -8,7 +8,9 @@ from wignull import measure, wrdata
 
 INPUT_DBM = -25.0
 LO_HZ = 2.4e9
-WINDOW_S = (30e-9, 130e-9)  # whole cycles of every tone, 10 MHz bins
+# whole cycles of every tone, 10 MHz bins; it opens 60 ns after the tones and the LO start, once the
+# IF of the low-current mode has settled (an earlier window reads its IM3 product low)
+WINDOW_S = (60e-9, 160e-9)
 POINTS = 20000  # 200 GHz resampling, far above the LO harmonics at the IF
 SPACING_MHZ = 10  # between the tones, and the bin of the window
 
