@@ -14,7 +14,7 @@ RRFN RFN 0 50
 * IMPOSED IMBALANCE
 * imposed_mv is the IF offset (IFP - IFN) to impose, drawn as a current from IFN when positive and
 * from IFP when negative. The current passes the core's 380 ohm load and the IF filter's 400 ohm in
-* series, so it is sized at their sum. 30 mV imposes 30.7 mV at tt, and the offset follows the
+* series, so it is sized at their sum. 30 mV imposes 30.0 mV at tt, and the offset follows the
 * resistor corner.
 .param imposed_mv = 0
 .param load_ohm = 780

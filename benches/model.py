@@ -828,7 +828,7 @@ def main():
                          ("load resistor currents and sigmas, each kind that conducts",
                           ", ".join(f"{1e6 * current:.0f} uA {100 * sigma:.3f} %" for current, sigma in zip(load_currents, load_sigmas))),
                          ("switch and gm device threshold sigma", f"{1e3 * switch_sigma:.3f} and {1e3 * gm_sigma:.3f} mV"),
-                         ("comparator offset sigma", f"{1e3 * comparator_sigma:.3f} mV"),
+                         ("comparator input pair offset sigma", f"{1e3 * comparator_sigma:.3f} mV"),
                          ("DAC steps, LSB to MSB", ", ".join(f"{1e3 * step:.3f}" for step in steps) + " mV"),
                          ("DAC step sigmas, LSB to MSB", ", ".join(f"{100 * sigma:.2f}" for sigma in step_sigmas) + " %"),
                          ("offset sigma from loads, quad and gm pair", f"{1e3 * loads:.3f}, {1e3 * quad_sigma:.3f} and {1e3 * gm_pair:.5f} mV")):

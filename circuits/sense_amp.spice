@@ -18,10 +18,10 @@ XCLKBUFP CLKBUF CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=
 
 * STRONGARM
 * OUTN falls when INP is above INN. The tail is kept weak so that the input pair integrates at
-* low overdrive, which cuts the input-referred offset of the nfet latch pair from 0.5 to 0.2 of its own.
+* low overdrive before the nfet latch pair decides.
 XINPUTP DRAINP GATEP TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ 16 um2 for 1.2 mV pair sigma
 XINPUTN DRAINN GATEN TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XLATCHNP OUTN OUTP DRAINP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 2.7 mV pair sigma, a fifth of it at the input
+XLATCHNP OUTN OUTP DRAINP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 2.7 mV pair sigma
 XLATCHNN OUTP OUTN DRAINN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XLATCHPP OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ turns on after the decision is made, so small
 XLATCHPN OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16

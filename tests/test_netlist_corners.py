@@ -67,8 +67,9 @@ def test_corners_refuse_incomplete_or_unknown_definitions(tmp_path, entry):
         corners.find("x", [limits])
 
 
-def test_crossings_hold_every_locked_corner_and_seven_more():
+def test_crossings_hold_every_locked_corner_and_eight_more():
     names = list(corners.every())
 
     assert names[:3] == ["tt", "slow_cold", "fast_hot"]
-    assert len(names) == 10
+    assert len(names) == 11
+    assert "ff_cold_high_passives" in names
