@@ -36,7 +36,7 @@ RRFN NRFN RFN 50
 .ends rf_two_tone
 
 * REFERENCE CURRENT, 50 UA INTO THE PIN FROM 1 MOHM AND 1 PF
-* The pin sits at 0.615 to 0.71 V over the corners (runs/op_*.txt), and the 1 Mohm returns
+* The pin sits at 0.616 to 0.710 V over the corners (runs/op_*.txt), and the 1 Mohm returns
 * V/1Meg of the source's current to VSS, so the source gives 50 uA plus that at 0.66 V:
 * 50 uA into the pin within 0.05 uA, as the datasheet's operating conditions give it.
 .param iref_pin = 50u

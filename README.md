@@ -21,8 +21,8 @@ low-pass between the load nodes and the IF pins takes the LO that reaches the IF
 | tail, gm pair | 3.3 mA, 1.65 mA a device | 1.5 mA, 0.75 mA a device |
 | bleed into each gm drain | 1.15 mA | 0.35 mA |
 | quad, each side | 0.5 mA | 0.4 mA |
-| load, each side | about 400 ohm, both drawn pairs | about 700 ohm, the first pair alone |
-| supply current at tt | 3.62 mA | 1.85 mA |
+| load, each side | about 380 ohm, both drawn pairs | about 670 ohm, the first pair alone |
+| supply current at tt | 3.67 mA | 1.88 mA |
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ low-pass between the load nodes and the IF pins takes the LO that reaches the IF
 
 | block | file | contents |
 |---|---|---|
-| Gilbert core | circuits/gilbert_core.spice, layout/gilbert_core.py | gm pair 180/0.18 in 32 fingers, quad 120/0.3 in 20 fingers, two pairs of res_high_po loads (about 700 ohm from VDD, and about 900 ohm from the load switch); drawn common-centroid with dummies and a guard ring, every gate finger fed from both ends |
+| Gilbert core | circuits/gilbert_core.spice, layout/gilbert_core.py | gm pair 180/0.18 in 32 fingers, quad 120/0.3 in 20 fingers, two pairs of res_high_po loads (about 670 ohm from VDD, and about 860 ohm from the load switch); drawn common-centroid with dummies and a guard ring, every gate finger fed from both ends |
 | tail mirror | circuits/tail_mirror.spice | 50 uA reference, cascoded nfet mirror to a tail in two rows of 30 and 36 units, bleed sources in two groups of 7 and 16 units, the second row and group switched off by MODE_LOW, bias legs |
 | load switch | circuits/load_switch.spice | two 120/0.15 pfets from VDD to the second load pair, on in the high mode, with their gate buffer |
 | IF filter | circuits/if_filter.spice | 2.5 pF MIM across the load nodes, 400 ohm res_high_po to each pin with dummies, 1 pF MIM across the pins |
@@ -88,7 +88,7 @@ extracted from its drawn layout (capacitance only, Magic) and the other blocks a
 estimated wire loads, and the drawn gates' resistance in series at the core's gates. Rows labelled
 model come from the Python model (wignull/model.py), whose parameters come from block runs with
 the core extracted at the same corner and in the same mode. The rows of CI come from its run on a
-clean clone of d0a55e0 (runs/ci_wignull_values.csv and runs/ci_gilbert_core_values.csv hold every
+clean clone of 87d4e58 (runs/ci_wignull_values.csv and runs/ci_gilbert_core_values.csv hold every
 run's figure, runs/ci_wignull_table.md the worst of each row). signoff marks them "met on the
 schematic" because the run holds schematic blocks; each run's own files list the blocks taken from
 their schematics. The noise figure is bound at tt only, and runs/model_fast_hot.txt and
@@ -99,27 +99,27 @@ corner it is asked for.
 
 | row | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| conversion_gain | mixer.gain_db | 6 to 14 dB | 11.30 | 13.11 | 8.84 | ci_wignull_values.csv |
-| function_typical, function_corners | mixer.offset_after_mv, from about -29 mV imposed on IFP | at most 12 mV | 0.45 | 0.15 | 0.67 | ci_wignull_values.csv |
+| conversion_gain | mixer.gain_db | 6 to 14 dB | 10.99 | 12.80 | 8.52 | ci_wignull_values.csv |
+| function_typical, function_corners | mixer.offset_after_mv, from about -29 mV imposed on IFP | at most 12 mV | 0.09 | 0.62 | 0.50 | ci_wignull_values.csv |
 | calibration_time | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | ci_wignull_values.csv |
-| if_kick (own row) | mixer.if_kick_mv, after CAL_DONE with CLK running | at most 0.1 mV | 0.057 | 0.066 | 0.009 | ci_wignull_values.csv |
-| residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 2.51 | | | ci_wignull_values.csv |
-| residual_offset_ifn (own row) | calibration.offset_after_mv, current drawn from IFN (imposed_mv = 30) | at most 12 mV | 0.13 | 0.21 | 0.68 | ci_wignull_values.csv |
-| iip3 | iip3.iip3_dbm | at least -8 dBm | -4.83 | -5.74 | -3.78 | ci_wignull_values.csv |
-| iip3_mismatch (own row, outside CI) | iip3.iip3_dbm, worst of 10 seeded samples, in signoff/recorded/iip3_samples.toml | at least -8 dBm | -5.01 | | | iip3_samples_tt.txt |
-| iip3_extracted (gilbert_core) | iip3.iip3_dbm | at least -8 dBm | -4.83 | -5.74 | -3.78 | ci_gilbert_core_values.csv, gilbert_core_signoff.txt |
+| if_kick (own row) | mixer.if_kick_mv, after CAL_DONE with CLK running, with the bench's imbalance | at most 0.1 mV | 0.009 | 0.058 | 0.025 | ci_wignull_values.csv |
+| residual_offset | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 3.27 | | | ci_wignull_values.csv |
+| residual_offset_ifn (own row) | calibration.offset_after_mv, current drawn from IFN (imposed_mv = 30) | at most 12 mV | 0.53 | 0.60 | 0.35 | ci_wignull_values.csv |
+| iip3 | iip3.iip3_dbm, 100 ns from 60 ns | at least -8 dBm | -4.74 | -5.61 | -3.69 | ci_wignull_values.csv |
+| iip3_mismatch (own row, outside CI) | iip3.iip3_dbm, worst of 10 seeded samples, in signoff/recorded/iip3_samples.toml | at least -8 dBm | -4.91 | | | iip3_samples_tt.txt |
+| iip3_extracted (gilbert_core) | iip3.iip3_dbm | at least -8 dBm | -4.74 | -5.61 | -3.69 | ci_gilbert_core_values.csv, gilbert_core_signoff.txt |
 | bias_startup | startup.tail_ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | ci_wignull_values.csv |
-| supply_current | supply.idd_ma | at most 5 mA at tt | 3.62 | | | ci_wignull_values.csv |
-| lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples | at least 50 dB | 59.41, met | | | ci_wignull_values.csv |
-| trim_range (own row) | trim_range.range_mv | at least 40 mV | 55.8 | 63.2 | 46.4 | ci_wignull_values.csv |
-| lo_plateau (own row) | lo_sweep.plateau_gap_db at 285 mV, tt in CI | at most 1 dB | 0.66 | 0.44 | 0.81 | ci_wignull_values.csv, lo_sweep_*.txt |
+| supply_current | supply.idd_ma | at most 5 mA at tt | 3.67 | | | ci_wignull_values.csv |
+| lo_rejection (stretch) | feedthrough.lo_rejection_db, worst of 10 seeded samples | at least 50 dB | 59.07, met | | | ci_wignull_values.csv |
+| trim_range (own row) | trim_range.range_mv | at least 40 mV | 53.6 | 60.9 | 44.3 | ci_wignull_values.csv |
+| lo_plateau (own row) | lo_sweep.plateau_gap_db at 285 mV, tt in CI | at most 1 dB | 0.66 | 0.44 | 0.80 | ci_wignull_values.csv, lo_sweep_*.txt |
 | lo_knee_inside (own row) | lo_sweep.knee_steps_inside, tt in CI | at least 1 | 4 | 4 | 5 | ci_wignull_values.csv, lo_sweep_*.txt |
-| noise_figure | model.nf_ssb_db, .noise estimate, model | at most 18 dB at tt | 16.74 | 15.17 | 18.63 | ci_wignull_values.csv, model_*.txt |
-| model_gain | model.gain_error_db, model against the whole mixer in the same command | at most 0.5 dB | 0.106 | 0.099 | 0.087 | ci_wignull_values.csv |
+| noise_figure | model.nf_ssb_db, .noise estimate, model | at most 18 dB at tt | 16.73 | 15.16 | 18.62 | ci_wignull_values.csv, model_*.txt |
+| model_gain | model.gain_error_db, model against the whole mixer in the same command | at most 0.5 dB | 0.109 | 0.102 | 0.090 | ci_wignull_values.csv |
 | cal_yield (own row) | model.cal_yield_pct, 10,000 mismatch draws, model | at least 99 % | 100 | 100 | 100 | ci_wignull_values.csv |
-| model gain | model.gain_db at 1 MHz IF, model | | 11.35 | 13.14 | 9.01 | model_*.txt |
-| model IIP3 | model.iip3_dbm at the gm gates, model | | -4.36 | -4.96 | -3.81 | model_*.txt |
-| model offset before trim | model.offset_sigma_mv, sigma, model | | 1.07 | 1.24 | 0.91 | model_*.txt |
+| model gain | model.gain_db at 1 MHz IF, model | | 11.05 | 12.83 | 8.72 | model_*.txt |
+| model IIP3 | model.iip3_dbm at the gm gates, model | | -4.36 | -4.96 | -3.80 | model_*.txt |
+| model offset before trim | model.offset_sigma_mv, sigma, model | | 1.04 | 1.21 | 0.88 | model_*.txt |
 
 ### Low-current mode
 
@@ -128,74 +128,82 @@ Each row is the project's own, on the same bench as its high-mode row with MODE_
 
 | row | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| supply_current_low | supply.idd_low_ma | at most 2 mA at tt | 1.85 | | | ci_wignull_values.csv |
+| supply_current_low | supply.idd_low_ma | at most 2 mA at tt | 1.88 | | | ci_wignull_values.csv |
 | supply_ratio_low | supply.low_over_high | at most 0.55 at tt | 0.512 | | | ci_wignull_values.csv |
-| conversion_gain_low | mixer.gain_db | 6 to 14 dB | 11.33 | 13.25 | 8.75 | ci_wignull_values.csv, low_mixer_*.txt |
-| function_low | mixer.offset_after_mv, from about -38 mV imposed on IFP | at most 12 mV | 0.27 | 1.05 | 0.31 | ci_wignull_values.csv |
+| conversion_gain_low | mixer.gain_db | 6 to 14 dB | 11.06 | 12.97 | 8.48 | ci_wignull_values.csv, low_mixer_*.txt |
+| function_low | mixer.offset_after_mv, from about -37 mV imposed on IFP | at most 12 mV | 0.13 | 1.44 | 0.67 | ci_wignull_values.csv |
 | calibration_time_low | mixer.cal_time_ns | at most 500 ns | 385.2 | 385.2 | 385.2 | ci_wignull_values.csv |
-| iip3_low | iip3.iip3_dbm | at least -8 dBm | -4.64 | -5.52 | -3.30 | ci_wignull_values.csv, low_iip3_*.txt |
-| residual_offset_low | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 2.52 | | | ci_wignull_values.csv, calibration_samples_low_tt.txt |
+| iip3_low | iip3.iip3_dbm, 100 ns from 60 ns | at least -8 dBm | -4.91 | -6.26 | -3.29 | ci_wignull_values.csv, low_iip3_*.txt |
+| residual_offset_low | calibration.offset_after_mv, worst of 10 seeded samples | at most 12 mV | 2.51 | | | ci_wignull_values.csv, calibration_samples_low_tt.txt |
 | bias_startup_low | startup.tail_ratio, mode pin rising with the supply | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | ci_wignull_values.csv |
-| trim_range_low | trim_range.range_mv | at least 40 mV | 100.7 | 111.0 | 87.6 | ci_wignull_values.csv |
-| noise_figure_low | model.nf_ssb_db, model | at most 20 dB at tt | 19.22 | 17.48 | 21.33 | ci_wignull_values.csv, model_low_*.txt |
-| model_gain_low | model.gain_error_db | at most 0.5 dB | 0.020 | 0.051 | 0.015 | ci_wignull_values.csv |
+| trim_range_low | trim_range.range_mv | at least 40 mV | 97.1 | 107.3 | 84.2 | ci_wignull_values.csv |
+| noise_figure_low | model.nf_ssb_db, model | at most 20 dB at tt | 19.19 | 17.45 | 21.30 | ci_wignull_values.csv, model_low_*.txt |
+| model_gain_low | model.gain_error_db | at most 0.5 dB | 0.011 | 0.041 | 0.009 | ci_wignull_values.csv |
 | cal_yield_low | model.cal_yield_pct, model | at least 99 % | 100 | 100 | 100 | ci_wignull_values.csv |
-| lo_rejection, low mode (recorded) | feedthrough.lo_rejection_db, worst of 10 seeded samples | | 62.86 | | | feedthrough_samples_low_tt.txt |
-| if_kick, low mode (pending) | mixer.if_kick_mv | 0.1 mV in the high mode | 0.188 | 0.281 | 0.045 | low_mixer_*.txt, signoff/pending |
+| lo_rejection, low mode (recorded) | feedthrough.lo_rejection_db, worst of 10 seeded samples | | 62.57 | | | feedthrough_samples_low_tt.txt |
+| if_kick, low mode (pending where the last decision clears the LSB) | mixer.if_kick_mv | 0.1 mV in the high mode | 0.170 | 0.255 | 0.041 | low_mixer_*.txt, signoff/pending |
 
 The figure of merit CG + IIP3 - NF(SSB) - 10 log10(P / 1 mW) at tt, with P the supply current at
-1.8 V (the LO's own power comes from the bench), is -18.41 dB in the high mode (11.30 + (-4.83) -
-16.74 - 8.14) and -17.76 dB in the low mode (11.33 + (-4.64) - 19.22 - 5.23). Conversion gain is
+1.8 V (the LO's own power comes from the bench), is -18.68 dB in the high mode (10.99 + (-4.74) -
+16.73 - 8.20) and -18.33 dB in the low mode (11.06 + (-4.91) - 19.19 - 5.29). Conversion gain is
 conversion_gain and conversion_gain_low, IIP3 is iip3 and iip3_low, the supply current is
 supply_current and supply_current_low, all from ci_wignull_values.csv with the core extracted, and
 the noise figure is the model's at tt (runs/model_tt.txt, runs/model_low_tt.txt).
 
 A whole-circuit run at tt calibrates in the high mode, then raises MODE_LOW 35 ns after CAL_DONE
 (runs/mode_change_tt.txt, make mode-change). CAL_DONE falls 15.2 ns after the pin, on the falling
-edge that samples it, and rises again 365.2 ns after the pin with 0.31 mV left, from the 0.42 mV
+edge that samples it, and rises again 365.2 ns after the pin with 0.088 mV left, from the 0.092 mV
 that the high mode's calibration had left.
 
-The drawn Gilbert core is 55.87 by 43.81 um, 2448 um2 with the second load pair
+The drawn Gilbert core is 55.87 by 43.08 um, 2407 um2 with the second load pair
 (runs/gilbert_core_signoff.txt, which passes DRC in KLayout and Magic, LVS in netgen, extraction,
 iip3_extracted at the three corners with its per-corner table, and catches the layout fault).
-From schematic to extracted core the whole mixer loses 0.45, 0.38 and 0.54 dB of two-tone gain at
-tt, slow_cold and fast_hot, IIP3 rises by 0.38 to 0.39 dB, and the LO rejection without mismatch
-falls from 110.6 to 119.8 dB to 107.0 to 112.4 dB (runs/extracted_vs_schematic.txt, two-tone and
+From schematic to extracted core the whole mixer loses 0.45, 0.38 and 0.53 dB of two-tone gain at
+tt, slow_cold and fast_hot, IIP3 rises by 0.39 dB, and the LO rejection without mismatch
+falls from 110.2 to 117.9 dB to 106.6 to 112.1 dB (runs/extracted_vs_schematic.txt, two-tone and
 feedthrough benches, high mode, no mismatch). The planted faults are caught as runs/ci_faults.txt
 lists them.
 
-The IF filter takes the LO at the IF down by 38.3 dB at tt in the high mode and costs
-0.23 dB of model noise figure; its two-tone gain at 20, 30 and 40 MHz and its cost in each
+The IF filter takes the LO at the IF down by 38.2 dB at tt in the high mode and costs
+0.25 dB of model noise figure; its two-tone gain at 20, 30 and 40 MHz and its cost in each
 mode are in runs/if_filter_compare_tt.txt and runs/if_filter_compare_low_tt.txt and in
 doc/design_notes.md (LO rejection met with a second IF pole). Over the ten seeded samples at tt
-the LO rejection spreads from 59.41 to 78.11 dB in the high mode and from 62.86 to 81.69 dB in the
+the LO rejection spreads from 59.07 to 77.80 dB in the high mode and from 62.57 to 81.44 dB in the
 low mode (runs/feedthrough_samples_tt.txt, runs/feedthrough_samples_low_tt.txt).
 
-The knee of the LO sweep is at 236.3, 236.2 and 284.5 mV per side at tt, slow_cold and
+The knee of the LO sweep is at 236.3, 236.1 and 284.5 mV per side at tt, slow_cold and
 fast_hot, and the LO runs at 285 mV, the worst corner's knee (runs/lo_sweep_*.txt); doc/lo_sweep.png
 shows the tt sweep and marks the chosen amplitude. Over the ten seeded samples at tt the offset
-before trim ranges from -1.33 to 1.39 mV in the high mode and from -3.23 to 2.08 mV in the low
-mode with no imposed imbalance, and after trim from 0.39 to 2.51 and from 0.05 to 2.52 mV in
+before trim ranges from -1.29 to 1.35 mV in the high mode and from -3.16 to 2.01 mV in the low
+mode with no imposed imbalance, and after trim from 0.37 to 3.27 and from 0.25 to 2.51 mV in
 magnitude (runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt). Where the
 offset before trim is smaller than the comparator's own offset, the search settles on the
 comparator's offset instead, so some samples end above where they began, all inside the 12 mV
-row. IIP3 spreads from -5.01 to -4.50 dBm (sigma 0.17 dB) and two-tone gain from 9.60 to 10.03 dB
-(sigma 0.12 dB) (runs/iip3_samples_tt.txt). Calibration with imposed_mv at -100 and 100 (101.5
-and 101.9 mV of offset before trim, past the trim range) stops at codes 63 and -63 with 43.1 and
-43.4 mV left, and does not wrap; that run misses the residual row on purpose
+row. IIP3 spreads from -4.91 to -4.41 dBm (sigma 0.16 dB) and two-tone gain from 9.38 to 9.81 dB
+(sigma 0.12 dB) (runs/iip3_samples_tt.txt). Calibration with imposed_mv at -100 and 100 (99.3
+and 99.7 mV of offset before trim, past the trim range) stops at codes 63 and -63 with 42.9 and
+43.2 mV left, and does not wrap; that run misses the residual row on purpose
 (runs/calibration_out_of_range_tt.txt). The block benches of the sense amplifier and of cal_sar make
 no wrong decision at the three corners, and the IF filter's block bench runs there too
 (runs/block_*.txt). At the crossings of the
 specification's ranges every row holds in both modes, with the core extracted in the whole mixer
-runs, but for the low mode's IF settling after CAL_DONE, which the if_kick row reads at 0.116 to
-0.254 mV where it was forced on the low mode (runs/crossing_*.txt, runs/crossing_low_*.txt, table
-in doc/design_notes.md). The residual offset rows run at tt only, as the specification asks.
+runs, but for the IF settling after CAL_DONE where the search's last decision clears the LSB: the
+if_kick row reads 0.113 to 0.236 mV at five crossings where it was forced on the low mode
+(runs/crossing_*.txt, runs/crossing_low_*.txt, table in doc/design_notes.md), and the high mode
+fails it in the same way at slow_cold and at ss, 1.98 V, -20 C, res and cap high, with a current
+drawn from IFP that ends the search on a cleared LSB (signoff/pending). The highest gain of the
+crossings, at ff, 1.98 V, -20 C, res and cap high, is 13.54 and 13.56 dB in the two modes on the
+mixer bench and 13.68 and 13.67 dB at trim code zero, against the 14 dB row
+(runs/crossing_ff_cold_high_passives.txt, runs/crossing_low_ff_cold_high_passives.txt,
+runs/crossing_model_ff_cold_high_passives_mode_low_*.txt). The residual offset rows run at tt only, as the specification asks.
 
 Run times at tt, each bench alone with its extraction and post script and the two modes side by
 side where the bench has low-mode rows, are the last lines of the files in runs/bench_times/:
-mixer 224 s, calibration 118 s, iip3 67 s, supply 73 s (both modes in one deck), feedthrough 65 s,
-trim_range 43 s, startup 4 s, lo_sweep 188 s, model 358 s, logic 83 s and flow 81 s, and 68 s for
-the iip3 bench of the core configuration. The trim_range rerun of the planted trim_sign_swapped
+mixer 224 s, calibration 118 s, iip3 59 s, supply 73 s (both modes in one deck), feedthrough 65 s,
+trim_range 43 s, startup 4 s, lo_sweep 188 s, model 358 s, logic 83 s and flow 81 s, and 65 s for
+the iip3 bench of the core configuration. The iip3 times were taken again with the two-tone deck
+30 ns longer; the others come from the loads and reference before the crossing of the highest gain
+was mended. The trim_range rerun of the planted trim_sign_swapped
 fault takes 44 s at slow_cold. Every time-out in signoff/wignull.toml and
 signoff/gilbert_core.toml is at least four times its bench's run alone, because CI runs eight
 benches side by side at about half speed. The machine's own speed varies by about a third from
@@ -413,7 +421,9 @@ The low-current mode spends what that cut saved. Its rows run the mixer, iip3, t
 startup and model benches at every corner and ten more calibration samples at tt, the supply
 bench runs both modes, and one more fault reruns the supply row. To stay within the baseline's
 25.31 us, the decks that the low mode doubles were shortened again, each checked by a longer run
-that prints both windows (`make window-checks`):
+that prints both windows (`make window-checks`). These checks ran before the loads were drawn
+4.5% lower and the reference source was set to 50 uA into the pin; each compares two windows of
+one run:
 
 - calibration starts from a reset edge, with CAL_EN sampled on the first falling edge, reads the
   offset after trim over 24 LO cycles from 15 ns after CAL_DONE and stops at 420 ns in place of
@@ -426,32 +436,33 @@ that prints both windows (`make window-checks`):
 - the trim range runs each code for 30 ns in place of 40 ns (runs/window_trim_range_*.txt);
 - the supply bench averages each mode over one clock period from 30 to 80 ns;
 - the model's whole-mixer comparison reads from 40 ns in place of 80 ns, while its quad
-  transients grew by 45 ns each to let the IF filter settle.
+  transients grew by 45 ns each to let the IF filter settle;
+- the two-tone window opens at 60 ns in place of 30 ns, once the low mode's IF has settled, and
+  both two-tone decks run to 160 ns in place of 130 ns.
 
 | bench | runs before | LO running before (us) | runs now | LO running now (us) |
 |---|---|---|---|---|
 | calibration | 13 | 6.76 | 23 | 9.66 |
 | feedthrough | 10 | 1.30 | 10 | 1.30 |
-| iip3, both configurations | 6 | 0.78 | 9 | 1.17 |
+| iip3, both configurations | 6 | 0.78 | 9 | 1.44 |
 | lo_sweep | 1 | 0.84 | 1 | 0.84 |
 | mixer | 3 | 3.45 | 6 | 5.88 |
 | model | 4 | 2.74 | 7 | 4.97 |
 | supply | 1 | 0.10 | 2 | 0.32 |
 | trim_range | 6 | 0.72 | 9 | 0.81 |
 | startup (start-up ramp) | 6 | 60 | 9 | 90 |
-| total with the LO running | 53 | 16.69 | 79 | 24.95 |
+| total with the LO running | 53 | 16.69 | 79 | 25.22 |
 
-The CI run on a clean clone of d0a55e0 with an empty HOME (`bash .ci/run` on 8 cores, other work
-idle) took 28 min 58 s of wall time and 138 CPU minutes (8152 s user, 120 s system), and ended
-SIGNOFF PASS for both configurations with the stretch row met (runs/ci_cost_after.txt). It made
-79 runs with 24.95 us of transient with the LO running, against 25.31 us for the baseline, and
-90 us of start-up ramp against 120 us. The run times summed to 8215 s against 6337 s for the
-baseline. A second
-clean-clone run, of dbbc8ca, which changed only records, docs and time-out comments since, took
-29 min 29 s and 134 CPU minutes (7925 s user, 109 s system), ended SIGNOFF PASS for both
-configurations, caught every planted fault and printed the same figure for every run. Both runs
-sit just under the 30-minute aim on 8 cores; on 2 cores about 135 CPU minutes take more than an
-hour, inside the 120-minute bound only if the machine keeps its speed.
+The CI run on a clean clone of 87d4e58 with an empty HOME (`bash .ci/run` on 8 cores, other work
+idle) took 22 min 27 s of wall time and 117 CPU minutes (6909 s user, 111 s system), and ended
+SIGNOFF PASS for both configurations with the stretch row met and every planted fault caught
+(runs/ci_cost_after.txt, runs/ci_faults.txt). It made 79 runs with 25.22 us of transient with the
+LO running, against 25.31 us for the baseline, and 90 us of start-up ramp against 120 us. The run
+times summed to 6947 s against 6337 s for the baseline. The same work took 134 to 138 CPU minutes
+and about 29 minutes in the two clean-clone runs before the loads were lowered, with 0.27 us less
+of two-tone transient, so the machine's speed, not the work, moved most of the difference. On
+2 cores 117 to 138 CPU minutes take an hour or more, inside the 120-minute bound only if the
+machine keeps its speed.
 
 ## Layout of the repository
 

@@ -14,7 +14,7 @@ CAL_EN and is then held.
 A logic pin, MODE_LOW, selects a low-current mode for strong signals, which keeps the gain and the
 calibration of the high mode at half its supply current. It turns off the second of two tail rows
 and of two bleed groups, and the second of two load pairs, so the gm pair runs at 0.75 mA a device
-behind about 700 ohm where the high mode runs it at 1.65 mA behind about 400 ohm. A second-order
+behind about 670 ohm where the high mode runs it at 1.65 mA behind about 380 ohm. A second-order
 low-pass between the load nodes and the IF pins takes the LO that reaches the IF down by about
 38 dB and leaves the gain at 1 MHz alone.
 
@@ -59,7 +59,7 @@ sign and TRIM[5:0] the magnitude.
 |---|---|---|---|---|---|
 | supply VDD | 1.62 | 1.8 | 1.98 | V | |
 | temperature | -20 | 27 | 85 | C | |
-| IREF | | 50 | | uA | sunk by the IP, from a source of 1 Mohm and 1 pF |
+| IREF | | 50 | | uA | into the pin, sunk by the IP, from a source of 1 Mohm and 1 pF; the benches' source gives 50.66 uA, 50 uA into the pin within 0.05 uA at its 0.616 to 0.710 V |
 | LO frequency | | 2.4 | | GHz | sine |
 | LO amplitude at the pins | | 285 | | mV | peak per side, from 50 ohm per side |
 | CLK frequency | | 20 | | MHz | 200 ps edges from 50 ohm |
@@ -86,41 +86,41 @@ capacitance only) and the tail mirror, input bias, load switch, trim DAC, IF fil
 amplifier as schematics with estimated wire loads, since only the core is drawn, with the drawn
 gates' resistance as series resistors at the core's gates. In the mixer and calibration benches
 cal_sar runs as its RTL through d_cosim, and the other benches drive the trim code directly. The
-rows that CI runs come from its run on a clean clone of d0a55e0, whose every figure is in
+rows that CI runs come from its run on a clean clone of 87d4e58, whose every figure is in
 runs/ci_wignull_values.csv under the row named in the runs column (the low mode's rows end in
 _low). Limits are the specification's for the high mode; rows marked project, and every low-mode
 limit, are the project's own.
 
 | parameter | conditions | high mode | low-current mode | unit | limit | source | runs |
 |---|---|---|---|---|---|---|---|
-| supply current | LO running, RF source at zero, CLK running, tt only | 3.62 | 1.85 | mA | at most 5; low mode at most 2 and 0.55 of the high mode (project) | extracted core | ci_wignull_values.csv (supply_current, supply_current_low, supply_ratio_low: 0.512) |
-| conversion gain | 1 MHz IF, -30 dBm at 2.401 GHz, after calibration, differential IF over differential RF port voltage | 8.84 / 11.30 / 13.11 | 8.75 / 11.33 / 13.25 | dB | 6 to 14 | extracted core | ci_wignull_values.csv (conversion_gain) |
-| input IP3 | 2.420 and 2.430 GHz at -25 dBm each, worse of IM3 at 10 and 40 MHz | -5.74 / -4.83 / -3.78 | -5.52 / -4.64 / -3.30 | dBm | at least -8 | extracted core | ci_wignull_values.csv (iip3), ci_gilbert_core_values.csv |
-| input IP3 after mismatch | as above, 10 seeded samples at tt | -5.01 to -4.50 | | dBm | at least -8 (project) | extracted core | runs/iip3_samples_tt.txt |
-| two-tone gain | lower tone at 20 MHz IF, upper at 30 MHz, and the upper at 40 MHz with the tones moved, tt | 9.83, 8.53, 7.19 | 8.41, 6.36, 4.51 | dB | | extracted core | runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt |
-| noise figure, SSB | 1 MHz IF, .noise estimate with the switches' flicker at its transfer with the LO running (limit at tt only) | 15.17 / 16.74 / 18.63 | 17.48 / 19.22 / 21.33 | dB | at most 18 at tt; low mode at most 20 at tt (project) | model, core extracted | ci_wignull_values.csv (noise_figure), runs/model_*.txt |
-| IF offset imposed on IFP | before calibration, from 42 kohm between IFP and ground | -29.7 / -29.5 / -28.3 | -38.8 / -38.1 / -36.0 | mV | | extracted core | runs/mixer_*.txt, runs/window_mixer_tt.txt, runs/low_mixer_*.txt |
-| residual IF offset, imbalance on IFP | magnitude after calibration | 0.15 / 0.45 / 0.67 | 0.27 / 0.27 / 1.05 | mV | at most 12 | extracted core | ci_wignull_values.csv (function_corners, function_low) |
-| residual IF offset, imbalance on IFN | magnitude after calibration, current drawn from IFN (imposed_mv = 30) | 0.13 / 0.13 / 0.68 | | mV | at most 12 (project) | extracted core | ci_wignull_values.csv (residual_offset_ifn) |
-| IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.33 to 1.39 | -3.23 to 2.08 | mV | printed | extracted core | runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt |
-| residual IF offset after mismatch | magnitude after calibration, comparator offset included, 10 seeded samples at tt | 0.39 to 2.51 | 0.05 to 2.52 | mV | at most 12 | extracted core | ci_wignull_values.csv (residual_offset) |
+| supply current | LO running, RF source at zero, CLK running, tt only | 3.67 | 1.88 | mA | at most 5; low mode at most 2 and 0.55 of the high mode (project) | extracted core | ci_wignull_values.csv (supply_current, supply_current_low, supply_ratio_low: 0.512) |
+| conversion gain | 1 MHz IF, -30 dBm at 2.401 GHz, after calibration, differential IF over differential RF port voltage | 8.52 / 10.99 / 12.80 | 8.48 / 11.06 / 12.97 | dB | 6 to 14 | extracted core | ci_wignull_values.csv (conversion_gain) |
+| input IP3 | 2.420 and 2.430 GHz at -25 dBm each, worse of IM3 at 10 and 40 MHz, 100 ns from 60 ns after the tones and the LO start | -5.61 / -4.74 / -3.69 | -6.26 / -4.91 / -3.29 | dBm | at least -8 | extracted core | ci_wignull_values.csv (iip3), ci_gilbert_core_values.csv |
+| input IP3 after mismatch | as above, 10 seeded samples at tt | -4.91 to -4.41 | | dBm | at least -8 (project) | extracted core | runs/iip3_samples_tt.txt |
+| two-tone gain | lower tone at 20 MHz IF, upper at 30 MHz, and the upper at 40 MHz with the tones moved, tt | 9.60, 8.36, 7.07 | 8.29, 6.30, 4.48 | dB | | extracted core | runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt |
+| noise figure, SSB | 1 MHz IF, .noise estimate with the switches' flicker at its transfer with the LO running (limit at tt only) | 15.16 / 16.73 / 18.62 | 17.45 / 19.19 / 21.30 | dB | at most 18 at tt; low mode at most 20 at tt (project) | model, core extracted | ci_wignull_values.csv (noise_figure), runs/model_*.txt |
+| IF offset imposed on IFP | before calibration, from 42 kohm between IFP and ground | -29.1 / -29.0 / -27.9 | -37.9 / -37.3 / -35.3 | mV | | extracted core | runs/mixer_*.txt, runs/window_mixer_tt.txt, runs/low_mixer_*.txt |
+| residual IF offset, imbalance on IFP | magnitude after calibration | 0.09 / 0.09 / 0.62 | 0.13 / 0.13 / 1.44 | mV | at most 12 | extracted core | ci_wignull_values.csv (function_corners, function_low) |
+| residual IF offset, imbalance on IFN | magnitude after calibration, current drawn from IFN (imposed_mv = 30) | 0.35 / 0.53 / 0.60 | | mV | at most 12 (project) | extracted core | ci_wignull_values.csv (residual_offset_ifn) |
+| IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.29 to 1.35 | -3.16 to 2.01 | mV | printed | extracted core | runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt |
+| residual IF offset after mismatch | magnitude after calibration, comparator offset included, 10 seeded samples at tt | 0.37 to 3.27 | 0.25 to 2.51 | mV | at most 12 | extracted core | ci_wignull_values.csv (residual_offset) |
 | calibration time | CAL_EN to the later of CAL_DONE and the LO-cycle average of the IF settling within 12 mV for good, CLK 20 MHz | 385.2 at each corner | 385.2 at each corner | ns | at most 500 | extracted core | ci_wignull_values.csv (calibration_time) |
-| IF disturbance after CAL_DONE | largest LO-cycle average of the differential IF away from its median over the CLK period from 15 ns after CAL_DONE, CLK running | 0.009 / 0.057 / 0.066 | 0.045 / 0.188 / 0.281 | mV | at most 0.1 (project, high mode); low mode pending | extracted core | ci_wignull_values.csv (if_kick), runs/low_mixer_*.txt |
-| trim range | smaller of the IF offset shifts at plus and minus full-scale code, each code from its own operating point | 46.4 / 55.8 / 63.2 | 87.6 / 100.7 / 111.0 | mV | at least 40 (project) | extracted core | ci_wignull_values.csv (trim_range) |
-| trim DAC step | LSB at the IF | 0.83 / 0.94 / 1.04 | 1.48 / 1.66 / 1.82 | mV | | model, core extracted | runs/model_*.txt |
+| IF disturbance after CAL_DONE | largest LO-cycle average of the differential IF away from its median over the CLK period from 15 ns after CAL_DONE, CLK running, with the bench's imbalance; the high-mode figures hold where the search's last decision keeps the LSB | 0.009 / 0.009 / 0.058 | 0.041 / 0.170 / 0.255 | mV | at most 0.1 (project); not met where the last decision clears the LSB, in either mode (pending) | extracted core | ci_wignull_values.csv (if_kick), runs/low_mixer_*.txt |
+| trim range | smaller of the IF offset shifts at plus and minus full-scale code, each code from its own operating point | 44.3 / 53.6 / 60.9 | 84.2 / 97.1 / 107.3 | mV | at least 40 (project) | extracted core | ci_wignull_values.csv (trim_range) |
+| trim DAC step | LSB at the IF | 0.80 / 0.91 / 1.01 | 1.43 / 1.61 / 1.77 | mV | | model, core extracted | runs/model_*.txt |
 | bias start-up | tail current 9 to 10 us after a 1 us supply ramp from zero, over its operating-point value | 1.000 at each corner | 1.000 at each corner | | 0.95 to 1.05 | extracted core | ci_wignull_values.csv (bias_startup) |
-| LO rejection after mismatch | IF tone at -30 dBm input over the LO at the IF output, 10 seeded samples at tt | 59.41 to 78.11 | 62.86 to 81.69 | dB | at least 50 (stretch), met | extracted core | ci_wignull_values.csv (lo_rejection), runs/feedthrough_samples_low_tt.txt |
-| LO rejection without mismatch | as above | 106.95 / 112.38 / 112.38 | | dB | | extracted core | runs/extracted_vs_schematic.txt |
-| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 20 MHz IF | 236.2 / 236.3 / 284.5 | | mV | | extracted core | runs/lo_sweep_*.txt |
-| gain below the plateau at 285 mV | highest gain of the sweep less the gain at 285 mV per side | 0.44 / 0.66 / 0.81 | | dB | at most 1 (project) | extracted core | runs/lo_sweep_*.txt |
+| LO rejection after mismatch | IF tone at -30 dBm input over the LO at the IF output, 10 seeded samples at tt | 59.07 to 77.80 | 62.57 to 81.44 | dB | at least 50 (stretch), met | extracted core | ci_wignull_values.csv (lo_rejection), runs/feedthrough_samples_low_tt.txt |
+| LO rejection without mismatch | as above | 106.63 / 111.98 / 112.09 | | dB | | extracted core | runs/extracted_vs_schematic.txt |
+| knee of the LO sweep | smallest LO amplitude with gain within 1 dB of the sweep's highest, 20 MHz IF | 236.1 / 236.3 / 284.5 | | mV | | extracted core | runs/lo_sweep_*.txt |
+| gain below the plateau at 285 mV | highest gain of the sweep less the gain at 285 mV per side | 0.44 / 0.66 / 0.80 | | dB | at most 1 (project) | extracted core | runs/lo_sweep_*.txt |
 | knee inside the sweep | steps between the knee and the sweep's ends | 4 / 4 / 5 | | | at least 1 (project) | extracted core | runs/lo_sweep_*.txt |
-| model gain error | model gain at 1 MHz IF less the whole mixer's in the same command | 0.087 / 0.106 / 0.099 | 0.015 / 0.020 / 0.051 | dB | at most 0.5 | model against extracted core | ci_wignull_values.csv (model_gain) |
-| IF offset sigma before trim | loads, quad and gm pair | 0.91 / 1.07 / 1.24 | 1.58 / 1.82 / 2.05 | mV | printed | model, core extracted | runs/model_*.txt |
+| model gain error | model gain at 1 MHz IF less the whole mixer's in the same command | 0.090 / 0.109 / 0.109 | 0.009 / 0.011 / 0.041 | dB | at most 0.5 | model against extracted core | ci_wignull_values.csv (model_gain) |
+| IF offset sigma before trim | loads, quad and gm pair | 0.88 / 1.04 / 1.21 | 1.54 / 1.78 / 2.01 | mV | printed | model, core extracted | runs/model_*.txt |
 | calibration yield | 10,000 draws of offset, comparator offset and DAC steps through the SAR search | 100 at each corner | 100 at each corner | % | at least 99 (project) | model, core extracted | ci_wignull_values.csv (cal_yield) |
-| figure of merit | CG + IIP3 - NF(SSB) - 10 log10(P / 1 mW) at tt, P = 1.8 V times the supply current | -18.41 | -17.76 | dB | | model for NF, extracted core for the rest | the gain, IIP3, noise figure and supply current rows above |
+| figure of merit | CG + IIP3 - NF(SSB) - 10 log10(P / 1 mW) at tt, P = 1.8 V times the supply current | -18.68 | -18.33 | dB | | model for NF, extracted core for the rest | the gain, IIP3, noise figure and supply current rows above |
 
-The figure of merit adds 11.30 dB of gain, -4.83 dBm of IIP3, less 16.74 dB of noise figure and
-8.14 dB for 6.52 mW in the high mode, and 11.33 dB, -4.64 dBm, less 19.22 dB and 5.23 dB for 3.34 mW
+The figure of merit adds 10.99 dB of gain, -4.74 dBm of IIP3, less 16.73 dB of noise figure and
+8.20 dB for 6.61 mW in the high mode, and 11.06 dB, -4.91 dBm, less 19.19 dB and 5.29 dB for 3.38 mW
 in the low mode. The LO's own drive power comes from the bench and is not counted.
 
 ## Model
@@ -158,34 +158,35 @@ threshold error through that same transfer with the LO running, and the gm pair'
 which is chopped to the LO and reaches DC only through a switch pair's imbalance. Each sigma comes
 from 60 copies of the drawn device at its operating point with the kit's mismatch on. The
 comparator's input pair is copied at its bias halfway through its integration, read from a 10 ns
-run of the sense amplifier at the corner's IF common mode. The latch pair's share, which its
-sizing divides by about five at the input, is left out. The calibration yield runs a Python copy
+run of the sense amplifier at the corner's IF common mode. The latch pair's share of the
+comparator's offset is left out. The calibration yield runs a Python copy
 of the cal_sar search on 10,000 draws of that offset, the comparator's offset and each DAC cell's
 error, against the 12 mV residual limit.
 
 | parameter at tt | high mode | low-current mode |
 |---|---|---|
 | H, RF port to gm gates | 0.861 | 0.864 |
-| gm | 23.64 mS | 13.34 mS |
-| eta with the RF loss | 0.715 | 0.730 |
-| IF load at 1 MHz, load nodes to pins, differential half | 398.4 ohm | 699.3 ohm |
-| gm pair and bleed current | 1.622, 1.135 mA | 0.738, 0.345 mA |
-| one switch gate to IF, frozen and LO running | 0.434 and 0.610 V/V | 0.539 and 0.960 V/V |
-| gm pair IIP3 at the gates | 232.5 mV peak | 217.5 mV peak |
-| offset sigma from loads, quad, gm pair | 0.621, 0.869, 0.017 mV | 1.194, 1.370, 0.022 mV |
-| comparator pair bias while integrating | Vgs 0.923, Vds 0.840 V | Vgs 0.907, Vds 0.905 V |
-| comparator offset sigma | 1.334 mV | 1.275 mV |
-| DAC LSB | 0.942 mV | 1.663 mV |
+| gm | 23.86 mS | 13.48 mS |
+| eta with the RF loss | 0.716 | 0.732 |
+| IF load at 1 MHz, load nodes to pins, differential half | 380.7 ohm | 668.0 ohm |
+| gm pair and bleed current | 1.644, 1.149 mA | 0.748, 0.349 mA |
+| one switch gate to IF, frozen and LO running | 0.420 and 0.586 V/V | 0.522 and 0.922 V/V |
+| gm pair IIP3 at the gates | 232.6 mV peak | 217.7 mV peak |
+| offset sigma from loads, quad, gm pair | 0.622, 0.835, 0.017 mV | 1.193, 1.316, 0.021 mV |
+| comparator pair bias while integrating | Vgs 0.924, Vds 0.835 V | Vgs 0.909, Vds 0.898 V |
+| comparator input pair offset sigma | 1.334 mV | 1.275 mV |
+| DAC LSB | 0.911 mV | 1.609 mV |
 
-At tt, slow_cold and fast_hot the model gives 11.35, 13.14 and 9.01 dB of gain in the high mode
-against 11.46, 13.24 and 9.10 dB from the whole mixer at code zero in the same command, and 11.47,
-13.41 and 8.90 dB in the low mode against 11.45, 13.36 and 8.88 dB. Its IIP3 at the gm gates is
--4.36, -4.96 and -3.81 dBm in the high mode and -4.97, -5.61 and -4.24 dBm in the low mode, against
--4.83, -5.74 and -3.78 and -4.64, -5.52 and -3.30 dBm from the two-tone bench, which sees the IF
+At tt, slow_cold and fast_hot the model gives 11.05, 12.83 and 8.72 dB of gain in the high mode
+against 11.16, 12.93 and 8.81 dB from the whole mixer at code zero in the same command, and 11.18,
+13.11 and 8.62 dB in the low mode against 11.17, 13.07 and 8.61 dB. Its IIP3 at the gm gates is
+-4.36, -4.96 and -3.80 dBm in the high mode and -4.96, -5.60 and -4.23 dBm in the low mode, against
+-4.74, -5.61 and -3.69 and -4.91, -6.26 and -3.29 dBm from the two-tone bench, which sees the IF
 filter's loss at 20 MHz as the gates do not (runs/model_*.txt, runs/model_low_*.txt,
 runs/ci_wignull_values.csv). The worst IF offset left after calibration over the 10,000 draws is
-4.95 mV in the high mode and 4.40 mV in the low mode at tt. The switches' flicker transfer with the
-LO running is 1.41 times the frozen one in the high mode and 1.78 times in the low mode at tt.
+4.83 mV in the high mode and 4.38 mV in the low mode at tt; it leaves out the latch pair's share of
+the comparator's offset. The switches' flicker transfer with the LO running is 1.39 times the
+frozen one in the high mode and 1.77 times in the low mode at tt.
 
 Over supply and temperature at the tt process the model and the whole mixer in the same command
 agree within 0.12 dB in either mode (runs/model_supply_tt.txt, runs/model_temperature_tt.txt,
@@ -193,21 +194,21 @@ runs/model_tt.txt, runs/model_low_tt.txt):
 
 | condition at tt | mode | model gain (dB) | transistor gain (dB) | model IIP3 (dBm) | noise figure (dB) |
 |---|---|---|---|---|---|
-| 1.62 V, 27 C | high | 11.33 | 11.43 | -4.37 | 16.78 |
-| 1.8 V, 27 C | high | 11.35 | 11.46 | -4.36 | 16.74 |
-| 1.98 V, 27 C | high | 11.36 | 11.47 | -4.36 | 16.72 |
-| 1.8 V, -20 C | high | 12.19 | 12.30 | -4.10 | 15.66 |
-| 1.8 V, 85 C | high | 10.40 | 10.49 | -4.55 | 17.96 |
-| 1.62 V, 27 C | low | 11.42 | 11.39 | -4.88 | 19.24 |
-| 1.8 V, 27 C | low | 11.47 | 11.45 | -4.97 | 19.22 |
-| 1.98 V, 27 C | low | 11.50 | 11.49 | -5.05 | 19.22 |
-| 1.8 V, -20 C | low | 12.41 | 12.41 | -4.90 | 18.05 |
-| 1.8 V, 85 C | low | 10.35 | 10.31 | -4.86 | 20.59 |
+| 1.62 V, 27 C | high | 11.02 | 11.13 | -4.36 | 16.77 |
+| 1.8 V, 27 C | high | 11.05 | 11.16 | -4.36 | 16.73 |
+| 1.98 V, 27 C | high | 11.05 | 11.17 | -4.36 | 16.71 |
+| 1.8 V, -20 C | high | 11.88 | 12.00 | -4.10 | 15.65 |
+| 1.8 V, 85 C | high | 10.10 | 10.20 | -4.54 | 17.95 |
+| 1.62 V, 27 C | low | 11.13 | 11.11 | -4.87 | 19.20 |
+| 1.8 V, 27 C | low | 11.18 | 11.17 | -4.96 | 19.19 |
+| 1.98 V, 27 C | low | 11.21 | 11.21 | -5.04 | 19.18 |
+| 1.8 V, -20 C | low | 12.12 | 12.12 | -4.90 | 18.01 |
+| 1.8 V, 85 C | low | 10.07 | 10.04 | -4.84 | 20.56 |
 
-Over the LO amplitude at tt the model follows the whole mixer within 0.08 to 0.21 dB from 100 to
-700 mV per side in the high mode, reading low by more as the amplitude rises, and within 0.001 to
-0.047 dB in the low mode (runs/model_lo_sweep_tt.txt). The noise figure rises to 18.95 dB at
-150 mV and 21.81 dB at 100 mV in the high mode as the switches spend longer in transition, so that
+Over the LO amplitude at tt the model follows the whole mixer within 0.08 to 0.22 dB from 100 to
+700 mV per side in the high mode, reading low by more as the amplitude rises, and within 0.008 to
+0.036 dB in the low mode (runs/model_lo_sweep_tt.txt). The noise figure rises to 18.95 dB at
+150 mV and 21.82 dB at 100 mV in the high mode as the switches spend longer in transition, so that
 record ends with exit status 1 on the noise rows there. The plot shows the high mode and adds the
 transistor LO sweep bench at 20 MHz IF (runs/lo_sweep_tt.txt).
 
@@ -294,10 +295,13 @@ mixer bench starts from a solved operating point.
 After CAL_DONE the code is held whatever CAL_EN does, as long as MODE_LOW keeps its level. CMP_EN
 is cleared on the edge that sets CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so
 the StrongARM stays in precharge and CLK may keep running. The if_kick row measures the IF with CLK
-running over the clock period from 15 ns after CAL_DONE and finds at most 0.066 mV in the high mode
-(runs/ci_wignull_values.csv, row if_kick). In the low mode the same window reads up to 0.281 mV,
-the trim DAC still settling after the last step of the search rather than a clock kick
-(runs/low_mixer_*.txt); this is listed as not met.
+running over the clock period from 15 ns after CAL_DONE. Where the search's last decision keeps
+the LSB, the code does not move on the edge that raises CAL_DONE, and in the high mode the window
+finds at most 0.058 mV with the mixer bench's imbalance (runs/ci_wignull_values.csv, row if_kick).
+Where the last decision clears the LSB, the trim DAC steps on that edge and is still settling over
+the window, in either mode: the low mode reads up to 0.255 mV at the corners (runs/low_mixer_*.txt),
+and the high mode also fails the 0.1 mV at slow_cold and at ss, 1.98 V, -20 C, res and cap high,
+with a current drawn from IFP that ends the search on a cleared LSB. This is listed as not met.
 CLK may also be stopped after CAL_DONE. The logic testbench stops it at either level, but no
 whole-circuit run does.
 
@@ -308,7 +312,7 @@ and the DAC keeps the old mode's code until the first falling edge once CLK runs
 must therefore run CLK after a mode change and keep it running until CAL_DONE rises again, 375 ns
 after a pin launched on the rising edge at 20 MHz. A whole-circuit run at tt calibrates in the high
 mode and raises MODE_LOW 35 ns after CAL_DONE: CAL_DONE falls 15.2 ns after the pin and rises
-again 365.2 ns after it, with 0.31 mV left in the low mode (runs/mode_change_tt.txt, extracted
+again 365.2 ns after it, with 0.09 mV left in the low mode (runs/mode_change_tt.txt, extracted
 core).
 
 To calibrate again in the same mode, RST_N must be pulsed low, which clears the code to zero, and
@@ -330,7 +334,7 @@ runs as runs/lo_sweep_CORNER.csv.
 
 ![Two-tone IF spectrum at tt](iip3_spectrum_tt.png)
 
-Differential IF spectrum of the iip3 bench at tt over its 100 ns coherent window, with the wanted
+Differential IF spectrum of the iip3 bench at tt over its 100 ns coherent window from 60 ns, with the wanted
 tones at 20 and 30 MHz and the IM3 products at 10 and 40 MHz. Gilbert core extracted, other blocks
 schematic (runs/iip3_spectrum_tt.txt).
 
@@ -355,10 +359,10 @@ and the IF pins: 2.5 pF of MIM across the load nodes, 400 ohm of res_high_po in 
 with dummies beside them, and 1 pF across the pins, which works with the 1 pF pin loads of the
 operating conditions. The trim DAC feeds the load nodes and the sense amplifier reads the pins.
 It carries no DC current, so the gain at 1 MHz, the trim range and the IF level are those of the
-loads alone. At tt in the high mode it takes the LO at the IF down by 38.3 dB without mismatch and
-costs 1.25, 2.38 and 3.51 dB of two-tone gain at 20, 30 and 40 MHz, 0.45 dB of IIP3 and 0.23 dB of
-model noise figure; behind the low mode's load it adds 32.9 dB and costs 2.49, 4.20 and 5.64 dB,
-0.48 dB and 0.08 dB (runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt, extracted
+loads alone. At tt in the high mode it takes the LO at the IF down by 38.2 dB without mismatch and
+costs 1.18, 2.27 and 3.37 dB of two-tone gain at 20, 30 and 40 MHz, 0.42 dB of IIP3 and 0.25 dB of
+model noise figure; behind the low mode's load it adds 33.2 dB and costs 2.35, 4.02 and 5.46 dB,
+0.80 dB and 0.10 dB (runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt, extracted
 core). It is not drawn, and its capacitors and resistors take about 2.2e3 um2 by hand.
 
 ## Gilbert core layout
@@ -371,16 +375,16 @@ the IF drains are li strips tied to met3 straps over their own strips only, whic
 49 fF of wiring on each gm drain. The load row holds, in order, a dummy, the switched load of IFP,
 the loads of IFP and IFN, the switched load of IFN and a dummy, all 5.73 um wide, so each pair
 is mirrored about the core's centre line; the switched loads' upper ends are the core's LSWP and
-LSWN ports. The core measures 55.87 by 43.81 um, 2448 um2. Its own sign-off configuration passes
+LSWN ports. The core measures 55.87 by 43.08 um, 2407 um2. Its own sign-off configuration passes
 DRC in KLayout and Magic, LVS, extraction, the iip3_extracted row at each corner and its layout
 fault (runs/gilbert_core_signoff.txt). The tail mirror, input bias, load switch, trim DAC, IF
 filter and sense amplifier are not drawn, so the area of the whole IP is not known yet.
 
 ![Gilbert core layout](gilbert_core_layout.png)
 
-From schematic to extracted core the whole mixer loses 0.38 to 0.54 dB of two-tone gain, IIP3
-rises by 0.38 to 0.39 dB, and the LO rejection without mismatch falls by 2.6 to 7.4 dB, to 107.0
-to 112.4 dB (runs/extracted_vs_schematic.txt, two-tone and feedthrough benches without mismatch,
+From schematic to extracted core the whole mixer loses 0.38 to 0.53 dB of two-tone gain, IIP3
+rises by 0.39 dB, and the LO rejection without mismatch falls by 3.6 to 5.9 dB, to 106.6
+to 112.1 dB (runs/extracted_vs_schematic.txt, two-tone and feedthrough benches without mismatch,
 high mode).
 
 ## Not met yet
@@ -388,8 +392,11 @@ high mode).
 The pending list of the sign-off configuration holds every figure not yet met and every part not
 yet built:
 
-- In the low-current mode the IF settles by up to 0.281 mV (0.254 mV at the crossings) over the
-  clock period from 15 ns after CAL_DONE, against the 0.1 mV that the if_kick row holds the high
-  mode to. It is the trim DAC's slow settling after a last code step of up to one 1.7 mV LSB.
+- Where the search's last decision clears the LSB, the IF still settles over the clock period from
+  15 ns after CAL_DONE by more than the 0.1 mV of the if_kick row, in either mode: the low-current
+  mode reads up to 0.255 mV at the corners (0.236 mV at the crossings), and the high mode fails it
+  at slow_cold and at ss, 1.98 V, -20 C, res and cap high, with a current drawn from IFP that ends
+  the search on a cleared LSB. It is the trim DAC's slow settling after a last code step of one
+  LSB (1.7 mV in the low mode), not a clock kick.
 - The trim DAC and the sense amplifier are not drawn yet, so their locked rows trim_range_drawn
   and sign_drawn are not run.

@@ -383,36 +383,41 @@ so the quad carries 0.34 to 0.53 mA a side.
 Each block's shortest bench ran once at the crossings of the specification's ranges
 (`make crossings`, corners in signoff/crossings/crossings.toml), in each mode: the whole mixer for
 the core, the input bias, the load switch and the IF filter, the short benches and the
-operating-point table, and in the high mode the block benches. Every row holds at every crossing in
-both modes but one: the if_kick row, which belongs to the high mode, read 0.116 to 0.254 mV at
-four crossings where the crossing runs put it on the low mode too, the settling that the note on
-the low mode's IF settling describes (signoff/pending, if_kick_low). The figures below come with
-the Gilbert core extracted and the other blocks as schematics; the block benches (wrong
-decisions) and the operating points (op flags and the first tail row's cascode) are schematic
-runs. One file a crossing and mode, runs/crossing_NAME.txt and runs/crossing_low_NAME.txt, run
-four at a time, one thread each.
+operating-point table, and in the high mode the block benches. At ff_cold_high_passives, the
+crossing of the highest gain, the model bench's whole-mixer run at trim code zero runs too, in each
+mode (runs/crossing_model_ff_cold_high_passives_mode_low_*.txt: 13.675 and 13.665 dB), and the
+crossing's own rows hold its gain on both benches under 14 dB. Every row holds at every crossing
+in both modes but one: the if_kick row, which belongs to the high mode, reads 0.113 to 0.236 mV at
+five crossings where the crossing runs put it on the low mode too, the settling that the note on
+IF settling after the last code step describes (signoff/pending, if_kick_lsb_cleared). The figures
+below come with the Gilbert core extracted and the other blocks as schematics; the block benches
+(wrong decisions) and the operating points (op flags and the first tail row's cascode) are
+schematic runs. One file a crossing and mode, runs/crossing_NAME.txt and
+runs/crossing_low_NAME.txt, run eight at a time, one thread each.
 
 | crossing | conditions | mode | gain (dB) | IIP3 (dBm) | trim range (mV) | supply (mA) | tail ratio | offset after (mV) | calibration (ns) | IF after CAL_DONE (mV) | wrong decisions | op flags | tail cascode Vds-Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | high | 13.160 | -6.10 | 63.49 | 3.630 | 1 | 0.596 | 385.2 | 0.057 | 0 | 0 | 216 |
-| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | low | 13.377 | -5.58 | 112.57 | 1.856 | 1 | 0.356 | 385.2 | 0.254 |  | 0 | 252 |
-| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | high | 11.762 | -4.83 | 54.35 | 3.623 | 1 | 0.067 | 385.2 | 0.013 | 0 | 0 | 156 |
-| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | low | 11.967 | -5.05 | 97.13 | 1.850 | 1 | 0.473 | 385.2 | 0.047 |  | 0 | 191 |
-| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | high | 8.875 | -3.39 | 46.81 | 3.611 | 1 | 0.014 | 385.2 | 0.023 | 0 | 0 | 64 |
-| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | low | 8.691 | -3.21 | 86.81 | 1.850 | 1 | 0.849 | 385.2 | 0.025 |  | 0 | 108 |
-| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | high | 10.050 | -3.91 | 44.38 | 3.619 | 1 | 0.337 | 385.2 | 0.025 | 0 | 0 | 101 |
-| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | low | 10.345 | -4.26 | 81.38 | 1.849 | 1 | 0.137 | 385.2 | 0.093 |  | 0 | 137 |
-| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | high | 12.023 | -5.59 | 67.04 | 3.627 | 1 | 0.050 | 385.2 | 0.074 | 0 | 0 | 188 |
-| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | low | 11.740 | -4.07 | 119.77 | 1.858 | 1 | 1.248 | 385.2 | 0.116 |  | 0 | 233 |
-| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | high | 12.147 | -5.40 | 55.05 | 3.616 | 1 | 0.567 | 385.2 | 0.058 | 0 | 0 | 167 |
-| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | low | 12.289 | -5.34 | 98.72 | 1.850 | 1 | 0.017 | 385.2 | 0.179 |  | 0 | 204 |
-| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | high | 10.326 | -4.25 | 57.16 | 3.627 | 1 | 0.285 | 385.2 | 0.056 | 0 | 0 | 109 |
-| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | low | 10.188 | -3.75 | 103.64 | 1.856 | 1 | 0.663 | 385.2 | 0.201 |  | 0 | 154 |
+| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | high | 12.853 | -6.02 | 61.18 | 3.678 | 1 | 1.124 | 385.2 | 0.055 | 0 | 0 | 221 |
+| ss_cold_high_supply | ss, 1.98 V, -20 C, res high, cap high | low | 13.095 | -6.36 | 108.86 | 1.881 | 1 | 0.806 | 385.2 | 0.232 |  | 0 | 256 |
+| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | high | 11.453 | -4.70 | 52.19 | 3.671 | 1 | 0.513 | 385.2 | 0.012 | 0 | 0 | 159 |
+| ss_cold_nominal_passives | ss, 1.62 V, -20 C, res nom, cap nom | low | 11.684 | -5.21 | 93.69 | 1.874 | 1 | 0.815 | 385.2 | 0.043 |  | 0 | 195 |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | high | 8.554 | -3.29 | 44.75 | 3.660 | 1 | 0.991 | 385.2 | 0.043 | 0 | 0 | 67 |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, res low, cap low | low | 8.417 | -3.20 | 83.43 | 1.875 | 1 | 1.152 | 385.2 | 0.022 |  | 0 | 111 |
+| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | high | 9.725 | -3.76 | 42.43 | 3.668 | 1 | 0.627 | 385.2 | 0.040 | 0 | 0 | 104 |
+| ss_cold_low_passives | ss, 1.62 V, -20 C, res low, cap low | low | 10.060 | -4.17 | 78.22 | 1.873 | 1 | 0.444 | 385.2 | 0.083 |  | 0 | 140 |
+| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | high | 11.723 | -5.54 | 64.50 | 3.676 | 1 | 0.647 | 385.2 | 0.073 | 0 | 0 | 193 |
+| ff_hot_high_passives | ff, 1.98 V, 85 C, res high, cap high | low | 11.468 | -5.43 | 115.75 | 1.883 | 1 | 1.704 | 385.2 | 0.113 |  | 0 | 238 |
+| ff_cold_high_passives | ff, 1.98 V, -20 C, res high, cap high | high | 13.536 | -6.86 | 61.91 | 3.662 | 1 | 0.997 | 385.2 | 0.059 | 0 | 0 | 233 |
+| ff_cold_high_passives | ff, 1.98 V, -20 C, res high, cap high | low | 13.562 | -6.80 | 110.10 | 1.875 | 1 | 0.563 | 385.2 | 0.236 |  | 0 | 271 |
+| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | high | 11.835 | -5.31 | 52.92 | 3.665 | 1 | 0.189 | 385.2 | 0.008 | 0 | 0 | 171 |
+| tt_cold | tt, 1.8 V, -20 C, res nom, cap nom | low | 12.006 | -5.51 | 95.32 | 1.875 | 1 | 0.391 | 385.2 | 0.163 |  | 0 | 208 |
+| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | high | 10.022 | -4.14 | 54.83 | 3.676 | 1 | 0.806 | 385.2 | 0.050 | 0 | 0 | 113 |
+| tt_hot | tt, 1.8 V, 85 C, res nom, cap nom | low | 9.916 | -4.22 | 99.93 | 1.881 | 1 | 0.233 | 385.2 | 0.181 |  | 0 | 158 |
 
-The trim range is thinnest with slow transistors and low resistors in the high mode (44.4 mV
+The trim range is thinnest with slow transistors and low resistors in the high mode (42.4 mV
 against the 40 mV row), since the loads are lowest there and the DAC current does not follow them;
-the low mode's larger load nearly doubles it. Gain is highest with slow transistors, cold and high
-resistors, 13.38 dB in the low mode against the 14 dB row.
+the low mode's larger load nearly doubles it. Gain is highest with fast transistors, cold and high
+resistors, 13.56 dB on the mixer bench and 13.68 dB at code zero, against the 14 dB row.
 
 ## Model gain low from the frozen LO phases
 
@@ -765,15 +770,18 @@ about 535 ns in the calibration deck, past its window. MODE_LOW is now sampled o
 as CAL_EN is, since the host already drives CAL_EN from the CLK domain, and a calibration started
 on any edge after reset does not restart (runs/logic.txt).
 
-## IF settling after the last code step in the low mode
+## IF settling after the last code step
 
-The if_kick row reads the IF over the CLK period from 15 ns after CAL_DONE. In the high mode it
-reads at most 0.066 mV (runs/ci_wignull_values.csv). In the low mode the same window in the mixer
-bench reads 0.19 mV at tt, with no row on it. The LO-cycle averages show a tail that falls from
-0.40 mV 17 ns after CAL_DONE to 0.24 mV 60 ns after it, not a clock kick: the last step of a
-search is up to one LSB, 1.7 mV in the low mode, and the trim DAC's gates settle with a time
-constant of tens of nanoseconds (Trim DAC slow to settle after a large code step). Faster DAC
-settling is the lever, and comes with the trim DAC's own redesign.
+The if_kick row reads the IF over the CLK period from 15 ns after CAL_DONE. Where the search's last
+decision clears the LSB, the trim DAC steps on the falling edge that raises CAL_DONE, and its LSB
+cell is still settling over that window: a settling tail, not a clock kick. The last step is up
+to one LSB, 1.7 mV in the low mode, and the trim DAC's gates settle with a time
+constant of tens of nanoseconds (Trim DAC slow to settle after a large code step). With the
+mixer bench's imbalance the low mode reads 0.170, 0.255 and 0.041 mV at tt, slow_cold and fast_hot
+(runs/low_mixer_*.txt). The high mode fails the 0.1 mV in the same way at slow_cold and at ss,
+1.98 V, -20 C, res and cap high, with a current drawn from IFP that ends the search on a cleared
+LSB; where the last decision keeps the LSB it meets it. Faster DAC settling is the lever, and
+comes with the trim DAC's own redesign (signoff/pending, if_kick_lsb_cleared).
 
 ## CI time with the low-current mode
 
@@ -784,3 +792,33 @@ Two clean-clone runs with an empty HOME on 8 cores took 28 min 58 s and 138 CPU 
 and 29 min 29 s and 134 CPU minutes (dbbc8ca), both SIGNOFF PASS on both configurations with the
 same figures. The 30-minute aim holds with about half a minute to spare, so the next block that
 adds runs to CI must take its time from elsewhere.
+
+With the loads drawn 4.5% lower and the two-tone decks 30 ns longer, a clean-clone run of 87d4e58
+took 22 min 27 s and 117 CPU minutes, SIGNOFF PASS on both configurations, with 25.22 us of
+transient with the LO running (runs/ci_cost_after.txt). The work grew by 0.27 us of two-tone
+transient, so the shorter time is the machine's speed on that run, not room gained.
+
+## Conversion gain over 14 dB at fast and cold against high resistors
+
+Gain is gm times the load, and the two are largest together with fast transistors at -20 C (the
+most mobility) against res_high_po at its high corner. The crossings had taken fast transistors
+against high passives only at 85 C, and their highest gain, 13.38 dB, was at ss, 1.98 V, -20 C.
+The benches' reference source also returned its 1 Mohm to VSS and so put about 49.3 uA into the
+pin, not the 50 uA of the datasheet's operating conditions. With 50 uA into the pin, at ff,
+1.98 V, -20 C, res and cap high, the model bench's whole-mixer run at trim code zero with no
+imposed offset converted at 14.065 dB in the high mode and 14.05 dB in the low mode, over the
+14 dB maximum; the mixer bench, whose 42 kohm imbalance loads one side, read 13.93 and 13.95 dB
+(runs/crossing_ff_cold_high_passives_before.txt, extracted core).
+
+Fix: the reference source gives 50 uA into the pin within 0.05 uA (benches/include/sources.spice),
+the crossing is kept with its gain rows in signoff/crossings/crossings.toml, and both load pairs
+are drawn 4.5% lower, 5.73 by 10.59 um (about 670 ohm) and 5.73 by 13.93 um (about 860 ohm), so
+every gain in either mode falls by about 0.4 dB. The crossing now reads 13.675 and 13.665 dB at
+code zero and 13.54 and 13.56 dB on the mixer bench (runs/crossing_model_*.txt,
+runs/crossing_ff_cold_high_passives.txt, runs/crossing_low_ff_cold_high_passives.txt). The lower
+loads shrink the trim range with them: 42.4 mV at the thinnest crossing against 44.4 mV before
+and the 40 mV row. The core shrank to 2407 um2. At that crossing the low mode's IF after CAL_DONE
+reads 0.236 mV against 0.106 mV before, because the search's last decision there now clears the
+LSB (the IF's LO-cycle average moves 1.15 mV over the 20 ns around CAL_DONE, against 0.61 mV
+before, read from the two runs' records in build/, not kept); at every crossing and corner listed
+before, that figure fell.
