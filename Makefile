@@ -12,7 +12,7 @@ RUNS := runs
 include mk/cosim.mk
 include mk/layout.mk
 
-.PHONY: all venv mixer mode-change low-mode-corners test pytest signoff pending core-signoff extracted-vs-schematic if-filter-compare model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
+.PHONY: all venv mixer mode-change low-mode-corners test pytest signoff pending core-signoff extracted-vs-schematic if-filter-compare model-corners model-conditions model-lo-sweep lo-plot sweeps outer-corners mixer-corners calibration-samples feedthrough-samples iip3-samples lo-rejection-attempts calibration-corners calibration-out-of-range if-kick-paths bench-times ci-cost ci-tables window-checks blocks logic flow noise op-table crossings clean
 
 all: venv cosim layout
 
@@ -189,6 +189,19 @@ calibration-out-of-range: all
 	mkdir -p $(RUNS)
 	-tools/record $(RUNS)/calibration_out_of_range_tt.txt signoff sim signoff/wignull.toml calibration --corner tt \
 	  --samples 0 -j 2 --at imposed_mv=-100,100 --out build/signoff/cal_oor_tt
+
+# IF SETTLING AFTER CAL_DONE ON ANOTHER SEARCH PATH
+# the mixer in the high mode with 38 uA drawn from IFP in place of the 42 kohm, at slow_cold and at
+# the crossing ss_cold_high_supply; each record keeps its exit status, and misses if_kick there
+
+IF_KICK_PATCH := runs/if_kick_38ua_from_ifp.patch
+
+if-kick-paths: all
+	mkdir -p $(RUNS)
+	-CONFIG=$(CROSSINGS_CONFIG) tools/patched_run $(IF_KICK_PATCH) mixer slow_cold $(RUNS)/if_kick_38ua_from_ifp_slow_cold.txt \
+	  --at mode_low=0
+	-CONFIG=$(CROSSINGS_CONFIG) tools/patched_run $(IF_KICK_PATCH) mixer ss_cold_high_supply \
+	  $(RUNS)/if_kick_38ua_from_ifp_ss_cold_high_supply.txt --at mode_low=0
 
 # BENCH RUN TIMES
 # one nominal run of each bench at tt, one after another so that each time is its own, then the

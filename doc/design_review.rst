@@ -280,8 +280,8 @@ run on another machine.
      - tests/test_post.py; runs/gilbert_core_signoff.txt; runs/op_*.txt; doc/lo_sweep.png,
        doc/gilbert_core_layout.png
    * - R16
-     - Documents: high-mode IF settling claimed met whatever the last decision; low-mode IIP3 read
+     - Documents: high-mode IF settling claimed met on every search path; low-mode IIP3 read
        before the IF settled; latch offset claimed divided by five.
      - low
      - Claims narrowed or withdrawn; two-tone window opens at 60 ns.
-     - signoff/pending; runs/low_iip3_*.txt
+     - signoff/pending; runs/if_kick_38ua_from_ifp_*.txt; runs/low_iip3_*.txt

@@ -141,7 +141,7 @@ Each row is the project's own, on the same bench as its high-mode row with MODE_
 | model_gain_low | model.gain_error_db | at most 0.5 dB | 0.011 | 0.041 | 0.009 | ci_wignull_values.csv |
 | cal_yield_low | model.cal_yield_pct, model | at least 99 % | 100 | 100 | 100 | ci_wignull_values.csv |
 | lo_rejection, low mode (recorded) | feedthrough.lo_rejection_db, worst of 10 seeded samples | | 62.57 | | | feedthrough_samples_low_tt.txt |
-| if_kick, low mode (pending where the last decision clears the LSB) | mixer.if_kick_mv | 0.1 mV in the high mode | 0.170 | 0.255 | 0.041 | low_mixer_*.txt, signoff/pending |
+| if_kick, low mode (pending) | mixer.if_kick_mv | 0.1 mV in the high mode | 0.170 | 0.255 | 0.041 | low_mixer_*.txt, signoff/pending |
 
 The figure of merit CG + IIP3 - NF(SSB) - 10 log10(P / 1 mW) at tt, with P the supply current at
 1.8 V (the LO's own power comes from the bench), is -18.68 dB in the high mode (10.99 + (-4.74) -
@@ -187,11 +187,12 @@ and 99.7 mV of offset before trim, past the trim range) stops at codes 63 and -6
 no wrong decision at the three corners, and the IF filter's block bench runs there too
 (runs/block_*.txt). At the crossings of the
 specification's ranges every row holds in both modes, with the core extracted in the whole mixer
-runs, but for the IF settling after CAL_DONE where the search's last decision clears the LSB: the
-if_kick row reads 0.113 to 0.236 mV at five crossings where it was forced on the low mode
-(runs/crossing_*.txt, runs/crossing_low_*.txt, table in doc/design_notes.md), and the high mode
-fails it in the same way at slow_cold and at ss, 1.98 V, -20 C, res and cap high, with a current
-drawn from IFP that ends the search on a cleared LSB (signoff/pending). The highest gain of the
+runs, but for the IF settling after CAL_DONE on some search paths: the if_kick row reads 0.113 to
+0.236 mV at five crossings where it was forced on the low mode (runs/crossing_*.txt,
+runs/crossing_low_*.txt, table in doc/design_notes.md), and the high mode, which meets it with the
+bench's imbalance, reads 0.110 mV at slow_cold and 0.125 mV at ss, 1.98 V, -20 C, res and cap high
+with 38 uA drawn from IFP in place of the 42 kohm (runs/if_kick_38ua_from_ifp_*.txt,
+signoff/pending). The highest gain of the
 crossings, at ff, 1.98 V, -20 C, res and cap high, is 13.54 and 13.56 dB in the two modes on the
 mixer bench and 13.68 and 13.67 dB at trim code zero, against the 14 dB row
 (runs/crossing_ff_cold_high_passives.txt, runs/crossing_low_ff_cold_high_passives.txt,
@@ -328,7 +329,7 @@ make test
 ```
 
 `make mixer` runs the mixer at tt in both modes, side by side, and took 214 s alone
-(runs/make_mixer_tt.txt). On the longer deck of an earlier design (1150 ns, high mode only) it took
+(runs/make_mixer_tt.txt, before the loads were drawn 4.5% lower). On the longer deck of an earlier design (1150 ns, high mode only) it took
 349 s beside twelve other simulations on 8 cores, about the load of a CI run
 (runs/make_mixer_busy_tt.txt). It writes build/mixer.toml, which
 includes signoff/wignull.toml and sets its patience, checks it with `signoff validate` and runs
@@ -361,13 +362,14 @@ Longer runs are make targets whose output goes to runs/, failures included:
 | `make calibration-samples` | the ten seeded calibration samples at tt in each mode, with each sample's offsets before and after trim |
 | `make calibration-corners` | calibration at every corner, with the imbalance on IFP and on IFN |
 | `make calibration-out-of-range` | calibration at tt with imposed_mv at -100 and 100, past full scale |
+| `make if-kick-paths` | the mixer in the high mode with 38 uA drawn from IFP in place of the 42 kohm, at slow_cold and ss_cold_high_supply, on a copy patched by runs/if_kick_38ua_from_ifp.patch |
 | `make lo-rejection-attempts` | the feedthrough samples on the schematic, and on each design patch in attempts/lo_rejection |
 | `make noise` | the frozen-LO noise figure estimate at tt, on the schematic |
 | `make model-corners` | the model at every corner in each mode, with its parameter and noise tables |
 | `make model-conditions` | the model at tt over supply (1.62 and 1.98 V) and temperature (-20 and 85 C) |
 | `make model-lo-sweep` | the model at tt over the LO amplitude against the whole mixer, and doc/model_lo_sweep_tt.png |
 | `make op-table` | Vds minus Vdsat and gm/gds of every core and bias device at every corner in each mode |
-| `make crossings` | the short benches and the operating points at each crossing of the ranges in each mode, and the block benches |
+| `make crossings` | the short benches and the operating points at each crossing of the ranges in each mode, the block benches, and the model bench in each mode at ff_cold_high_passives, the crossing of the highest gain |
 | `make bench-times` | one nominal run of each bench at tt, one after another, the core configuration's iip3, and the trim_sign_swapped rerun of trim_range at slow_cold, each with its run time in runs/bench_times/ |
 | `make core-signoff` | the core's own configuration whole, with its per-corner table, into runs/gilbert_core_signoff.txt |
 | `make extracted-vs-schematic` | gain, IIP3 and LO rejection without mismatch at every corner with the core as schematic and as extraction |

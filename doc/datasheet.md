@@ -99,13 +99,13 @@ limit, are the project's own.
 | input IP3 after mismatch | as above, 10 seeded samples at tt | -4.91 to -4.41 | | dBm | at least -8 (project) | extracted core | runs/iip3_samples_tt.txt |
 | two-tone gain | lower tone at 20 MHz IF, upper at 30 MHz, and the upper at 40 MHz with the tones moved, tt | 9.60, 8.36, 7.07 | 8.29, 6.30, 4.48 | dB | | extracted core | runs/if_filter_compare_tt.txt, runs/if_filter_compare_low_tt.txt |
 | noise figure, SSB | 1 MHz IF, .noise estimate with the switches' flicker at its transfer with the LO running (limit at tt only) | 15.16 / 16.73 / 18.62 | 17.45 / 19.19 / 21.30 | dB | at most 18 at tt; low mode at most 20 at tt (project) | model, core extracted | ci_wignull_values.csv (noise_figure), runs/model_*.txt |
-| IF offset imposed on IFP | before calibration, from 42 kohm between IFP and ground | -29.1 / -29.0 / -27.9 | -37.9 / -37.3 / -35.3 | mV | | extracted core | runs/mixer_*.txt, runs/window_mixer_tt.txt, runs/low_mixer_*.txt |
+| IF offset imposed on IFP | before calibration, from 42 kohm between IFP and ground | -29.1 / -29.0 / -27.9 | -37.9 / -37.3 / -35.3 | mV | | extracted core | runs/calibration_waveform_tt.txt (the mixer at tt), runs/mixer_slow_cold.txt, runs/mixer_fast_hot.txt, runs/low_mixer_*.txt |
 | residual IF offset, imbalance on IFP | magnitude after calibration | 0.09 / 0.09 / 0.62 | 0.13 / 0.13 / 1.44 | mV | at most 12 | extracted core | ci_wignull_values.csv (function_corners, function_low) |
 | residual IF offset, imbalance on IFN | magnitude after calibration, current drawn from IFN (imposed_mv = 30) | 0.35 / 0.53 / 0.60 | | mV | at most 12 (project) | extracted core | ci_wignull_values.csv (residual_offset_ifn) |
 | IF offset before calibration | 10 seeded samples at tt, RF source at zero, LO running | -1.29 to 1.35 | -3.16 to 2.01 | mV | printed | extracted core | runs/calibration_samples_tt.txt, runs/calibration_samples_low_tt.txt |
 | residual IF offset after mismatch | magnitude after calibration, comparator offset included, 10 seeded samples at tt | 0.37 to 3.27 | 0.25 to 2.51 | mV | at most 12 | extracted core | ci_wignull_values.csv (residual_offset) |
 | calibration time | CAL_EN to the later of CAL_DONE and the LO-cycle average of the IF settling within 12 mV for good, CLK 20 MHz | 385.2 at each corner | 385.2 at each corner | ns | at most 500 | extracted core | ci_wignull_values.csv (calibration_time) |
-| IF disturbance after CAL_DONE | largest LO-cycle average of the differential IF away from its median over the CLK period from 15 ns after CAL_DONE, CLK running, with the bench's imbalance; the high-mode figures hold where the search's last decision keeps the LSB | 0.009 / 0.009 / 0.058 | 0.041 / 0.170 / 0.255 | mV | at most 0.1 (project); not met where the last decision clears the LSB, in either mode (pending) | extracted core | ci_wignull_values.csv (if_kick), runs/low_mixer_*.txt |
+| IF disturbance after CAL_DONE | largest LO-cycle average of the differential IF away from its median over the CLK period from 15 ns after CAL_DONE, CLK running, with the bench's imbalance; other imbalances end the search on other paths, some of which miss the 0.1 mV | 0.009 / 0.009 / 0.058 | 0.041 / 0.170 / 0.255 | mV | at most 0.1 (project); missed on some search paths, in either mode (pending) | extracted core | ci_wignull_values.csv (if_kick), runs/low_mixer_*.txt |
 | trim range | smaller of the IF offset shifts at plus and minus full-scale code, each code from its own operating point | 44.3 / 53.6 / 60.9 | 84.2 / 97.1 / 107.3 | mV | at least 40 (project) | extracted core | ci_wignull_values.csv (trim_range) |
 | trim DAC step | LSB at the IF | 0.80 / 0.91 / 1.01 | 1.43 / 1.61 / 1.77 | mV | | model, core extracted | runs/model_*.txt |
 | bias start-up | tail current 9 to 10 us after a 1 us supply ramp from zero, over its operating-point value | 1.000 at each corner | 1.000 at each corner | | 0.95 to 1.05 | extracted core | ci_wignull_values.csv (bias_startup) |
@@ -295,13 +295,13 @@ mixer bench starts from a solved operating point.
 After CAL_DONE the code is held whatever CAL_EN does, as long as MODE_LOW keeps its level. CMP_EN
 is cleared on the edge that sets CAL_DONE, and the comparator clock is a NAND of CLK and CMP_EN, so
 the StrongARM stays in precharge and CLK may keep running. The if_kick row measures the IF with CLK
-running over the clock period from 15 ns after CAL_DONE. Where the search's last decision keeps
-the LSB, the code does not move on the edge that raises CAL_DONE, and in the high mode the window
-finds at most 0.058 mV with the mixer bench's imbalance (runs/ci_wignull_values.csv, row if_kick).
-Where the last decision clears the LSB, the trim DAC steps on that edge and is still settling over
-the window, in either mode: the low mode reads up to 0.255 mV at the corners (runs/low_mixer_*.txt),
-and the high mode also fails the 0.1 mV at slow_cold and at ss, 1.98 V, -20 C, res and cap high,
-with a current drawn from IFP that ends the search on a cleared LSB. This is listed as not met.
+running over the clock period from 15 ns after CAL_DONE. With the mixer bench's imbalance the
+high mode reads at most 0.058 mV there (runs/ci_wignull_values.csv, row if_kick). Where the search's
+last decision clears the LSB, the trim DAC steps on the edge that raises CAL_DONE and is still
+settling over the window, by an amount that depends on the steps before it, in either mode: the
+low mode reads up to 0.255 mV at the corners with the bench's imbalance (runs/low_mixer_*.txt), and
+the high mode with 38 uA drawn from IFP reads 0.110 mV at slow_cold and 0.125 mV at ss, 1.98 V,
+-20 C, res and cap high (runs/if_kick_38ua_from_ifp_*.txt). This is listed as not met.
 CLK may also be stopped after CAL_DONE. The logic testbench stops it at either level, but no
 whole-circuit run does.
 
@@ -392,11 +392,12 @@ high mode).
 The pending list of the sign-off configuration holds every figure not yet met and every part not
 yet built:
 
-- Where the search's last decision clears the LSB, the IF still settles over the clock period from
-  15 ns after CAL_DONE by more than the 0.1 mV of the if_kick row, in either mode: the low-current
-  mode reads up to 0.255 mV at the corners (0.236 mV at the crossings), and the high mode fails it
-  at slow_cold and at ss, 1.98 V, -20 C, res and cap high, with a current drawn from IFP that ends
-  the search on a cleared LSB. It is the trim DAC's slow settling after a last code step of one
-  LSB (1.7 mV in the low mode), not a clock kick.
+- On some search paths the IF still settles over the clock period from 15 ns after CAL_DONE by
+  more than the 0.1 mV of the if_kick row, in either mode. Where the last decision clears the LSB,
+  the trim DAC steps on the edge that raises CAL_DONE, and how far it is from settled in that
+  window depends on the steps before it: the low-current mode reads up to 0.255 mV at the corners
+  (0.236 mV at the crossings) with the bench's imbalance, and the high mode 0.110 mV at slow_cold
+  and 0.125 mV at ss, 1.98 V, -20 C, res and cap high, with 38 uA drawn from IFP. It is the trim
+  DAC's slow settling, not a clock kick.
 - The trim DAC and the sense amplifier are not drawn yet, so their locked rows trim_range_drawn
   and sign_drawn are not run.

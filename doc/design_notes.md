@@ -389,7 +389,7 @@ mode (runs/crossing_model_ff_cold_high_passives_mode_low_*.txt: 13.675 and 13.66
 crossing's own rows hold its gain on both benches under 14 dB. Every row holds at every crossing
 in both modes but one: the if_kick row, which belongs to the high mode, reads 0.113 to 0.236 mV at
 five crossings where the crossing runs put it on the low mode too, the settling that the note on
-IF settling after the last code step describes (signoff/pending, if_kick_lsb_cleared). The figures
+IF settling after the last code step describes (signoff/pending, if_kick_search_path). The figures
 below come with the Gilbert core extracted and the other blocks as schematics; the block benches
 (wrong decisions) and the operating points (op flags and the first tail row's cascode) are
 schematic runs. One file a crossing and mode, runs/crossing_NAME.txt and
@@ -773,15 +773,18 @@ on any edge after reset does not restart (runs/logic.txt).
 ## IF settling after the last code step
 
 The if_kick row reads the IF over the CLK period from 15 ns after CAL_DONE. Where the search's last
-decision clears the LSB, the trim DAC steps on the falling edge that raises CAL_DONE, and its LSB
-cell is still settling over that window: a settling tail, not a clock kick. The last step is up
-to one LSB, 1.7 mV in the low mode, and the trim DAC's gates settle with a time
-constant of tens of nanoseconds (Trim DAC slow to settle after a large code step). With the
-mixer bench's imbalance the low mode reads 0.170, 0.255 and 0.041 mV at tt, slow_cold and fast_hot
-(runs/low_mixer_*.txt). The high mode fails the 0.1 mV in the same way at slow_cold and at ss,
-1.98 V, -20 C, res and cap high, with a current drawn from IFP that ends the search on a cleared
-LSB; where the last decision keeps the LSB it meets it. Faster DAC settling is the lever, and
-comes with the trim DAC's own redesign (signoff/pending, if_kick_lsb_cleared).
+decision clears the LSB, the trim DAC steps on the falling edge that raises CAL_DONE, and it is
+still settling over that window: a settling tail, not a clock kick. The last step is one LSB,
+1.7 mV in the low mode, and the trim DAC's gates settle with a time constant of tens of
+nanoseconds (Trim DAC slow to settle after a large code step), so the tail also carries what is
+left of the steps before it. With the mixer bench's imbalance the low mode reads 0.170, 0.255 and
+0.041 mV at tt, slow_cold and fast_hot (runs/low_mixer_*.txt). The high mode reads at most
+0.058 mV with that imbalance, 0.058 mV at slow_cold where the LO-cycle average of the IF steps by
+about one LSB at CAL_DONE (read from the CI run's record in build/, not kept). With 38 uA drawn
+from IFP in place of the 42 kohm, which ends the search on another path, it reads 0.110 mV at
+slow_cold and 0.125 mV at ss, 1.98 V, -20 C, res and cap high (runs/if_kick_38ua_from_ifp_*.txt,
+make if-kick-paths), over the 0.1 mV. Faster DAC settling is the lever, and comes with the trim
+DAC's own redesign (signoff/pending, if_kick_search_path).
 
 ## CI time with the low-current mode
 
