@@ -460,7 +460,10 @@ idle) took 22 min 27 s of wall time and 117 CPU minutes (6909 s user, 111 s syst
 SIGNOFF PASS for both configurations with the stretch row met and every planted fault caught
 (runs/ci_cost_after.txt, runs/ci_faults.txt). It made 79 runs with 25.22 us of transient with the
 LO running, against 25.31 us for the baseline, and 90 us of start-up ramp against 120 us. The run
-times summed to 6947 s against 6337 s for the baseline. The same work took 134 to 138 CPU minutes
+times summed to 6947 s against 6337 s for the baseline. A second clean-clone run, of be2a782,
+which changed only docs, records, a recorded make target and an option of tools/patched_run since,
+took 23 min 31 s and 125 CPU minutes (7392 s user, 115 s system), ended SIGNOFF PASS for both
+configurations and printed the same figure for every run. The same work took 134 to 138 CPU minutes
 and about 29 minutes in the two clean-clone runs before the loads were lowered, with 0.27 us less
 of two-tone transient, so the machine's speed, not the work, moved most of the difference. On
 2 cores 117 to 138 CPU minutes take an hour or more, inside the 120-minute bound only if the

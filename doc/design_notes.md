@@ -798,8 +798,9 @@ adds runs to CI must take its time from elsewhere.
 
 With the loads drawn 4.5% lower and the two-tone decks 30 ns longer, a clean-clone run of 87d4e58
 took 22 min 27 s and 117 CPU minutes, SIGNOFF PASS on both configurations, with 25.22 us of
-transient with the LO running (runs/ci_cost_after.txt). The work grew by 0.27 us of two-tone
-transient, so the shorter time is the machine's speed on that run, not room gained.
+transient with the LO running (runs/ci_cost_after.txt); a second one, of be2a782, took 23 min
+31 s and 125 CPU minutes with the same figures. The work grew by 0.27 us of two-tone transient, so
+the shorter times are the machine's speed on those runs, not room gained.
 
 ## Conversion gain over 14 dB at fast and cold against high resistors
 
