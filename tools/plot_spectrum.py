@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -13,10 +14,12 @@ from wignull.runfile import RunFile, RunFileError
 
 USAGE = "usage: plot_spectrum.py runs/RUN.txt IIP3_TXT OUTPUT_PNG CORNER"
 
-# the window and resampling of the iip3 post script, so the bins are its own
-WINDOW_S = (60e-9, 160e-9)
-POINTS = 20000
-INPUT_DBM = -25.0
+# the window, resampling and tone power of the iip3 post script, read from it so the bins are its own
+POST = Path(__file__).resolve().parent.parent / "benches" / "post" / "iip3.py"
+_spec = importlib.util.spec_from_file_location("iip3_post", POST)
+iip3_post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(iip3_post)
+WINDOW_S, POINTS, INPUT_DBM = iip3_post.WINDOW_S, iip3_post.POINTS, iip3_post.INPUT_DBM
 WANTED_HZ = (20e6, 30e6)
 IM3_HZ = (10e6, 40e6)
 SHOWN_HZ = 100e6
